@@ -1,0 +1,94 @@
+"""The trim bench: each part trimmed once at 27 C and 3.3 V by the product procedure, then swept.
+
+At this run's corner and mismatch sample (signoff's header and seed), the whole buffer on transistors
+is simulated at codes 0 and 63 at 27 C and 3.3 V; the two VOUT values are written as tester readings
+(codes.csv) and the product procedure (python3 -m refbuf.trim) chooses the code. The chosen code and
+the middle code 32 are then simulated over {3.0, 3.3, 3.6} V x {-40, 27, 85} C. Prints:
+  code, predicted_error_mv    what the procedure chose and predicted
+  err_trimmed_mv              worst |VOUT - 1.500 V| at the chosen code over the nine points
+  err_untrimmed_mv            the same at code 32
+  err_trim_point_mv           |VOUT - 1.500 V| at the chosen code at 27 C and 3.3 V
+Exits non-zero when a simulation fails, when the two decks do not reproduce one part (the same
+sample must give the same readings), or when the procedure refuses the part.
+"""
+
+import subprocess
+import sys
+
+from refbuf import spice
+
+TEMPS = (-40, 27, 85)
+SUPPLIES = (3.0, 3.3, 3.6)
+TARGET = 1.5
+
+BENCH = """
+.param code=0
+VSUP vsup 0 DC 3.3
+VREF vsrc 0 DC 1.0
+XB vsup vsrc vout vfar fx_bench code={code}
+.save v(vout)
+"""
+
+
+def op_points(codes, temps, supplies):
+    """ngspice control lines: an operating point at each code, temperature and supply."""
+    lines = [".control"]
+    for code in codes:
+        lines += [f"alterparam code={code}", "reset"]
+        for t in temps:
+            for v in supplies:
+                lines += [f"option temp={t}", f"alter vsup dc={v}", "op",
+                          "let vo = v(vout)", f'echo "POINT {code} {t} {v} $&vo"']
+    return "\n".join(lines + [".endc"])
+
+
+def simulate(name, codes, temps, supplies):
+    out = spice.run(name, spice.deck(f"trim bench: {name}",
+                                     BENCH + op_points(codes, temps, supplies)))
+    got = {(int(c), int(t), v): vo for c, t, v, vo in spice.points(out, "POINT")}
+    want = len(codes) * len(temps) * len(supplies)
+    if len(got) != want:
+        raise spice.SpiceError(f"{name}: {len(got)} of {want} operating points printed")
+    for key, vo in got.items():
+        if not 1.40 < vo < 1.60:
+            raise spice.SpiceError(f"{name}: VOUT {vo:.6f} V at code {key[0]}, {key[1]} C, "
+                                   f"{key[2]} V lies outside 1.40..1.60 V: a failed operating point")
+    return got
+
+
+def main():
+    folder = spice.environment()[2]
+    ends = simulate("readings", (0, 63), (27,), (3.3,))
+    v0, v63 = ends[(0, 27, 3.3)], ends[(63, 27, 3.3)]
+    csv = folder / "codes.csv"
+    csv.write_text(f"code,vout_v\n0,{v0:.7f}\n63,{v63:.7f}\n")
+    p = subprocess.run([sys.executable, "-m", "refbuf.trim", str(csv)], capture_output=True,
+                       text=True, cwd=spice.ROOT)
+    if p.returncode != 0:
+        raise spice.SpiceError(f"the procedure refused the part: {p.stderr.strip()}")
+    chosen = {k.strip(): float(v) for k, v in (l.split("=") for l in p.stdout.splitlines())}
+    code = int(chosen["code"])
+    codes = (code, 32) if code != 32 else (32,)
+    sweep = simulate("sweep", codes + (0,), TEMPS, SUPPLIES)
+    again = sweep[(0, 27, 3.3)]
+    if abs(again - v0) > 2e-6:
+        raise spice.SpiceError(f"the sweep deck gave {again:.7f} V at code 0, 27 C, 3.3 V where "
+                               f"the readings deck gave {v0:.7f} V: not the same part")
+    trimmed = max(abs(sweep[(code, t, v)] - TARGET) for t in TEMPS for v in SUPPLIES)
+    untrimmed = max(abs(sweep[(32, t, v)] - TARGET) for t in TEMPS for v in SUPPLIES)
+    print(f"vout_c0_v = {v0:.7f}")
+    print(f"vout_c63_v = {v63:.7f}")
+    print(f"code = {code}")
+    print(f"predicted_error_mv = {chosen['predicted_error_mv']:.4f}")
+    print(f"err_trim_point_mv = {abs(sweep[(code, 27, 3.3)] - TARGET) * 1e3:.4f}")
+    print(f"err_trimmed_mv = {trimmed * 1e3:.4f}")
+    print(f"err_untrimmed_mv = {untrimmed * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except spice.SpiceError as e:
+        print(f"trim bench: {e}", file=sys.stderr)
+        sys.exit(1)

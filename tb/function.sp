@@ -1,0 +1,53 @@
+* function - the whole buffer on transistors from power-up, with the AVDD aggressor on (DR-9)
+* Prints vout_err_mv (|VOUT - 1.500 V| at code 32, between bursts), ripple_uvpp and ripple_far_uvpp
+* (peak-to-peak at the pin and at the line's far end during a burst), trim_span_mv (VOUT at code 63
+* less VOUT at code 0, from operating points with the aggressor idle) and vout_op (code 32).
+.include ip/refbuf_core.spice
+.include ip/refbuf.spice
+.include tb/fixtures.spice
+.param code=32
+* AVDD rises from 0 in 2 us; the aggressor's first 2 us burst starts at 8 us.
+VSUP vsup 0 PWL(0 0 2u {vdd})
+VREF vsrc 0 DC 1.0
+XB vsup vsrc vout vfar fx_bench code={code} agg=1 td=8u
+.save v(vout) v(vfar) v(xb.avdd) v(vsup)
+.control
+tran 1n 10.2u
+meas tran vsup_dc find v(vsup) at=10u
+set vsup_dc = $&vsup_dc
+meas tran vout_op avg v(vout) from=6u to=8u
+if (vout_op < 1.46 | vout_op > 1.54)
+  echo "Error: operating point: VOUT = $&vout_op V at code 32, outside 1.46..1.54 V"
+end
+meas tran vout_err_v avg v(vout) from=6u to=8u
+let vout_err_mv = abs(vout_err_v - 1.5)*1e3
+meas tran vmax max v(vout) from=8u to=10.2u
+meas tran vmin min v(vout) from=8u to=10.2u
+meas tran vfmax max v(vfar) from=8u to=10.2u
+meas tran vfmin min v(vfar) from=8u to=10.2u
+meas tran avdd_min min v(xb.avdd) from=8u to=10.2u
+meas tran avdd_max max v(xb.avdd) from=8u to=10.2u
+let ripple_uvpp = (vmax - vmin)*1e6
+let ripple_far_uvpp = (vfmax - vfmin)*1e6
+let avdd_ripple_mvpp = (avdd_max - avdd_min)*1e3
+print vout_err_mv ripple_uvpp ripple_far_uvpp avdd_ripple_mvpp
+* the trim span from operating points at the two end codes (aggressor gates at 0 V at t = 0)
+alterparam code=0
+reset
+alter vsup pwl = [ 0 $vsup_dc 1 $vsup_dc ]
+op
+let vout_c0 = v(vout)
+set vout_c0 = $&vout_c0
+alterparam code=63
+reset
+alter vsup pwl = [ 0 $vsup_dc 1 $vsup_dc ]
+op
+let vout_c63 = v(vout)
+let vout_c0 = $vout_c0
+let trim_span_mv = (vout_c63 - vout_c0)*1e3
+if (vout_c0 < 1.40 | vout_c0 > 1.50 | vout_c63 < 1.50 | vout_c63 > 1.60)
+  echo "Error: operating point at code 0 or 63 outside the trim range: $&vout_c0 V, $&vout_c63 V"
+end
+print vout_c0 vout_c63 trim_span_mv
+.endc
+.end

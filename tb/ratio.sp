@@ -1,0 +1,157 @@
+* ratio -- fb_trim alone: string ratio at codes 0, 32 and 63, its drift over -40..85 C (DR-8), the
+* span of the trim, the Thevenin resistance at fb and the fb pole at code 32 (DR-6).
+* signoff supplies fb_trim (a leaf cell), the corner's models, .temp and .param vdd.
+*
+* Figures (printed as name = number):
+*   gain_c0, gain_c32, gain_c63  VOUT/fb = 1/ratio at the corner's own temperature
+*   span_pct                     (gain_c63/gain_c0 - 1) in %
+*   drift_c0_mv, drift_c32_mv, drift_c63_mv
+*                                VOUT change in mV, 1500 mV * (gain(T)/gain(27 C) - 1), at the worse of
+*                                T = -40 C and T = 85 C (signed); to first order this is minus the change
+*                                of 1.5 V * ratio(T)/ratio(27 C)
+*   ratio_drift_mv               worst |drift| of the three codes
+*   rth_kohm                     Thevenin resistance at fb at code 32 (R_thev of tap 32 + tree), from .ac
+*   fbpole_mhz                   -3 dB frequency of v(fb)/v(vout) at code 32 with the 0.1 pF input load
+*   itail_ua                     string current at code 32
+* Operating-point assertion: gain_c32 outside 1.49..1.51 prints an error and references an undefined
+* vector, so ngspice fails and the run is void.
+*
+XDUT avdd 0 vout fb t5 t4 t3 t2 t1 t0 fb_trim
+vdd avdd 0 {vdd}
+* vout: 1.500 V through ~1.6 Ohm of rsil, standing for the closed-loop output impedance of the output
+* stage (the amplifier holds vout; the string is its load). AC 1 V for the fb pole.
+vout vsrc 0 dc 1.5 ac 1
+XRO vsrc vout 0 rsil w=10u l=1u
+* fb: the input pair's gate, ~0.1 pF (a wire-load element that follows the cap corner).
+XCL fb 0 cparasitic c=100f
+* Test current into fb for the Thevenin resistance (AC only; zero at DC and in the pole run).
+itest 0 fb dc 0 ac 0
+* Trim pins: static sources of 0 or AVDD through 1 kOhm of rppd each (70 + 260*3.58 = 1.0 kOhm).
+vt5 p5 0 dc 0
+vt4 p4 0 dc 0
+vt3 p3 0 dc 0
+vt2 p2 0 dc 0
+vt1 p1 0 dc 0
+vt0 p0 0 dc 0
+XRT5 p5 t5 0 rppd w=1u l=3.58u
+XRT4 p4 t4 0 rppd w=1u l=3.58u
+XRT3 p3 t3 0 rppd w=1u l=3.58u
+XRT2 p2 t2 0 rppd w=1u l=3.58u
+XRT1 p1 t1 0 rppd w=1u l=3.58u
+XRT0 p0 t0 0 rppd w=1u l=3.58u
+.control
+* Each op makes a new plot and a vector lives in its plot, so a result is carried between analyses as a
+* string: its deviation from 1.5 in ppm ($& prints 6 significant digits: 0.1 ppm resolution).
+* The corner's own temperature first (the drift sweep below changes it).
+op
+let vhi = v(avdd)
+set vhi = "$&vhi"
+* --- code 0 (all bits low)
+let gp = (v(vout)/v(fb) - 1.5)*1e6
+set gc0 = "$&gp"
+* --- code 63 (all bits high)
+alter vt5 dc = $vhi
+alter vt4 dc = $vhi
+alter vt3 dc = $vhi
+alter vt2 dc = $vhi
+alter vt1 dc = $vhi
+alter vt0 dc = $vhi
+op
+let gp = (v(vout)/v(fb) - 1.5)*1e6
+set gc63 = "$&gp"
+* --- code 32 (trim5 high only)
+alter vt4 dc = 0
+alter vt3 dc = 0
+alter vt2 dc = 0
+alter vt1 dc = 0
+alter vt0 dc = 0
+op
+let gain_c32 = v(vout)/v(fb)
+let itail_ua = -i(vout)*1e6
+set itail = "$&itail_ua"
+if (gain_c32 lt 1.49) or (gain_c32 gt 1.51)
+  echo "ERROR: operating point: gain_c32 outside 1.49..1.51"
+  print gain_c32
+  print ratio_op_assertion_failed
+end
+let gp = (gain_c32 - 1.5)*1e6
+set gc32 = "$&gp"
+* --- fb pole at code 32: v(fb)/v(vout) with vout driven (AC 1 V), 0.1 pF on fb
+ac dec 40 100k 10g
+let hfb = db(v(fb)/v(vout))
+let h3 = hfb[0] - 3
+meas ac fbpole_hz when hfb=h3 fall=1
+let fbpole_mhz = fbpole_hz/1e6
+set fbpole = "$&fbpole_mhz"
+* --- Thevenin resistance at fb at code 32: AC 1 A into fb, vout held (AC 0), at 1 kHz
+alter vout acmag = 0
+alter itest acmag = 1
+ac lin 1 1k 1k
+let rth_kohm = mag(v(fb))/1e3
+set rth = "$&rth_kohm"
+* --- ratio drift from 27 C to -40 C and 85 C at codes 0, 32, 63 (trim sources set for code 32 now)
+foreach tt 27 -40 85
+  option temp = $tt
+  alter vt5 dc = 0
+  op
+  let gp = (v(vout)/v(fb) - 1.5)*1e6
+  set d0_{$tt} = "$&gp"
+  alter vt5 dc = $vhi
+  op
+  let gp = (v(vout)/v(fb) - 1.5)*1e6
+  set d32_{$tt} = "$&gp"
+  alter vt4 dc = $vhi
+  alter vt3 dc = $vhi
+  alter vt2 dc = $vhi
+  alter vt1 dc = $vhi
+  alter vt0 dc = $vhi
+  op
+  let gp = (v(vout)/v(fb) - 1.5)*1e6
+  set d63_{$tt} = "$&gp"
+  alter vt4 dc = 0
+  alter vt3 dc = 0
+  alter vt2 dc = 0
+  alter vt1 dc = 0
+  alter vt0 dc = 0
+end
+* --- results, all in one plot
+let gain_c0 = 1.5 + ($gc0)/1e6
+let gain_c32 = 1.5 + ($gc32)/1e6
+let gain_c63 = 1.5 + ($gc63)/1e6
+let span_pct = (gain_c63/gain_c0 - 1)*100
+let itail_ua = $itail
+let rth_kohm = $rth
+let fbpole_mhz = $fbpole
+let g27 = vector(3)
+let gm40 = vector(3)
+let g85 = vector(3)
+let g27[0] = 1.5 + ($d0_27)/1e6
+let g27[1] = 1.5 + ($d32_27)/1e6
+let g27[2] = 1.5 + ($d63_27)/1e6
+let gm40[0] = 1.5 + ($d0_-40)/1e6
+let gm40[1] = 1.5 + ($d32_-40)/1e6
+let gm40[2] = 1.5 + ($d63_-40)/1e6
+let g85[0] = 1.5 + ($d0_85)/1e6
+let g85[1] = 1.5 + ($d32_85)/1e6
+let g85[2] = 1.5 + ($d63_85)/1e6
+let dm40 = 1500*(gm40/g27 - 1)
+let d85 = 1500*(g85/g27 - 1)
+* worse end of the two, signed
+let dw = dm40*(abs(dm40) ge abs(d85)) + d85*(abs(dm40) lt abs(d85))
+let drift_c0_mv = dw[0]
+let drift_c32_mv = dw[1]
+let drift_c63_mv = dw[2]
+let ratio_drift_mv = vecmax(abs(dw))
+print gain_c0
+print gain_c32
+print gain_c63
+print span_pct
+print itail_ua
+print rth_kohm
+print fbpole_mhz
+print drift_c0_mv
+print drift_c32_mv
+print drift_c63_mv
+print ratio_drift_mv
+.endc
+.end
