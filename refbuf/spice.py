@@ -52,14 +52,17 @@ def run(name, text):
     return out
 
 
-def points(out, tag):
-    """The lines 'TAG a b c ...' that a deck echoed, as lists of floats."""
+def points(out, tag, width):
+    """The lines 'TAG a b c ...' that a deck echoed, each with WIDTH numbers, as lists of floats."""
     rows = []
     for line in out.splitlines():
         f = line.split()
-        if f and f[0] == tag:
-            try:
-                rows.append([float(x) for x in f[1:]])
-            except ValueError:
-                raise SpiceError(f"unparsed line: {line.strip()}") from None
+        if not f or f[0] != tag:
+            continue
+        try:
+            if len(f) != width + 1:
+                raise ValueError
+            rows.append([float(x) for x in f[1:]])
+        except ValueError:
+            raise SpiceError(f"unparsed line: {line.strip()}") from None
     return rows

@@ -24,11 +24,12 @@ import sys
 
 TARGET_V = 1.500
 CODE_MAX = 63
-# Designed span of the trim range, VOUT(63)/VOUT(0) - 1, in percent, and the tolerance around it
-# inside which a part is accepted (fb_trim.spice: segment count and values; its spread over
-# corners, samples, supply and temperature is a fraction of this tolerance).
+# Designed span of the trim range, VOUT(63)/VOUT(0) - 1, in percent (ip/fb_trim.spice: R_u and
+# R_b(32)), and the tolerance around it inside which a part is accepted. The ratio bench gave
+# 5.999..6.002 % over the four corners and 5.960..5.971 % over eight resistor mismatch seeds at tt
+# (schematic), so +-0.15 % holds every simulated part; a part beyond it is not this design.
 SPAN_PCT = 6.0
-SPAN_TOL_PCT = 0.5
+SPAN_TOL_PCT = 0.15
 
 
 class TrimError(Exception):

@@ -1,7 +1,7 @@
 """The trim bench: each part trimmed once at 27 C and 3.3 V by the product procedure, then swept.
 
 At this run's corner and mismatch sample (signoff's header and seed), the whole buffer on transistors
-is simulated at codes 0 and 63 at 27 C and 3.3 V; the two VOUT values are written as tester readings
+is simulated (DC) at codes 0 and 63 at 27 C and 3.3 V; the two VOUT values are written as tester readings
 (codes.csv) and the product procedure (python3 -m refbuf.trim) chooses the code. The chosen code and
 the middle code 32 are then simulated over {3.0, 3.3, 3.6} V x {-40, 27, 85} C. Prints:
   code, predicted_error_mv    what the procedure chose and predicted
@@ -27,28 +27,38 @@ VSUP vsup 0 DC 3.3
 VREF vsrc 0 DC 1.0
 XB vsup vsrc vout vfar fx_bench code={code}
 .save v(vout)
+* A starting guess for Newton's method only (no effect on the solution), for the first point.
+.nodeset v(vout)=1.5 v(xb.xdut.fb)=1.0 v(xb.vin)=1.0
 """
 
 
-def op_points(codes, temps, supplies):
-    """ngspice control lines: an operating point at each code, temperature and supply."""
+def grid(codes):
+    """ngspice control lines: at each code, VOUT over the supply and temperature grid.
+
+    One DC sweep a code, supply inside temperature in 1 C steps from -40 to 85 C, so that each point
+    starts from its neighbour's solution: lone operating points of the whole buffer sometimes
+    failed to converge (docs/design-notes.md). The points of TEMPS x SUPPLIES are echoed.
+    """
     lines = [".control"]
     for code in codes:
-        lines += [f"alterparam code={code}", "reset"]
-        for t in temps:
-            for v in supplies:
-                lines += [f"option temp={t}", f"alter vsup dc={v}", "op",
-                          "let vo = v(vout)", f'echo "POINT {code} {t} {v} $&vo"']
+        lines += [f"alterparam code={code}", "reset",
+                  f"dc vsup {SUPPLIES[0]} {SUPPLIES[-1]} {SUPPLIES[1] - SUPPLIES[0]:.3g} "
+                  f"temp {TEMPS[0]} {TEMPS[-1]} 1",
+                  "let vo = (v(vout) - 1.5)*1e6"]
+        for t in TEMPS:
+            for n, v in enumerate(SUPPLIES):
+                k = (t - TEMPS[0]) * len(SUPPLIES) + n
+                lines += [f"let p = vo[{k}]", f'echo "POINT {code} {t} {v} $&p"']
     return "\n".join(lines + [".endc"])
 
 
-def simulate(name, codes, temps, supplies):
-    out = spice.run(name, spice.deck(f"trim bench: {name}",
-                                     BENCH + op_points(codes, temps, supplies)))
-    got = {(int(c), int(t), v): vo for c, t, v, vo in spice.points(out, "POINT")}
-    want = len(codes) * len(temps) * len(supplies)
+def simulate(name, codes):
+    out = spice.run(name, spice.deck(f"trim bench: {name}", BENCH + grid(codes)))
+    # printed as microvolts from 1.5 V: ngspice's $& keeps six significant digits
+    got = {(int(c), int(t), v): 1.5 + uv * 1e-6 for c, t, v, uv in spice.points(out, "POINT", 4)}
+    want = len(codes) * len(TEMPS) * len(SUPPLIES)
     if len(got) != want:
-        raise spice.SpiceError(f"{name}: {len(got)} of {want} operating points printed")
+        raise spice.SpiceError(f"{name}: {len(got)} of {want} points printed")
     for key, vo in got.items():
         if not 1.40 < vo < 1.60:
             raise spice.SpiceError(f"{name}: VOUT {vo:.6f} V at code {key[0]}, {key[1]} C, "
@@ -58,7 +68,7 @@ def simulate(name, codes, temps, supplies):
 
 def main():
     folder = spice.environment()[2]
-    ends = simulate("readings", (0, 63), (27,), (3.3,))
+    ends = simulate("readings", (0, 63))
     v0, v63 = ends[(0, 27, 3.3)], ends[(63, 27, 3.3)]
     csv = folder / "codes.csv"
     csv.write_text(f"code,vout_v\n0,{v0:.7f}\n63,{v63:.7f}\n")
@@ -69,7 +79,7 @@ def main():
     chosen = {k.strip(): float(v) for k, v in (l.split("=") for l in p.stdout.splitlines())}
     code = int(chosen["code"])
     codes = (code, 32) if code != 32 else (32,)
-    sweep = simulate("sweep", codes + (0,), TEMPS, SUPPLIES)
+    sweep = simulate("sweep", codes + (0,))
     again = sweep[(0, 27, 3.3)]
     if abs(again - v0) > 2e-6:
         raise spice.SpiceError(f"the sweep deck gave {again:.7f} V at code 0, 27 C, 3.3 V where "

@@ -13,8 +13,8 @@
 *   rth_kohm                     Thevenin resistance at fb at code 32 (R_thev of tap 32 + tree), from .ac
 *   fbpole_mhz                   -3 dB frequency of v(fb)/v(vout) at code 32 with the 0.1 pF input load
 *   itail_ua                     string current at code 32
-* Operating-point assertion: gain_c32 outside 1.49..1.51 prints an error and references an undefined
-* vector, so ngspice fails and the run is void.
+* Operating-point assertion: gain_c32 outside 1.49..1.51 prints an error, references an undefined
+* vector and quits with status 1, so the run is void (signoff reports the ngspice ERROR).
 *
 XDUT avdd 0 vout fb t5 t4 t3 t2 t1 t0 fb_trim
 vdd avdd 0 {vdd}
@@ -72,7 +72,8 @@ set itail = "$&itail_ua"
 if (gain_c32 lt 1.49) or (gain_c32 gt 1.51)
   echo "ERROR: operating point: gain_c32 outside 1.49..1.51"
   print gain_c32
-  print ratio_op_assertion_failed
+  let void = ratio_op_assertion_failed
+  quit 1
 end
 let gp = (gain_c32 - 1.5)*1e6
 set gc32 = "$&gp"

@@ -46,6 +46,12 @@ def test_unequal_readings_in_both_orders_give_one_code():
     assert figures(a[1]) == figures(b[1])
 
 
+def test_span_inside_its_tolerance_is_trimmed():
+    # 6.10 %: inside 6.0 % +- 0.15 %
+    rc, out, err = run("span_inside_tolerance.csv")
+    assert rc == 0, err
+
+
 def test_ratio_law_is_not_a_straight_line():
     # A line through codes 0 and 63 is wrong by about 1.4 mV at mid-code (architecture.md, DR-2);
     # the law must reproduce its own end points and bow away from the chord in the middle.
@@ -79,6 +85,7 @@ def test_every_code_is_reachable_and_error_within_half_a_step():
     ("v63_equal_v0.csv", "must exceed"),
     ("span_too_small.csv", "outside 6.0 %"),
     ("span_too_large.csv", "outside 6.0 %"),
+    ("span_just_outside.csv", "outside 6.0 %"),
     ("target_below_span.csv", "outside the trim range"),
     ("target_above_span.csv", "outside the trim range"),
 ])

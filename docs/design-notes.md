@@ -1,0 +1,49 @@
+# Design notes
+
+Each design failure met while building the macro: symptom, cause, fix. Figures are from the
+schematic (transistors, `signoff sim` at the corner named) unless a note says otherwise.
+
+## 2026-12-25 ztc_bias output lines stuck at zero while the core ran (ss_cold transient)
+Symptom: the reference node nx reached V_ZTC, but the vbp and vbn unit currents stayed at about 0.
+Cause: the vcp sink XN5 was gated from vbn, and vbn needs vcp to exist: a second zero-current state.
+Fix: XN5 is gated from nx, the core's own line; the bias bench's start-up is now 2.6 us at ss_cold.
+
+## 2026-12-25 ztc_bias cascode bias vcp collapsed at ss_cold
+Symptom: vcp sat at 0.12 V, leaving XN5 in triode.
+Cause: two stacked PMOS diodes, both with body effect, need about 2.9 V at 3.0 V and -40 C.
+Fix: the lower diode XP5A is wider (8u, lower V_SG) and the upper diode XP5B sits in its own well;
+vcp is about 0.65 V at ss_cold.
+
+## 2026-12-25 fc_stage folding cascodes in triode
+Symptom: at tt the folding nodes sat at 0.57 V and the NMOS cascodes had V_DS = 0.13 V, under V_dsat.
+Cause: the vcn diode was too weak, and stage 1's output (V_GS of the driver) is only 0.63-0.78 V
+across corners, so the cascodes had no room.
+Fix: vcn is made from a copy of the driver's current density under a wider diode, so the folding
+nodes sit 0.15-0.2 V below stage 1's output at every corner; the driver went to L = 0.7u to raise
+its V_GS.
+
+## 2026-12-25 fc_stage 1/f corner about 120 kHz
+Symptom: the first .noise run of the amplifier put the 1/f corner near 120 kHz (budget 20 kHz).
+Cause: flicker noise of the folding sinks, 8u/2u mirrored from vbn.
+Fix: the sinks are 32u/8u, mirrored from a local 5 uA diode (4u/8u) fed from vbp. The corner is
+about 47 kHz (estimate from densities at tt); still over the 20 kHz block budget, see signoff/pending.
+
+## 2026-12-25 Operating-point assertion that did not void a run
+Symptom: a deck whose VOUT was outside 1.46..1.54 V referenced an undefined vector to void itself,
+and ngspice only warned ("vector ... is not available"), exit code 0.
+Cause: ngspice treats an undefined vector in `let` or `print` as a warning, not an error.
+Fix: every deck echoes a line starting with "Error:" (or ERROR:) when its operating point is off;
+signoff reads such a line as an ngspice error and voids the run.
+
+## 2026-12-25 Trim-span operating points at 0 V in the function deck
+Symptom: after the power-up transient, the operating points at codes 0 and 63 gave VOUT = 0 V.
+Cause: `reset` reloads the deck, so the supply's PWL (0 V at t = 0) came back after it had been
+altered; a vector made by `let` lives in the plot of its analysis and is gone after the next one.
+Fix: alter the supply after each `reset`, and carry values across analyses in `set` variables.
+
+## 2026-12-25 .noise stopped without an operating point
+Symptom: the noise deck aborted with "Too many iterations without convergence" after a good `op`.
+Cause: not established. The log said "Noise input source vref has no AC value" just before the
+failure.
+Fix: the reference source carries `AC 1`; the noise analysis has converged since (with gmin
+stepping, as the plain `op` does), at tt.
