@@ -32,31 +32,27 @@ XB vsup vsrc vout vfar fx_bench code={code}
 """
 
 
-def grid(codes):
-    """ngspice control lines: at each code, VOUT over the supply and temperature grid.
+def op_points(codes, temps=TEMPS, supplies=SUPPLIES):
+    """ngspice control lines: an operating point at each code, temperature and supply.
 
-    One DC sweep a code, supply inside temperature in 1 C steps from -40 to 85 C, so that each point
-    starts from its neighbour's solution: lone operating points of the whole buffer sometimes
-    failed to converge (docs/design-notes.md). The points of TEMPS x SUPPLIES are echoed.
+    Lone operating points, not a DC sweep in temperature: with the kit's mismatch models every step
+    of such a sweep fell back on gmin stepping and a sample took minutes (docs/design-notes.md).
     """
     lines = [".control"]
     for code in codes:
-        lines += [f"alterparam code={code}", "reset",
-                  f"dc vsup {SUPPLIES[0]} {SUPPLIES[-1]} {SUPPLIES[1] - SUPPLIES[0]:.3g} "
-                  f"temp {TEMPS[0]} {TEMPS[-1]} 1",
-                  "let vo = (v(vout) - 1.5)*1e6"]
-        for t in TEMPS:
-            for n, v in enumerate(SUPPLIES):
-                k = (t - TEMPS[0]) * len(SUPPLIES) + n
-                lines += [f"let p = vo[{k}]", f'echo "POINT {code} {t} {v} $&p"']
+        lines += [f"alterparam code={code}", "reset"]
+        for t in temps:
+            for v in supplies:
+                lines += [f"option temp={t}", f"alter vsup dc={v}", "op",
+                          "let vo = (v(vout) - 1.5)*1e6", f'echo "POINT {code} {t} {v} $&vo"']
     return "\n".join(lines + [".endc"])
 
 
-def simulate(name, codes):
-    out = spice.run(name, spice.deck(f"trim bench: {name}", BENCH + grid(codes)))
+def simulate(name, codes, temps=TEMPS, supplies=SUPPLIES):
+    out = spice.run(name, spice.deck(f"trim bench: {name}", BENCH + op_points(codes, temps, supplies)))
     # printed as microvolts from 1.5 V: ngspice's $& keeps six significant digits
     got = {(int(c), int(t), v): 1.5 + uv * 1e-6 for c, t, v, uv in spice.points(out, "POINT", 4)}
-    want = len(codes) * len(TEMPS) * len(SUPPLIES)
+    want = len(codes) * len(temps) * len(supplies)
     if len(got) != want:
         raise spice.SpiceError(f"{name}: {len(got)} of {want} points printed")
     for key, vo in got.items():
@@ -68,7 +64,7 @@ def simulate(name, codes):
 
 def main():
     folder = spice.environment()[2]
-    ends = simulate("readings", (0, 63))
+    ends = simulate("readings", (0, 63), (27,), (3.3,))
     v0, v63 = ends[(0, 27, 3.3)], ends[(63, 27, 3.3)]
     csv = folder / "codes.csv"
     csv.write_text(f"code,vout_v\n0,{v0:.7f}\n63,{v63:.7f}\n")

@@ -47,3 +47,21 @@ Cause: not established. The log said "Noise input source vref has no AC value" j
 failure.
 Fix: the reference source carries `AC 1`; the noise analysis has converged since (with gmin
 stepping, as the plain `op` does), at tt.
+
+## 2026-12-25 Whole-buffer operating points stalled or failed (trim bench)
+Symptom: the trim bench's operating points at tt spent minutes in gmin and source stepping, some
+ended "Transient op failed, timestep too small", and one printed no value; the log showed
+"Pivot for step = 3737 not found" (a singular matrix).
+Cause: the kit's MOS and resistor models are OSDI models, to which ngspice adds no gmin; with the
+126 pass devices of the trim tree, nodes whose devices were all in deep cut-off during Newton's
+iterations had no conductance at all.
+Fix: `rshunt=1e15` in signoff/refbuf.toml's [spice] options (a 1e15 Ohm shunt from every node to
+ground; at 1e12, 1e13, 1e14 and 1e15 Ohm the same point converged in 2 to 5 s, and VOUT moved by
+under a microvolt between 1e14 and 1e15), and a .nodeset starting guess in the trim bench.
+
+## 2026-12-25 Trim bench: a DC sweep in temperature was slow under mismatch
+Symptom: a DC sweep of supply inside temperature (1 C steps, each point starting from its
+neighbour) took 15 s at tt but over 7 minutes for one mismatch sample's two codes.
+Cause: under the kit's mismatch models every step of the sweep fell back on gmin stepping (seen in
+the log); not traced further.
+Fix: lone operating points at the nine points (about 3.5 s each under mismatch, with the shunt).
