@@ -10,10 +10,11 @@ LPKG npkg avdd 2n
 
 * Aggressor: an hv NMOS sink of about 5 mA on the package side of the AVDD pin, clocked at 50 MHz with
 * 1 ns edges in 2 us bursts every 10 us, gates through 100 Ohm. Two series devices: one clocked, one
-* gated by the burst. agg=0 (the default) holds both gates at 0 V: off (DR-9).
+* gated by the burst. agg=0 (the default) holds both gates at 0 V: off (DR-9), and moves the first
+* edge 1000 s out, so that an idle clock sets no time-step breakpoints (every 10 ns otherwise).
 .subckt fx_aggr avdd avss agg=0 td=5u
-VCK ck avss PULSE(0 {agg*vdd} {td} 1n 1n 9n 20n)
-VBU bu avss PULSE(0 {agg*vdd} {td} 1n 1n 2u 10u)
+VCK ck avss PULSE(0 {agg*vdd} {td + (1 - agg)*1e3} 1n 1n 9n 20n)
+VBU bu avss PULSE(0 {agg*vdd} {td + (1 - agg)*1e3} 1n 1n 2u 10u)
 RCK ck g1 100
 RBU bu g2 100
 XMA avdd g1 nm avss sg13_hv_nmos w=14u l=0.45u ng=2

@@ -14,7 +14,8 @@ XB vsup vsrc vout vfar fx_bench code=32
 * {vdd} on a node of its own, read by .control to hold the supply for the operating point
 VDDREF vddref 0 DC {vdd}
 RDDREF vddref 0 1meg
-.tran 10n {ramp + 40u}
+* print step 10 ns; internal step at most ramp/100 or 200 ns, whichever is less
+.tran 10n {ramp + 25u} 0 {min(ramp/100, 200n)}
 .save v(vout) v(xb.avdd) v(xb.xdut.xcore.vbn) i(v.xb.vipin) v(vddref)
 .control
 op

@@ -65,3 +65,10 @@ neighbour) took 15 s at tt but over 7 minutes for one mismatch sample's two code
 Cause: under the kit's mismatch models every step of the sweep fell back on gmin stepping (seen in
 the log); not traced further.
 Fix: lone operating points at the nine points (about 3.5 s each under mismatch, with the shunt).
+
+## 2026-12-25 Transient benches took over ten minutes with the aggressor off
+Symptom: the startup deck's 200 us ramp ran for more than 12 minutes at each corner.
+Cause: the idle aggressor's 50 MHz PULSE source (0 V amplitude) still set a time-step breakpoint at
+every edge, 100 per microsecond, in every transient deck.
+Fix: with agg=0 the fixture moves both pulses' first edge 1000 s out; the same run took 11 s at tt.
+The startup deck also bounds its internal step (ramp/100, at most 200 ns).
