@@ -9,16 +9,8 @@
 * on vbp/vbn below is L=2u with W scaled from that unit.
 * Currents: tail 50 uA, sinks 2 x 40 uA (15 uA in each cascode branch), sink and cascode bias 3 x 5 uA:
 * 145 uA.
-* Pole table (DR-6), helper B's first cut, schematic, code 32, placeholder fb_trim (0.8 pF behind
-* ~5.3 kOhm), ztc_bias as of this run. "run" = loop/psrr bench or a /tmp .op; "est" = hand estimate.
-*   corner   gm1 mS  gm2 mS  p2=gm2/CL   zero (LHP)  fb pole  fold/mirror   ugf     GBW     f(-180)  PM
-*   tt       0.289   3.96    60 MHz est  61 MHz est  ~60 est  ~100/160 est  8.08M   11.87M  66.7M    74.6
-*   ss_cold  0.322   4.25    59 MHz est  48 MHz est  ~55 est  (not run)     8.26M   12.11M  70.4M    74.9
-*   ff_hot   0.267   3.71    62 MHz est  79 MHz est  ~65 est  (not run)     7.98M   11.73M  56.5M    73.6
-*   sf_hot   0.245   3.25    45 MHz est  52 MHz est  ~55 est  (not run)     6.19M    9.07M  57.1M    75.3
-* gm1, gm2 from .op (run); ugf, GBW, f(-180), PM from the loop bench (run). C_L = 10.5 pF (11.5 wcs,
-* 9.5 bcs); zero = 1/(2pi Cc (Rz - 1/gm2)) with rppd and cmim corner spreads applied by hand.
-* GBW at sf_hot is 24 % under tt: the +-15 % target is NOT met there (gm1 falls hot; cap wcs).
+* Pole table (DR-6): in ip/cs_output.spice, which holds the loop's compensation. gm1 (.op, throw-away
+* deck): 0.289 mS tt, 0.322 ss_cold, 0.267 ff_hot, 0.245 sf_hot (under the 0.25 mS budget there).
 .subckt fc_stage avdd avss inp inn out vbp vbn
 * Tail: 5 units of vbp -> 50 uA. L=2u (contract) keeps r_o high; the tail swing is common mode.
 XMT ntail vbp avdd avdd sg13_hv_pmos w=20u l=2u ng=4
