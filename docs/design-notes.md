@@ -72,3 +72,36 @@ Cause: the idle aggressor's 50 MHz PULSE source (0 V amplitude) still set a time
 every edge, 100 per microsecond, in every transient deck.
 Fix: with agg=0 the fixture moves both pulses' first edge 1000 s out; the same run took 11 s at tt.
 The startup deck also bounds its internal step (ramp/100, at most 200 ns).
+
+## 2026-12-25 fb_trim: gain at code 32 off by 0.01 %
+Symptom: gain_c32 came out 1.50011 in the ratio bench.
+Cause: the kit's rppd body uses w + 0.012u (the model's weff and xw, 0.006u each), not w + 0.006u.
+Fix: the generator sizes with 0.012u; gain_c32 is 1.500006 at tt (ratio bench, schematic).
+
+## 2026-12-25 fb_trim: ratio drift from resistor mismatch over its budget
+Symptom: ratio drift 0.17 mV at one mismatch seed at tt with 1u x 0.5u units (budget 0.15 mV).
+Cause: at L = 0.5u the units' length spread (0.01u, 2 % of the body) moves each unit's head fraction
+and so its temperature coefficient.
+Fix: the top and bottom sections use 4u-wide units (four times the area); the worst of eight seeds
+is 0.043 mV (a ratio run outside the repository, res_typ_mismatch, tt).
+
+## 2026-12-25 fb_trim: span under the mismatch library below 6.00 %
+Symptom: span 5.960-5.971 % under res_*_mismatch against 6.000 % nominal.
+Cause: not traced into the kit's model code; a shift common to every sample.
+Fix: none to the circuit; the trim procedure accepts 6.0 % +- 0.15 %, which holds every simulated
+corner and sample.
+
+## 2026-12-25 fb_trim: feedback pole short of the 60 MHz target
+Symptom: with wire loads on every tap and tree node (second review, case 1) the pole of the feedback
+network is 34.0 MHz at sf_hot (ratio bench), against 60 MHz in DR-6.
+Cause: every node of the tree hangs on some tap through conducting devices, so the whole tree's
+capacitance (63 on gates, 126 devices' junctions, the rppd segments and the wires, about 1.6 pF)
+loads the string at its Thevenin resistance.
+Fix so far: string lowered from 22 to 11 kOhm (136 uA), tree widths tapered by about sqrt(2) a level
+towards fb; phase margin is 68.7 deg at worst with it (loop bench). The 60 MHz target stays open
+(signoff/pending, and the project's stretch row fb_pole).
+
+## 2026-12-25 Values lost to six digits in ngspice control
+Symptom: a gain of 1.4999969 read back as 1.5; VOUT points read to 10 uV.
+Cause: `$&vector` in an echo keeps six significant digits.
+Fix: the benches print deviations (ppm of gain, microvolts from 1.5 V) instead of the values.
