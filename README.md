@@ -41,7 +41,7 @@ of AVDD is the figure that matters most.
 |---|---|---|---|---|
 | Gain at code 32 (ratio bench) | 1.50000 | 1.50001 | 1.50001 | V/V |
 | Trim span, code 63 over code 0 (ratio bench) | 5.9999 | 6.0001 | 6.0006 | % |
-| Trim step at VOUT | 1.31 | | 1.47 | mV |
+| Trim step at VOUT (from fb_trim's values at typical, not a bench) | 1.31 | | 1.47 | mV |
 | Supply current (supply bench) | | 0.538 | | mA |
 | GBW (loop bench) | 8.79 | 11.43 | 11.71 | MHz |
 | Bias unit current (bias bench) | 9.57 | 10.32 | 10.75 | uA |
