@@ -9,8 +9,9 @@
 * on vbp/vbn below is L=2u with W scaled from that unit.
 * Currents: tail 50 uA, sinks 2 x 40 uA (15 uA in each cascode branch), sink and cascode bias 3 x 5 uA:
 * 145 uA.
-* Pole table (DR-6): in ip/cs_output.spice, which holds the loop's compensation. gm1 (.op, throw-away
-* deck): 0.289 mS tt, 0.322 ss_cold, 0.267 ff_hot, 0.245 sf_hot (under the 0.25 mS budget there).
+* Pole table (DR-6): in ip/cs_output.spice, which holds the loop's compensation. gm1 (.op of the whole
+* buffer, a deck outside the repository, 2026-12-25): 0.289 mS tt, 0.322 ss_cold, 0.267 ff_hot,
+* 0.245 sf_hot (under the 0.25 mS budget there).
 .subckt fc_stage avdd avss inp inn out vbp vbn
 * Tail: 5 units of vbp -> 50 uA. L=2u (contract) keeps r_o high; the tail swing is common mode.
 XMT ntail vbp avdd avdd sg13_hv_pmos w=20u l=2u ng=4
@@ -37,8 +38,8 @@ XM8 pb nm avdd avdd sg13_hv_pmos w=8u l=1u ng=2
 XM9 out vcp pa avdd sg13_hv_pmos w=8u l=0.5u ng=2
 XM10 nm vcp pb avdd sg13_hv_pmos w=8u l=0.5u ng=2
 * Cascode bias. vcn follows AVSS and tracks cs_output's V_GS: a 5 uA PMOS (half unit of vbp) into
-* a replica of the output driver's density (XMB5, 1 uA/um at L=0.7u, like cs_output's XMN) under a
-* cascode-like diode of lower density (XMB2). The folding nodes then sit ~0.15-0.2 V below out, so
+* a diode at the output driver's length (XMB5, L=0.7u like cs_output's XMN, 5 uA in 40u: about a
+* seventh of the driver's density, so its V_GS sits below V_GS2) under a cascode-like diode (XMB2). The folding nodes then sit ~0.15-0.2 V below out, so
 * the cascodes stay saturated at ff_hot, where V_GS2 (= out) is lowest, and the sinks get what is left.
 XMB1 vcn vbp avdd avdd sg13_hv_pmos w=2u l=2u
 XMB2 vcn vcn nr avss sg13_hv_nmos w=40u l=1u ng=2

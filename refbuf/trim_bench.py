@@ -32,14 +32,18 @@ XB vsup vsrc vout vfar fx_bench code={code}
 """
 
 
-def op_points(codes, temps=TEMPS, supplies=SUPPLIES):
-    """ngspice control lines: an operating point at each code, temperature and supply.
+GRID = (TEMPS, SUPPLIES)
+TRIM_POINT = ((27,), (3.3,))
+
+
+def op_points(groups):
+    """ngspice control lines: an operating point at each (code, (temps, supplies)) of GROUPS.
 
     Lone operating points, not a DC sweep in temperature: with the kit's mismatch models every step
     of such a sweep fell back on gmin stepping and a sample took minutes (docs/design-notes.md).
     """
     lines = [".control"]
-    for code in codes:
+    for code, (temps, supplies) in groups:
         lines += [f"alterparam code={code}", "reset"]
         for t in temps:
             for v in supplies:
@@ -48,11 +52,12 @@ def op_points(codes, temps=TEMPS, supplies=SUPPLIES):
     return "\n".join(lines + [".endc"])
 
 
-def simulate(name, codes, temps=TEMPS, supplies=SUPPLIES):
-    out = spice.run(name, spice.deck(f"trim bench: {name}", BENCH + op_points(codes, temps, supplies)))
+def simulate(name, groups):
+    """{(code, temp, supply): VOUT} from one deck over GROUPS."""
+    out = spice.run(name, spice.deck(f"trim bench: {name}", BENCH + op_points(groups)))
     # printed as microvolts from 1.5 V: ngspice's $& keeps six significant digits
     got = {(int(c), int(t), v): 1.5 + uv * 1e-6 for c, t, v, uv in spice.points(out, "POINT", 4)}
-    want = len(codes) * len(temps) * len(supplies)
+    want = sum(len(temps) * len(supplies) for _, (temps, supplies) in groups)
     if len(got) != want:
         raise spice.SpiceError(f"{name}: {len(got)} of {want} points printed")
     for key, vo in got.items():
@@ -64,7 +69,7 @@ def simulate(name, codes, temps=TEMPS, supplies=SUPPLIES):
 
 def main():
     folder = spice.environment()[2]
-    ends = simulate("readings", (0, 63), (27,), (3.3,))
+    ends = simulate("readings", [(0, TRIM_POINT), (63, TRIM_POINT)])
     v0, v63 = ends[(0, 27, 3.3)], ends[(63, 27, 3.3)]
     csv = folder / "codes.csv"
     csv.write_text(f"code,vout_v\n0,{v0:.7f}\n63,{v63:.7f}\n")
@@ -75,7 +80,8 @@ def main():
     chosen = {k.strip(): float(v) for k, v in (l.split("=") for l in p.stdout.splitlines())}
     code = int(chosen["code"])
     codes = (code, 32) if code != 32 else (32,)
-    sweep = simulate("sweep", codes + (0,))
+    # code 0 at the trim point again: the same sample must give the same reading in this deck
+    sweep = simulate("sweep", [(c, GRID) for c in codes] + [(0, TRIM_POINT)])
     again = sweep[(0, 27, 3.3)]
     if abs(again - v0) > 2e-6:
         raise spice.SpiceError(f"the sweep deck gave {again:.7f} V at code 0, 27 C, 3.3 V where "

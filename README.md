@@ -76,7 +76,7 @@ fixed-seed mismatch samples where the row has them).
 | fb_pole (project, stretch; second review, case 1) | >= 60 MHz | 37.9 | 34.0 | sf_hot | schematic | missed, printed; phase margin holds with it |
 
 The block budgets of the architecture that the schematic misses (fb pole, string capacitance, GBW
-spread, gm1, white noise and 1/f corner of the first stage, slew) stand in signoff/pending with their
+spread, gm1, gm2, white noise and 1/f corner of the first stage, slew) stand in signoff/pending with their
 figures; design failures and their fixes are in docs/design-notes.md; the review findings are in
 docs/review.md.
 
