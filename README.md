@@ -102,8 +102,8 @@ The make targets:
 
 While designing: `signoff sim signoff/refbuf.toml BENCH --corner tt` prints one bench at one corner.
 
-A whole `.ci/run` on a clean clone with an empty HOME took 363 s (about 6 minutes) on 8 cores on
-2026-12-25, of which `signoff run` took about 5.8 minutes and 35 CPU-minutes; on 2 cores expect
+A whole `.ci/run` on a clean clone with an empty HOME took 324 s (about 5.5 minutes) on 8 cores on
+2026-12-25, of which `signoff run`'s spec check took 321 s; on 2 cores expect
 about four times as long.
 
 ## Tools it needs
