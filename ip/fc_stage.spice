@@ -24,8 +24,8 @@ XM2 fb2 inn ntail ntail sg13_hv_pmos w=80u l=1u ng=8
 * local long-L diode (XMB7), not from vbn: at L=2u their flicker noise set the 1/f corner at ~120 kHz
 * (a .noise run: the sinks gave most of the output noise at 10 kHz). W/L = 4 at L=8u keeps the unit's
 * current density (same V_ov, same gm ~0.18 mS) with 16x the gate area.
-XM3 fa nsb avss avss sg13_hv_nmos w=32u l=8u ng=4
-XM4 fb2 nsb avss avss sg13_hv_nmos w=32u l=8u ng=4
+XM3 fa nsb avss avss sg13_hv_nmos w=96u l=8u ng=8
+XM4 fb2 nsb avss avss sg13_hv_nmos w=96u l=8u ng=8
 * NMOS cascodes: 15 uA; L=1u for r_o, W=10u so that the folding-node pole (gm ~ 0.2 mS over
 * ~0.25 pF of pair drain, sink drain and its own source) sits above 100 MHz.
 XM5 out vcn fa avss sg13_hv_nmos w=20u l=1u ng=4
@@ -41,14 +41,14 @@ XM10 nm vcp pb avdd sg13_hv_pmos w=8u l=0.5u ng=2
 * a diode at the output driver's length (XMB5, L=0.7u like cs_output's XMN, 5 uA in 40u: about a
 * seventh of the driver's density, so its V_GS sits below V_GS2) under a cascode-like diode (XMB2). The folding nodes then sit ~0.15-0.2 V below out, so
 * the cascodes stay saturated at ff_hot, where V_GS2 (= out) is lowest, and the sinks get what is left.
-XMB1 vcn vbp avdd avdd sg13_hv_pmos w=2u l=2u
+XMB1 vcn vbp avdd avdd sg13_hv_pmos w=1u l=2u
 XMB2 vcn vcn nr avss sg13_hv_nmos w=40u l=1u ng=2
 XMB5 nr nr avss avss sg13_hv_nmos w=40u l=0.7u ng=4
 * Sink bias, follows AVSS: 5 uA (half unit of vbp) into a diode of the unit's density at L=8u.
 XMB6 nsb vbp avdd avdd sg13_hv_pmos w=2u l=2u
-XMB7 nsb nsb avss avss sg13_hv_nmos w=4u l=8u
+XMB7 nsb nsb avss avss sg13_hv_nmos w=12u l=8u
 * vcp follows AVDD: a 5 uA NMOS (half unit of vbn) out of a PMOS diode of low W/L, so the top
 * mirror devices keep ~0.3 V of V_SD.
 XMB3 vcp vbn avss avss sg13_hv_nmos w=1u l=2u
-XMB4 vcp vcp avdd avdd sg13_hv_pmos w=1u l=4u
+XMB4 vcp vcp avdd avdd sg13_hv_pmos w=2u l=4u
 .ends fc_stage

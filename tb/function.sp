@@ -19,8 +19,9 @@ meas tran vout_op avg v(vout) from=6u to=8u
 if (vout_op < 1.46 | vout_op > 1.54)
   echo "Error: operating point: VOUT = $&vout_op V at code 32, outside 1.46..1.54 V"
 end
-meas tran vout_err_v avg v(vout) from=6u to=8u
-let vout_err_mv = abs(vout_err_v - 1.5)*1e3
+meas tran vout_quiet avg v(vout) from=6u to=8u
+meas tran vout_burst avg v(vout) from=8u to=10u
+let vout_err_mv = max(abs(vout_quiet - 1.5), abs(vout_burst - 1.5))*1e3
 meas tran vmax max v(vout) from=8u to=10.2u
 meas tran vmin min v(vout) from=8u to=10.2u
 meas tran vfmax max v(vfar) from=8u to=10.2u
@@ -29,8 +30,10 @@ meas tran avdd_min min v(xb.avdd) from=8u to=10.2u
 meas tran avdd_max max v(xb.avdd) from=8u to=10.2u
 let ripple_uvpp = (vmax - vmin)*1e6
 let ripple_far_uvpp = (vfmax - vfmin)*1e6
+let peak_uv = max(vmax - vout_quiet, vout_quiet - vmin)*1e6
+let peak_far_uv = max(vfmax - vout_quiet, vout_quiet - vfmin)*1e6
 let avdd_ripple_mvpp = (avdd_max - avdd_min)*1e3
-print vout_err_mv ripple_uvpp ripple_far_uvpp avdd_ripple_mvpp
+print vout_err_mv ripple_uvpp ripple_far_uvpp peak_uv peak_far_uv avdd_ripple_mvpp
 * the trim span from operating points at the two end codes (aggressor gates at 0 V at t = 0)
 alterparam code=0
 reset
