@@ -1,3 +1,6 @@
+.include ztc_bias.spice
+.include fc_stage.spice
+.include cs_output.spice
 * refbuf_core -- the drawn core: ZTC bias, folded-cascode first stage, common-source output stage.
 * Ports: avdd avss inp inn vout. VOUT rises with inp (DR-1): fc_stage's out falls as inp rises and
 * cs_output inverts. The core is loaded by fb_trim and the line at the level above (refbuf).

@@ -1,0 +1,31 @@
+open-loop gain of the core alone
+.include ip/fb_trim.spice
+.include tb/fixtures.spice
+
+VSUP vsup 0 DC {vdd}
+VREF vsrc 0 DC 1.0 AC 1
+XPKG vsup avdd fx_pkg
+XRS vsrc vin 0 fx_rs
+XTRIM vsup t5 t4 t3 t2 t1 t0 0 fx_trim code=32
+XCORE avdd 0 vin inn vout refbuf_core
+XFB avdd 0 vout fb t5 t4 t3 t2 t1 t0 fb_trim
+XLINE vout vfar 0 fx_line
+
+* dc feedback only: the loop opens above a few nanohertz
+RDC fb inn 1g
+CDC inn 0 1
+
+.control
+op
+let vout_op = v(vout)
+if (vout_op < 1.46 | vout_op > 1.54)
+  echo "Error: operating point: VOUT = $&vout_op V at code 32, outside 1.46..1.54 V"
+end
+ac dec 10 0.1 100meg
+let gain_db = db(v(vout)/(v(vin) - v(inn)))
+meas ac a0_db find gain_db at=0.1
+meas ac f3db_hz when gain_db=a0_db-3 fall=1
+let vout_op = op1.vout_op
+print vout_op
+.endc
+.end
