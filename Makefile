@@ -1,27 +1,28 @@
-# nepheline-refbuf: every way of running the macro's benches, its trim procedure and its tests.
-# Benches run through signoff (the project's sign-off command): `signoff sim` prints one bench at one
-# corner; `signoff run` is the whole sign-off, whose last line SIGNOFF PASS alone is signed off.
-
 CONFIG  := signoff/refbuf.toml
-BENCHES := function startup supply loop psrr settle noise bias ratio trim
+BENCHES := function startup supply loop psrr settle noise bias ratio margin trim
 PYTHON  ?= python3
+JOBS    ?= $(shell nproc)
 
-.PHONY: typical corners mismatch trim test check netlists layout yield clean
+.PHONY: typical corners mismatch crossings trim test check netlists layout rules yield clean
 
-# The whole buffer on transistors at the typical corner: every bench, no mismatch samples.
+# every bench at tt in one run, then the results table
 typical:
-	@set -e; for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt --samples 0; done
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/typical
+	@cat build/typical/spec/table.md
 
-# The slow, fast and slow-NMOS/fast-PMOS corners of the locked limits, every bench.
 corners:
-	@set -e; for c in ss_cold ff_hot sf_hot; do for b in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$b --corner $$c --samples 0; done; done
+	signoff sim $(CONFIG) $(BENCHES) --corner ss_cold,ff_hot,sf_hot --samples 0 -j $(JOBS) --out build/corners
+	@cat build/corners/spec/table.md
 
-# Fixed-seed mismatch samples at typical, on the benches whose rows ask for them.
 mismatch:
-	@set -e; for b in psrr trim; do signoff sim $(CONFIG) $$b --corner tt; done
+	signoff sim $(CONFIG) psrr trim --corner tt -j $(JOBS) --out build/mismatch
+	@cat build/mismatch/spec/table.md
 
-# The product trim procedure on tester readings: make trim MEAS=codes.csv
+# crossings of process, supply, temperature and passives; not part of CI
+crossings:
+	signoff run tb/crossings.toml --only spec -j $(JOBS) --out build/crossings
+	@cat build/crossings/spec/table.md
+
 trim:
 	@test -n "$(MEAS)" || { echo "make trim: give the readings, MEAS=codes.csv" >&2; exit 2; }
 	$(PYTHON) -m refbuf.trim $(MEAS)
@@ -29,22 +30,25 @@ trim:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Generated netlists, rebuilt from their generators (signoff compares them with the committed ones).
 netlists:
 	@mkdir -p build/gen
 	$(PYTHON) ip/gen_fb_trim.py > build/gen/fb_trim.spice
 
-# The sign-off of every configuration in signoff/ (what CI runs), after building from source.
-check: netlists
-	@mkdir -p build; set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' ; done
-
 layout:
-	@echo "make layout: the core's layout script (layout/refbuf_core.py) is not built yet; see signoff/pending" >&2; exit 1
+	$(PYTHON) layout/refbuf_core.py
+
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/refbuf_core.gds
+
+# what CI runs: build from source, sign off every configuration, measure the two rules
+check: netlists layout
+	@mkdir -p build; set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c -j $(JOBS) | tee build/signoff-$$(basename $$c .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' ; done
+	$(PYTHON) layout/rules.py build/gds/refbuf_core.gds
 
 yield:
-	@echo "make yield: the model and its yield run (refbuf/model.py, refbuf/yield_.py) are not built yet; see signoff/pending" >&2; exit 1
+	@echo "make yield: the model and its yield run are not built yet; see signoff/pending" >&2; exit 1
 
 clean:
 	rm -rf build

@@ -1,7 +1,9 @@
 import os
 import sys
 
-_lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+_klayout = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
+TECH = os.path.join(_klayout, "tech")
+_lib = os.path.join(_klayout, "python")
 sys.path += [_lib, os.path.join(_lib, "pycell4klayout-api/source/python")]
 
 import klayout.db as db

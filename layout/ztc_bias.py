@@ -1,0 +1,214 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import kit
+from kit import rect, via
+from cs_output import mos, pad, tap
+
+NMOS_TOP = 10.5
+PMOS_BOTTOM = 16.5
+# channel tracks from the top; where a pmos and an nmos pin share an x, the pmos net is higher
+TRACKS = ["vbn", "vbp", "vcp", "nc", "na", "ns", "nx"]
+RING = (31.6, 0.5, 42.7, 24.3)
+SEGMENT_PITCH = 0.9
+SEGMENTS = 56
+EXTBLOCK = (111, 0)
+
+
+def bridge(cell, x1, y1, x2, y2):
+    """Activ, pSD and Metal1 across the gap between two ptap1 pieces."""
+    rect(cell, "Activ", x1, y1, x2, y2)
+    rect(cell, "pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    rect(cell, "Metal1", x1, y1, x2, y2)
+
+
+def ring(cell, x1, y1, x2, y2, width=1.0, gap=0.3):
+    """A closed ptap1 ring. Abutted pieces would put contacts 0.16 um apart across
+    the seam, so the sides stop short of the ends and are bridged."""
+    tap(cell, "ptap1", x1, y1, x2, y1 + width)
+    tap(cell, "ptap1", x1, y2 - width, x2, y2)
+    for left in (x1, x2 - width):
+        tap(cell, "ptap1", left, y1 + width + gap, left + width, y2 - width - gap)
+        bridge(cell, left, y1 + width, left + width, y1 + width + gap)
+        bridge(cell, left, y2 - width - gap, left + width, y2 - width)
+
+
+def draw(layout, labels=True):
+    cell = layout.create_cell("ztc_bias")
+    ports = {}
+    track = {net: PMOS_BOTTOM - 1.2 - 0.6 * i for i, net in enumerate(TRACKS)}
+    span = {net: [] for net in TRACKS}
+
+    def stub(x, y, net):
+        rect(cell, "Metal1", x - 0.1, min(y, track[net]), x + 0.1, max(y, track[net]))
+        via(cell, x, track[net], "Metal1", "Metal2")
+        span[net].append(x)
+
+    def riser(x, net, y):
+        rect(cell, "Metal2", x - 0.15, min(y, track[net]), x + 0.15, max(y, track[net]))
+        span[net].append(x)
+
+    def link(x1, x2, y, *strips):
+        rect(cell, "Metal1", x1 - 0.1, y - 0.15, x2 + 0.1, y + 0.15)
+        edge = PMOS_BOTTOM if y > NMOS_TOP + 1 else NMOS_TOP
+        for x in strips:
+            rect(cell, "Metal1", x - 0.1, min(y, edge), x + 0.1, max(y, edge))
+
+    # pmos row, gates to the channel below
+    xp5b, gate_5b, bar = mos(cell, "pmosHV", 2.0, PMOS_BOTTOM, 2, 2)
+    xp5a, gates_5a, _ = mos(cell, "pmosHV", 7.8, PMOS_BOTTOM, 8, 2, ng=2)
+    xp3c, gate_3c, _ = mos(cell, "pmosHV", 13.9, PMOS_BOTTOM, 4, 2)
+    xp3, gate_3, _ = mos(cell, "pmosHV", 17.5, PMOS_BOTTOM, 4, 2)
+    xp4, gate_4, _ = mos(cell, "pmosHV", 21.1, PMOS_BOTTOM, 4, 2)
+    xp2, gate_2, _ = mos(cell, "pmosHV", 34.0, PMOS_BOTTOM, 4, 2)
+    xp1, gate_1, _ = mos(cell, "pmosHV", 37.6, PMOS_BOTTOM, 4, 2)
+
+    link(xp5b[0], gate_5b[0], bar)
+    stub(xp5b[0], PMOS_BOTTOM, "vcp")
+    link(xp5b[1], gates_5a[0], bar, xp5b[1], xp5a[1])
+    stub(xp3c[0], PMOS_BOTTOM, "vbn")
+    stub(gate_3c[0], bar, "vcp")
+    link(xp3c[1], xp3[0], bar, xp3c[1], xp3[0])
+    stub(gate_3[0], bar, "nc")
+    link(gate_4[0], xp4[1], bar)
+    stub(xp4[1], PMOS_BOTTOM, "vbp")
+    stub(gate_2[0], bar, "nc")
+    link(xp1[0], gate_1[0], bar)
+    stub(xp1[0], PMOS_BOTTOM, "nc")
+
+    # nmos row, tops aligned, gates to the channel above
+    xs3, gate_s3, bar = mos(cell, "nmosHV", 11.18, NMOS_TOP - 1, 1, 1, gate="top")
+    xs2, gate_s2, _ = mos(cell, "nmosHV", 13.76, NMOS_TOP - 2, 2, 2, gate="top")
+    xn5, gate_n5, _ = mos(cell, "nmosHV", 17.34, NMOS_TOP - 1, 1, 2, gate="top")
+    xn4c, gate_4c, _ = mos(cell, "nmosHV", 20.92, NMOS_TOP - 2, 2, 2, gate="top")
+    xn4, gate_n4, _ = mos(cell, "nmosHV", 24.5, NMOS_TOP - 2, 2, 2, gate="top")
+    xn3, gate_n3, _ = mos(cell, "nmosHV", 28.08, NMOS_TOP - 2, 2, 2, gate="top")
+    xm1, gate_m1, _ = mos(cell, "nmosHV", 34.0, NMOS_TOP - 2, 2, 2, gate="top")
+    xm2, gate_m2, _ = mos(cell, "nmosHV", 37.6, NMOS_TOP - 8, 8, 2, gate="top")
+
+    stub(xs3[0], NMOS_TOP, "na")
+    stub(gate_s3[0], bar, "ns")
+    stub(gate_s2[0], bar, "nx")
+    stub(xs2[1], NMOS_TOP, "ns")
+    stub(gate_n5[0], bar, "nx")
+    stub(xn5[1], NMOS_TOP, "vcp")
+    stub(xn4c[0], NMOS_TOP, "vbp")
+    stub(gate_4c[0], bar, "na")
+    link(xn4c[1], xn4[0], bar, xn4c[1], xn4[0])
+    stub(gate_n4[0], bar, "vbn")
+    link(xn3[0], gate_n3[0], bar)
+    stub(xn3[0], NMOS_TOP, "vbn")
+    stub(gate_m1[0], bar, "nx")
+    stub(xm2[0], NMOS_TOP, "nx")
+    stub(gate_m2[0], bar, "na")
+    stub(xm2[1], NMOS_TOP, "nc")
+
+    # drains shared across the channel: na in the core, avdd to XS3
+    rect(cell, "Metal1", xm1[1] - 0.1, NMOS_TOP, xm1[1] + 0.1, PMOS_BOTTOM)
+    via(cell, xm1[1], track["na"], "Metal1", "Metal2")
+    span["na"].append(xm1[1])
+    rect(cell, "Metal1", xs3[1] - 0.1, NMOS_TOP, xs3[1] + 0.1, PMOS_BOTTOM)
+
+    # substrate rail, core guard ring
+    x1, y1, x2, y2 = RING
+    tap(cell, "ptap1", 0.5, y1, x1 - 0.3, y1 + 1.0)
+    bridge(cell, x1 - 0.3, y1, x1, y1 + 1.0)
+    ring(cell, x1, y1, x2, y2)
+    for source in (xs2[0], xn5[0], xn4[1], xn3[1], xm1[0]):
+        rect(cell, "Metal1", source - 0.1, y1 + 1.0, source + 0.1, NMOS_TOP - 1)
+    rect(cell, "ThickGateOx", 0.0, y1 - 0.27, x2 + 0.27, y2 + 0.3)
+
+    # n-wells: n5 alone, the outer pmos, the core mirror
+    for left, right in ((2.0, 4.68), (7.8, 23.78), (34.0, 40.28)):
+        tap(cell, "ntap1", left, 21.0, right, 22.0)
+        rect(cell, "NWell", left - 0.62, PMOS_BOTTOM - 0.62, right + 0.62, 22.62)
+    for source in (xp5b[1], xp5a[0], xp5a[2], xp3[1], xp4[0], xp2[0], xp1[1]):
+        rect(cell, "Metal1", source - 0.1, PMOS_BOTTOM + 2, source + 0.1, 21.0)
+
+    # start-up pull-up XS1, gate to the ring, its own tap row above
+    ys = 25.6
+    xs1 = kit.device(layout, "pmosHV", w="0.3u", l="50u", ng=1)
+    kit.place(cell, xs1, 0.8, ys)
+    rect(cell, "GatPoly", 35.85, ys - 0.6, 36.15, ys - 0.18)
+    via(cell, 36.0, ys - 0.45, "GatPoly", "Metal1")
+    rect(cell, "Metal1", 35.9, y2, 36.1, ys - 0.4)
+    tap(cell, "ntap1", 0.8, 26.4, 53.6, 27.4)
+    rect(cell, "NWell", 0.18, 24.92, 54.22, 28.02)
+    rect(cell, "ThickGateOx", 0.0, y2 + 0.3, 54.3, 27.7)
+    rect(cell, "Metal1", 51.23, ys + 0.3, 51.43, 26.4)
+    # the 0.3u drain strip and one via are under the Metal1 minimum area
+    rect(cell, "Metal1", 0.8, ys - 0.1, 1.1, ys + 0.4)
+    via(cell, 0.95, ys + 0.15, "Metal1", "Metal2")
+    riser(0.95, "ns", ys + 0.15)
+
+    # avdd: outer rail and core tap up to the XS1 tap row
+    for x, y in ((8.6, 21.5), (39.5, 21.5)):
+        via(cell, x, y, "Metal1", "Metal2")
+        via(cell, x, 26.9, "Metal1", "Metal2")
+        rect(cell, "Metal2", x - 0.15, y, x + 0.15, 26.9)
+
+    # reference resistor: two rows of 56 equal segments in series
+    rppd = kit.device(layout, "rppd", w="0.5u", l="1.5u", b=0)
+    x0 = 43.7
+    rows = (5.8, 2.6)
+    last = x0 + (SEGMENTS - 1) * SEGMENT_PITCH
+    for row, y in enumerate(rows):
+        for k in range(SEGMENTS):
+            kit.place(cell, rppd, x0 + k * SEGMENT_PITCH, y)
+        # neighbours' pSD and EXTBlock leave 0.04 um slivers, so one cover spans the row
+        rect(cell, "pSD", x0 - 0.18, y - 0.61, last + 0.68, y + 2.11)
+        cover = kit.db.DBox(x0 - 0.2, y - 0.61, last + 0.7, y + 2.11)
+        cell.shapes(layout.layer(*EXTBLOCK)).insert(cover)
+        for k in range(SEGMENTS - 1):
+            high = (k % 2 == 1) if row == 0 else (k % 2 == 0)
+            head = y + 1.63 if high else y - 0.43
+            rect(cell, "Metal1", x0 + k * SEGMENT_PITCH + 0.02, head,
+                 x0 + (k + 1) * SEGMENT_PITCH + 0.48, head + 0.3)
+    rect(cell, "Metal1", last + 0.02, rows[0] + 1.63, last + 1.1, rows[0] + 1.93)
+    rect(cell, "Metal1", last + 0.8, rows[1] - 0.43, last + 1.1, rows[0] + 1.93)
+    rect(cell, "Metal1", last + 0.02, rows[1] - 0.43, last + 1.1, rows[1] - 0.13)
+    rect(cell, "Metal1", x0 + 0.02, y1 + 1.0, x0 + 0.48, rows[1] - 0.13)
+    stub(x0 + 0.25, rows[0] + 1.93, "nx")
+    tap(cell, "ptap1", x2 + 0.6, y1, last + 1.5, y1 + 1.0)
+    rect(cell, "Metal1", x2, y1, x2 + 0.6, y1 + 1.0)
+
+    # decoupling caps: vbn to avss on the left, vbp to avdd on the right
+    plate = 28.8
+    kit.place(cell, kit.device(layout, "cmim", w="45u", l="45u"), 0.9, plate + 0.6)
+    kit.place(cell, kit.device(layout, "cmim", w="45u", l="45u"), 48.3, plate + 0.6)
+    for x, net in ((26.5, "vbn"), (50.0, "vbp")):
+        riser(x, net, 27.5)
+        via(cell, x, 27.5, "Metal2", "TopMetal1", 2, 2)
+        rect(cell, "TopMetal1", x - 0.82, 26.68, x + 0.82, plate + 1.5)
+    via(cell, 33.2, y2 - 0.5, "Metal1", "Metal2")
+    rect(cell, "Metal2", 33.05, y2 - 0.5, 33.35, 27.5)
+    via(cell, 33.2, 27.5, "Metal2", "Metal5", 2, 2)
+    rect(cell, "Metal5", 32.85, 27.2, 33.55, plate + 0.1)
+    via(cell, 53.0, 26.9, "Metal1", "Metal5", 2, 2)
+    rect(cell, "Metal5", 52.65, 26.6, 53.35, plate + 0.1)
+
+    # channel tracks
+    for net, xs in span.items():
+        rect(cell, "Metal2", min(xs) - 0.2, track[net] - 0.15, max(xs) + 0.2, track[net] + 0.15)
+
+    # ports
+    ports["avss"] = [pad(cell, 2.0, 1.0), pad(cell, last, 1.0)]
+    ports["avdd"] = [pad(cell, 3.0, 26.9)]
+    ports["vbn"] = pad(cell, 26.5, 23.5, "Metal2")
+    ports["vbp"] = pad(cell, 50.0, 20.0, "Metal2")
+
+    if labels:
+        for name, where in ports.items():
+            for x, y in where if isinstance(where, list) else [where]:
+                kit.label(cell, name, "Metal3", x, y)
+    return cell, ports
+
+
+if __name__ == "__main__":
+    layout = kit.new_layout()
+    cell, ports = draw(layout)
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write("build/gds/ztc_bias.gds")
+    print(cell.dbbox(), ports)
