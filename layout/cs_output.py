@@ -4,40 +4,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import kit
-from kit import rect, via
-
-
-def mos(cell, kind, x, y, w, l, ng=1, gate="bottom"):
-    """An HV MOS with its Activ corner at (x, y), gates strapped in GatPoly on one side.
-
-    The Metal1 bar runs from the first poly contact to the last only, so that strips
-    of a single finger can pass it. Returns the strip and gate centres and the bar's y.
-    """
-    device = kit.device(cell.layout(), kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
-    kit.place(cell, device, x, y)
-    height = w / ng
-    fingers = [box for box in kit.shapes_of(device, "GatPoly") if box.height() > height]
-    strips = [x + box.center().x for box in kit.shapes_of(device, "Metal1")]
-    gates = [x + box.center().x for box in fingers]
-    bar = y - 0.38 if gate == "bottom" else y + height + 0.38
-    rect(cell, "GatPoly", x + fingers[0].left, bar - 0.2, x + fingers[-1].right, bar + 0.2)
-    for centre in gates:
-        via(cell, centre, bar, "GatPoly", "Metal1")
-    rect(cell, "Metal1", gates[0] - 0.18, bar - 0.15, gates[-1] + 0.18, bar + 0.15)
-    return strips, gates, bar
-
-
-def pad(cell, x, y, bottom="Metal1"):
-    """A port pad: via stack from Metal1 or Metal2 up to 1.1 x 1.0 um of Metal3."""
-    via(cell, x, y, bottom, "Metal3", 3, 3)
-    return (round(x, 3), round(y, 3))
-
-
-def tap(cell, kind, x1, y1, x2, y2):
-    """ptap1 or ntap1 filling a box, covered by a Metal1 bar of the same size."""
-    device = kit.device(cell.layout(), kind, w=f"{x2 - x1:g}u", l=f"{y2 - y1:g}u")
-    kit.place(cell, device, x1, y1)
-    rect(cell, "Metal1", x1, y1, x2, y2)
+from kit import mos, pad, rect, tap, via
 
 
 def draw(layout, labels=True):
@@ -46,8 +13,9 @@ def draw(layout, labels=True):
 
     # driver, 28 fingers of 10u; sources down to the tie, drains to a metal2 bar
     x0, yn = 3.5, 2.8
-    tap(cell, "ptap1", 0.5, 0.8, 47.0, 1.8)
-    strips, driver_gates, in_bar = mos(cell, "nmosHV", x0, yn, 280, 0.7, ng=28, gate="top")
+    tap(cell, "p", 0.5, 0.8, 47.0, 1.8)
+    strips, driver_gates, in_bar = mos(cell, "nmosHV", x0, yn, 280, 0.7, ng=28,
+                                          metal="contacts")
     for source in strips[0::2]:
         rect(cell, "Metal1", source - 0.08, 1.8, source + 0.08, yn)
     for drain in strips[1::2]:
@@ -56,10 +24,11 @@ def draw(layout, labels=True):
 
     # load, 16 fingers of 9.5u in one n-well tied at the top
     yp = yn + 11.4
-    strips, load_gates, vbp_bar = mos(cell, "pmosHV", x0, yp, 152, 2, ng=16, gate="bottom")
+    strips, load_gates, vbp_bar = mos(cell, "pmosHV", x0, yp, 152, 2, ng=16, gate="bottom",
+                                        metal="contacts")
     top = yp + 9.5
     rect(cell, "NWell", x0 - 0.62, yp - 0.62, strips[-1] + 0.85, top + 2.2)
-    tap(cell, "ntap1", x0, top + 0.9, strips[-1] + 0.23, top + 1.9)
+    tap(cell, "n", x0, top + 0.9, strips[-1] + 0.23, top + 1.9)
     for source in strips[0::2]:
         rect(cell, "Metal1", source - 0.08, top, source + 0.08, top + 0.9)
     for drain in strips[1::2]:
@@ -93,20 +62,14 @@ def draw(layout, labels=True):
 
     # bias and supply pads
     rect(cell, "Metal1", 0.15, vbp_bar - 0.15, load_gates[0], vbp_bar + 0.15)
-    ports["vbp"] = pad(cell, 0.7, vbp_bar)
-    ports["avss"] = [pad(cell, 1.2, 1.3), pad(cell, 45.0, 1.3)]
-    ports["avdd"] = [pad(cell, 6.0, top + 1.4)]
+    ports["vbp"] = pad(cell, 0.7, vbp_bar, "Metal1")
+    ports["avss"] = [pad(cell, 1.2, 1.3, "Metal1"), pad(cell, 45.0, 1.3, "Metal1")]
+    ports["avdd"] = [pad(cell, 6.0, top + 1.4, "Metal1")]
 
     if labels:
-        for name, where in ports.items():
-            for x, y in where if isinstance(where, list) else [where]:
-                kit.label(cell, name, "Metal3", x, y)
+        kit.label_ports(cell, ports)
     return cell, ports
 
 
 if __name__ == "__main__":
-    layout = kit.new_layout()
-    cell, ports = draw(layout)
-    os.makedirs("build/gds", exist_ok=True)
-    layout.write("build/gds/cs_output.gds")
-    print(cell.dbbox(), ports)
+    kit.write_block(draw)

@@ -4,62 +4,11 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import kit
-from kit import rect, via
+from kit import mos, pad, rect, ring, tap, via
 
 WIDTH, HEIGHT = 83.2, 63.2
 TRACK = 0.36
 TRUNKS = {"fa": 36.97, "fb2": 37.67}
-
-
-def mos(cell, kind, x, y, w, l, ng=1, gate="top", bar=0.38, contacts=True):
-    """Place an HV MOS with its Activ corner at (x, y), gates strapped on one side.
-
-    The poly strap always runs over every finger; with contacts it also gets a
-    poly contact on each finger and a Metal1 bar 0.3 um high. Returns the x of
-    the Metal1 strips, left to right, and the height of the bar.
-    """
-    device = kit.device(cell.layout(), kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
-    height = w / ng
-    if gate == "top":
-        kit.place(cell, device, x, y)
-        edge, bar_y = y + height + 0.18, y + height + bar
-    else:
-        kit.place(cell, device, x, y + height, 0, True)
-        edge, bar_y = y - 0.18, y - bar
-    fingers = [box for box in kit.shapes_of(device, "GatPoly") if box.height() > height]
-    strips = sorted(x + box.center().x for box in kit.shapes_of(device, "Metal1"))
-    left, right = x + fingers[0].left, x + fingers[-1].right
-    far = bar_y + 0.2 if gate == "top" else bar_y - 0.2
-    rect(cell, "GatPoly", left, edge, right, far)
-    if contacts:
-        for finger in fingers:
-            via(cell, x + finger.center().x, bar_y, "GatPoly", "Metal1")
-        rect(cell, "Metal1", left, bar_y - 0.15, right, bar_y + 0.15)
-    return strips, bar_y
-
-
-def tap(cell, kind, x1, y1, x2, y2):
-    """A p+ (substrate) or n+ (well) tie strip with one row of contacts and Metal1 over it."""
-    rect(cell, "Activ", x1, y1, x2, y2)
-    rect(cell, "Metal1", x1, y1, x2, y2)
-    if kind == "p":
-        rect(cell, "pSD", x1 - 0.05, y1 - 0.05, x2 + 0.05, y2 + 0.05)
-    along = x2 - x1 >= y2 - y1
-    start, stop = (x1, x2) if along else (y1, y2)
-    count = int((stop - start - 0.56) / 0.36) + 1
-    first = (start + stop) / 2 - (count - 1) * 0.18
-    middle = (y1 + y2) / 2 if along else (x1 + x2) / 2
-    for index in range(count):
-        c = first + index * 0.36
-        cx, cy = (c, middle) if along else (middle, c)
-        rect(cell, "Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
-
-
-def ring(cell, kind, x1, y1, x2, y2, width=0.6):
-    tap(cell, kind, x1, y1, x2, y1 + width)
-    tap(cell, kind, x1, y2 - width, x2, y2)
-    tap(cell, kind, x1, y1 + width, x1 + width, y2 - width)
-    tap(cell, kind, x2 - width, y1 + width, x2, y2 - width)
 
 
 def v1(cell, x, y):
@@ -74,22 +23,16 @@ def m2(cell, x1, x2, y, width=TRACK):
     rect(cell, "Metal2", x1, y - width / 2, x2, y + width / 2)
 
 
-def pad(cell, x, y, bottom="Metal2"):
-    """A port pad: via stack up to 1.11 x 1.02 um of Metal3."""
-    via(cell, x, y, bottom, "Metal3", 3, 3)
-    return (round(x, 3), round(y, 3))
-
-
 def sinks(cell):
     """Folding sinks XM3 (a) / XM4 (b), two rows facing a shared nsb strap, XMB7 at the end."""
     x_rows = [1.5, 19.16, 38.42, 56.08]
     low, high = 1.6, 14.4
 
     # substrate ties, open at the tail trunks
-    tap(cell, "p", 0.3, 0.4, 82.7, 1.0)
-    tap(cell, "p", 0.3, 1.0, 0.9, 27.0)
-    tap(cell, "p", 0.3, 27.0, 36.45, 27.6)
-    tap(cell, "p", 38.3, 27.0, 74.0, 27.6)
+    tap(cell, "p", 0.3, 0.4, 82.7, 1.0, pcell=False)
+    tap(cell, "p", 0.3, 1.0, 0.9, 27.0, pcell=False)
+    tap(cell, "p", 0.3, 27.0, 36.45, 27.6, pcell=False)
+    tap(cell, "p", 38.3, 27.0, 74.0, 27.6, pcell=False)
     v1(cell, 36.1, 27.3)
     v1(cell, 38.65, 27.3)
     m2(cell, 35.9, 38.85, 27.3)
@@ -99,15 +42,15 @@ def sinks(cell):
     drains = {key: [] for key in tracks}
     for row, (y, gate, order) in enumerate([(low, "top", "abab"), (high, "bottom", "baba")]):
         for x, name in zip(x_rows, order):
-            strips, _ = mos(cell, "nmosHV", x, y, 24, 8, ng=2, gate=gate, bar=0.4,
-                            contacts=row == 0)
+            strips, _, _ = mos(cell, "nmosHV", x, y, 24, 8, ng=2, gate=gate, bar=0.4,
+                               metal="full" if row == 0 else "")
             v1(cell, strips[1], tracks[name, row])
             drains[name, row].append(strips[1])
             for source in (strips[0], strips[2]):
                 m1(cell, source, *((1.0, low) if row == 0 else (high + 12, 27.0)), 0.16)
 
     # xmb7 diode, drain up into the strap
-    strips, bar_y = mos(cell, "nmosHV", 73.74, low, 12, 8, gate="top", bar=0.4)
+    strips, _, bar_y = mos(cell, "nmosHV", 73.74, low, 12, 8, gate="top", bar=0.4)
     m1(cell, strips[0], 1.0, low, 0.16)
     m1(cell, strips[1], low + 12, bar_y + 0.15, 0.16)
 
@@ -127,9 +70,9 @@ def sinks(cell):
 
 def pair(cell, px, py):
     """Input pair XM1 (a) / XM2 (b): d a b b a d over d b a a b d in one n-well on ntail."""
-    ring(cell, "p", px, py, px + 26.52, py + 31.3)
+    ring(cell, "p", px, py, px + 26.52, py + 31.3, 0.6, pcell=False)
     rect(cell, "NWell", px + 1.3, py + 1.3, px + 25.22, py + 30.0)
-    ring(cell, "n", px + 1.92, py + 1.92, px + 24.6, py + 29.38)
+    ring(cell, "n", px + 1.92, py + 1.92, px + 24.6, py + 29.38, 0.6, pcell=False)
 
     columns = [4.3, 6.58, 10.24, 13.9, 17.56, 21.22]
     rows = [(3.62, "top", "dabbad"), (17.68, "bottom", "dbaabd")]
@@ -145,12 +88,12 @@ def pair(cell, px, py):
         for x, name in zip(columns, order):
             x0, y0 = px + x, py + y
             if name == "d":
-                strips, bar_y = mos(cell, "pmosHV", x0, y0, 10, 1, gate=gate)
+                strips, _, bar_y = mos(cell, "pmosHV", x0, y0, 10, 1, gate=gate)
                 rect(cell, "Metal1", strips[0] - 0.08, bar_y - 0.15, strips[1] + 0.08, bar_y + 0.15)
                 for strip in strips:
                     m1(cell, strip, min(bus[row], bar_y), max(bus[row], bar_y), 0.16)
                 continue
-            strips, bar_y = mos(cell, "pmosHV", x0, y0, 20, 1, ng=2, gate=gate)
+            strips, _, bar_y = mos(cell, "pmosHV", x0, y0, 20, 1, ng=2, gate=gate)
             for source in (strips[0], strips[2]):
                 m1(cell, source, min(bus[row], y0), max(bus[row], y0 + 10), 0.16)
             v1(cell, strips[1], py + drain_y[name, row])
@@ -193,7 +136,7 @@ def cascodes(cell, y1):
     fa, fb2, out, nm = y1 + 0.8, y1 + 1.9, y1 + 3.0, y1 + 4.1
     ends = {}
     for x, name in zip(x_row, "abba"):
-        strips, bar_y = mos(cell, "nmosHV", x, y1, 10, 1, ng=2)
+        strips, _, bar_y = mos(cell, "nmosHV", x, y1, 10, 1, ng=2)
         for source in (strips[0], strips[2]):
             v1(cell, source, fa if name == "a" else fb2)
             ends.setdefault(name + "s", []).append(source)
@@ -204,25 +147,25 @@ def cascodes(cell, y1):
     # vcn diode xmb2 over nr diode xmb5, xmb3 pulls vcp
     y2 = y1 + 6.6
     top = y2 + 20.6
-    strips2, bar2 = mos(cell, "nmosHV", 21.6, y2, 40, 1, ng=2, gate="bottom")
+    strips2, _, bar2 = mos(cell, "nmosHV", 21.6, y2, 40, 1, ng=2, gate="bottom")
     for drain in strips2[1::2]:
         m1(cell, drain, bar2, y2, 0.16)
     for source in strips2[0::2]:
         v1(cell, source, y2 + 3.4)
     rect(cell, "Metal1", 22.2, bar_y, 22.5, bar2)
-    strips5, _ = mos(cell, "nmosHV", 25.26, y2, 40, 0.7, ng=4, gate="bottom")
+    strips5, _, _ = mos(cell, "nmosHV", 25.26, y2, 40, 0.7, ng=4, gate="bottom")
     for drain in strips5[1::2]:
         m1(cell, drain, bar2, y2, 0.16)
     for source in strips5[0::2]:
         m1(cell, source, y2 + 10, top, 0.16)
     v1(cell, strips5[1], y2 + 3.4)
     m2(cell, strips2[0] - 0.15, strips5[1] + 0.15, y2 + 3.4)
-    strips3, _ = mos(cell, "nmosHV", 33.24, y2, 1, 2, gate="bottom")
+    strips3, _, _ = mos(cell, "nmosHV", 33.24, y2, 1, 2, gate="bottom")
     m1(cell, strips3[0], y2 + 1, top, 0.16)
     m1(cell, strips3[1], y2 + 1, y2 + 2.05, 0.16)
     v1(cell, strips3[1], y2 + 1.9)
     v1(cell, 34.0, bar2)
-    tap(cell, "p", 21.3, top, 38.3, top + 0.6)
+    tap(cell, "p", 21.3, top, 38.3, top + 0.6, pcell=False)
     return {"fa": (fa, min(ends["as"])), "fb2": (fb2, min(ends["bs"])),
             "out": (out, max(ends["ad"])), "nm": (nm, max(ends["bd"])),
             "vcp": (y2 + 1.9, strips3[1]), "vcn": strips2[1], "vcn_y": y2 + 7.4,
@@ -231,7 +174,7 @@ def cascodes(cell, y1):
 
 def mirror(cell, y1):
     """PMOS cascode mirror: XM7 (a) / XM8 (b) over XM9 (a) / XM10 (b), a b a b, and XMB4."""
-    ring(cell, "n", 7.8, y1 - 3.8, 19.35, y1 + 10.9)
+    ring(cell, "n", 7.8, y1 - 3.8, 19.35, y1 + 10.9, 0.6, pcell=False)
     rect(cell, "NWell", 7.18, y1 - 4.42, 19.97, y1 + 11.52)
     rect(cell, "pSD", 8.82, y1 + 4.9, 17.7, y1 + 9.7)
     out, nm, supply = y1 + 3.0, y1 + 4.1, y1 + 7.3
@@ -239,8 +182,8 @@ def mirror(cell, y1):
     links = {"a": [], "b": []}
     for index, name in enumerate("abab"):
         x = 9.0 + 2.28 * index
-        top, _ = mos(cell, "pmosHV", x, y1 + 5.3, 4, 1)
-        cascode, bar_y = mos(cell, "pmosHV", x + 0.5, y1 + 0.5, 4, 0.5, gate="bottom", bar=0.4)
+        top, _, _ = mos(cell, "pmosHV", x, y1 + 5.3, 4, 1)
+        cascode, _, bar_y = mos(cell, "pmosHV", x + 0.5, y1 + 0.5, 4, 0.5, gate="bottom", bar=0.4)
         m1(cell, top[1], y1 + 4.5, y1 + 5.3, 0.16)
         v1(cell, top[0], supply)
         v1(cell, cascode[0], out if name == "a" else nm)
@@ -261,7 +204,7 @@ def mirror(cell, y1):
     v1(cell, 18.0, nm)
 
     # xmb4 diode under the cascodes, sharing their vcp strap
-    strips, _ = mos(cell, "pmosHV", 9.5, y1 - 2.3, 2, 4, bar=0.4)
+    strips, _, _ = mos(cell, "pmosHV", 9.5, y1 - 2.3, 2, 4, bar=0.4)
     m1(cell, strips[1], y1 - 0.3, bar_y + 0.15, 0.16)
     m1(cell, strips[0], y1 - 3.2, y1 - 2.3, 0.16)
     rect(cell, "Metal1", 9.84, bar_y - 0.15, 17.3, bar_y + 0.15)
@@ -271,9 +214,9 @@ def mirror(cell, y1):
 
 def tail(cell, y1, ntail):
     """Tail XMT with XMB1 and XMB6, all on vbp, in their own avdd n-well."""
-    ring(cell, "n", 66.12, y1 - 1.5, 79.9, y1 + 9.3)
+    ring(cell, "n", 66.12, y1 - 1.5, 79.9, y1 + 9.3, 0.6, pcell=False)
     rect(cell, "NWell", 65.5, y1 - 2.12, 80.52, y1 + 9.92)
-    strips, bar_y = mos(cell, "pmosHV", 67.32, y1, 20, 2, ng=4, bar=0.4)
+    strips, _, bar_y = mos(cell, "pmosHV", 67.32, y1, 20, 2, ng=4, bar=0.4)
     for source in strips[0::2]:
         m1(cell, source, y1 - 0.9, y1, 0.16)
     for drain in strips[1::2]:
@@ -286,8 +229,8 @@ def tail(cell, y1, ntail):
     rect(cell, "pSD", 68.32, y1 + 5.4, 74.64, y1 + 8.2)
     bias = {}
     for name, x, w in (("vcn", 68.5, 1), ("nsb", 71.78, 2)):
-        strips, _ = mos(cell, "pmosHV", x, y1 + 5.8, w, 2, gate="bottom", bar=0.4,
-                        contacts=False)
+        strips, _, _ = mos(cell, "pmosHV", x, y1 + 5.8, w, 2, gate="bottom", bar=0.4,
+                           metal="")
         m1(cell, strips[0], y1 + 5.8 + w, y1 + 8.7, 0.16)
         bias[name] = strips[1]
     v1(cell, bias["vcn"], y1 + 6.3)
@@ -346,30 +289,22 @@ def draw(layout, labels=True):
     rect(cell, "Metal1", 45.0, 27.6, 45.6, y_pair + 0.6)
 
     # ports
-
-    ports["avdd"] = [pad(cell, m["avdd"][0], top_avdd), pad(cell, 50.0, top_avdd),
-                     pad(cell, 74.0, top_avdd)]
+    ports["avdd"] = [pad(cell, m["avdd"][0], top_avdd, "Metal2"),
+                     pad(cell, 50.0, top_avdd, "Metal2"), pad(cell, 74.0, top_avdd, "Metal2")]
     ports["avss"] = [pad(cell, 12.0, 0.7, "Metal1"), pad(cell, 45.0, 0.7, "Metal1"),
                      pad(cell, 78.0, 0.7, "Metal1")]
-    ports["inp"] = pad(cell, *p["inp"])
-    ports["inn"] = pad(cell, *p["inn"])
-    ports["out"] = pad(cell, 20.6, c["out"][0])
+    ports["inp"] = pad(cell, *p["inp"], "Metal2")
+    ports["inn"] = pad(cell, *p["inn"], "Metal2")
+    ports["out"] = pad(cell, 20.6, c["out"][0], "Metal2")
     ports["vbp"] = pad(cell, *vbp, "Metal1")
-    ports["vbn"] = pad(cell, *c["vbn"])
+    ports["vbn"] = pad(cell, *c["vbn"], "Metal2")
     ports["ntail_tie"] = p["tie"]
     ports["ntail"] = p["tail"]
 
     if labels:
-        for name in ("avdd", "avss", "inp", "inn", "out", "vbp", "vbn"):
-            where = ports[name]
-            for x, y in where if isinstance(where, list) else [where]:
-                kit.label(cell, name, "Metal3", x, y)
+        kit.label_ports(cell, ports, skip=("ntail_tie", "ntail"))
     return cell, ports
 
 
 if __name__ == "__main__":
-    layout = kit.new_layout()
-    cell, ports = draw(layout)
-    os.makedirs("build/gds", exist_ok=True)
-    layout.write("build/gds/fc_stage.gds")
-    print(cell.dbbox(), ports)
+    kit.write_block(draw)

@@ -71,3 +71,99 @@ def shapes_of(cell, name):
     """Merged shapes of one layer of a cell and its children, in um boxes (for finding device pins)."""
     region = db.Region(cell.begin_shapes_rec(layer(cell.layout(), name))).merged()
     return [polygon.bbox().to_dtype(cell.layout().dbu) for polygon in region.each()]
+
+
+def mos(cell, kind, x, y, w, l, ng=1, gate="top", bar=0.38, metal="full"):
+    """An HV MOS with its Activ corner at (x, y), gates strapped in GatPoly bar um above or below.
+    metal "full" puts Metal1 over the whole strap, "contacts" only from the first poly contact to
+    the last (the strips of one finger can then pass it), "" none. Returns the strips' x, the
+    gates' x and the strap's y."""
+    transistor = device(cell.layout(), kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+    place(cell, transistor, x, y)
+    height = w / ng
+    fingers = sorted((box for box in shapes_of(transistor, "GatPoly") if box.height() > height),
+                     key=lambda box: box.left)
+    strips = sorted(x + box.center().x for box in shapes_of(transistor, "Metal1"))
+    gates = [x + box.center().x for box in fingers]
+    left, right = x + fingers[0].left, x + fingers[-1].right
+    if gate == "top":
+        strap = y + height + bar
+        rect(cell, "GatPoly", left, y + height + 0.18, right, strap + 0.2)
+    else:
+        strap = y - bar
+        rect(cell, "GatPoly", left, strap - 0.2, right, y - 0.18)
+    if metal:
+        for centre in gates:
+            via(cell, centre, strap, "GatPoly", "Metal1")
+        if metal == "contacts":
+            left, right = gates[0] - 0.18, gates[-1] + 0.18
+        rect(cell, "Metal1", left, strap - 0.15, right, strap + 0.15)
+    return strips, gates, strap
+
+
+def pad(cell, x, y, bottom):
+    """A port pad: a via stack from bottom up to about 1.1 x 1.0 um of Metal3."""
+    via(cell, x, y, bottom, "Metal3", 3, 3)
+    return (round(x, 3), round(y, 3))
+
+
+def tap(cell, kind, x1, y1, x2, y2, pcell=True):
+    """A p (substrate) or n (well) tie filling a box under Metal1. Without pcell it is drawn here
+    with one row of contacts, which also keeps out the nBuLay that ntap1 adds."""
+    rect(cell, "Metal1", x1, y1, x2, y2)
+    if pcell:
+        tie = device(cell.layout(), kind + "tap1", w=f"{x2 - x1:g}u", l=f"{y2 - y1:g}u")
+        place(cell, tie, x1, y1)
+        return
+    rect(cell, "Activ", x1, y1, x2, y2)
+    if kind == "p":
+        rect(cell, "pSD", x1 - 0.05, y1 - 0.05, x2 + 0.05, y2 + 0.05)
+    along = x2 - x1 >= y2 - y1
+    start, stop = (x1, x2) if along else (y1, y2)
+    count = int((stop - start - 0.56) / 0.36) + 1
+    first = (start + stop) / 2 - (count - 1) * 0.18
+    middle = (y1 + y2) / 2 if along else (x1 + x2) / 2
+    for index in range(count):
+        centre = first + index * 0.36
+        cx, cy = (centre, middle) if along else (middle, centre)
+        rect(cell, "Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+
+
+def bridge(cell, kind, x1, y1, x2, y2):
+    """Activ and Metal1 (and pSD on a p tie) across a gap between two tie pieces."""
+    rect(cell, "Activ", x1, y1, x2, y2)
+    if kind == "p":
+        rect(cell, "pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    rect(cell, "Metal1", x1, y1, x2, y2)
+
+
+def ring(cell, kind, x1, y1, x2, y2, width=1.0, pcell=True):
+    # abutted pcells would put contacts 0.16 um apart across a seam, so their sides stop short
+    # and are bridged
+    gap = 0.3 if pcell else 0.0
+    tap(cell, kind, x1, y1, x2, y1 + width, pcell)
+    tap(cell, kind, x1, y2 - width, x2, y2, pcell)
+    for left in (x1, x2 - width):
+        tap(cell, kind, left, y1 + width + gap, left + width, y2 - width - gap, pcell)
+        if gap:
+            bridge(cell, kind, left, y1 + width, left + width, y1 + width + gap)
+            bridge(cell, kind, left, y2 - width - gap, left + width, y2 - width)
+
+
+def points(where):
+    return where if isinstance(where, list) else [where]
+
+
+def label_ports(cell, ports, skip=()):
+    for name, where in ports.items():
+        if name not in skip:
+            for x, y in points(where):
+                label(cell, name, "Metal3", x, y)
+
+
+def write_block(draw):
+    layout = new_layout()
+    cell, ports = draw(layout)
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write(f"build/gds/{cell.name}.gds")
+    print(cell.dbbox(), ports)

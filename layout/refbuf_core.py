@@ -32,10 +32,6 @@ PORTS = ["avdd", "avss", "inp", "inn", "vout"]
 BELOW = ["avss"]
 
 
-def points(where):
-    return where if isinstance(where, list) else [where]
-
-
 def place_blocks(layout, top):
     placed, x = {}, 0.0
     for module in (ztc_bias, fc_stage, cs_output):
@@ -43,7 +39,7 @@ def place_blocks(layout, top):
         box = cell.dbbox()
         dx = x - box.left
         kit.place(top, cell, dx, -box.bottom)
-        placed[cell.name] = {name: [(px + dx, py - box.bottom) for px, py in points(where)]
+        placed[cell.name] = {name: [(px + dx, py - box.bottom) for px, py in kit.points(where)]
                              for name, where in ports.items()}
         x += box.width() + GAP
     return placed

@@ -4,8 +4,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import kit
-from kit import rect, via
-from cs_output import mos, pad, tap
+from kit import bridge, pad, rect, ring, tap, via
 
 NMOS_TOP = 10.5
 PMOS_BOTTOM = 16.5
@@ -15,24 +14,6 @@ RING = (31.6, 0.5, 42.7, 24.3)
 SEGMENT_PITCH = 0.9
 SEGMENTS = 56
 EXTBLOCK = (111, 0)
-
-
-def bridge(cell, x1, y1, x2, y2):
-    """Activ, pSD and Metal1 across the gap between two ptap1 pieces."""
-    rect(cell, "Activ", x1, y1, x2, y2)
-    rect(cell, "pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
-    rect(cell, "Metal1", x1, y1, x2, y2)
-
-
-def ring(cell, x1, y1, x2, y2, width=1.0, gap=0.3):
-    """A closed ptap1 ring. Abutted pieces would put contacts 0.16 um apart across
-    the seam, so the sides stop short of the ends and are bridged."""
-    tap(cell, "ptap1", x1, y1, x2, y1 + width)
-    tap(cell, "ptap1", x1, y2 - width, x2, y2)
-    for left in (x1, x2 - width):
-        tap(cell, "ptap1", left, y1 + width + gap, left + width, y2 - width - gap)
-        bridge(cell, left, y1 + width, left + width, y1 + width + gap)
-        bridge(cell, left, y2 - width - gap, left + width, y2 - width)
 
 
 def draw(layout, labels=True):
@@ -56,14 +37,21 @@ def draw(layout, labels=True):
         for x in strips:
             rect(cell, "Metal1", x - 0.1, min(y, edge), x + 0.1, max(y, edge))
 
+    # short gate bars, so that the strips of one finger pass them
+    def pmos(x, w, ng=1):
+        return kit.mos(cell, "pmosHV", x, PMOS_BOTTOM, w, 2, ng, "bottom", metal="contacts")
+
+    def nmos(x, w, l):
+        return kit.mos(cell, "nmosHV", x, NMOS_TOP - w, w, l, metal="contacts")
+
     # pmos row, gates to the channel below
-    xp5b, gate_5b, bar = mos(cell, "pmosHV", 2.0, PMOS_BOTTOM, 2, 2)
-    xp5a, gates_5a, _ = mos(cell, "pmosHV", 7.8, PMOS_BOTTOM, 8, 2, ng=2)
-    xp3c, gate_3c, _ = mos(cell, "pmosHV", 13.9, PMOS_BOTTOM, 4, 2)
-    xp3, gate_3, _ = mos(cell, "pmosHV", 17.5, PMOS_BOTTOM, 4, 2)
-    xp4, gate_4, _ = mos(cell, "pmosHV", 21.1, PMOS_BOTTOM, 4, 2)
-    xp2, gate_2, _ = mos(cell, "pmosHV", 34.0, PMOS_BOTTOM, 4, 2)
-    xp1, gate_1, _ = mos(cell, "pmosHV", 37.6, PMOS_BOTTOM, 4, 2)
+    xp5b, gate_5b, bar = pmos(2.0, 2)
+    xp5a, gates_5a, _ = pmos(7.8, 8, ng=2)
+    xp3c, gate_3c, _ = pmos(13.9, 4)
+    xp3, gate_3, _ = pmos(17.5, 4)
+    xp4, gate_4, _ = pmos(21.1, 4)
+    xp2, gate_2, _ = pmos(34.0, 4)
+    xp1, gate_1, _ = pmos(37.6, 4)
 
     link(xp5b[0], gate_5b[0], bar)
     stub(xp5b[0], PMOS_BOTTOM, "vcp")
@@ -79,14 +67,14 @@ def draw(layout, labels=True):
     stub(xp1[0], PMOS_BOTTOM, "nc")
 
     # nmos row, tops aligned, gates to the channel above
-    xs3, gate_s3, bar = mos(cell, "nmosHV", 11.18, NMOS_TOP - 1, 1, 1, gate="top")
-    xs2, gate_s2, _ = mos(cell, "nmosHV", 13.76, NMOS_TOP - 2, 2, 2, gate="top")
-    xn5, gate_n5, _ = mos(cell, "nmosHV", 17.34, NMOS_TOP - 1, 1, 2, gate="top")
-    xn4c, gate_4c, _ = mos(cell, "nmosHV", 20.92, NMOS_TOP - 2, 2, 2, gate="top")
-    xn4, gate_n4, _ = mos(cell, "nmosHV", 24.5, NMOS_TOP - 2, 2, 2, gate="top")
-    xn3, gate_n3, _ = mos(cell, "nmosHV", 28.08, NMOS_TOP - 2, 2, 2, gate="top")
-    xm1, gate_m1, _ = mos(cell, "nmosHV", 34.0, NMOS_TOP - 2, 2, 2, gate="top")
-    xm2, gate_m2, _ = mos(cell, "nmosHV", 37.6, NMOS_TOP - 8, 8, 2, gate="top")
+    xs3, gate_s3, bar = nmos(11.18, 1, 1)
+    xs2, gate_s2, _ = nmos(13.76, 2, 2)
+    xn5, gate_n5, _ = nmos(17.34, 1, 2)
+    xn4c, gate_4c, _ = nmos(20.92, 2, 2)
+    xn4, gate_n4, _ = nmos(24.5, 2, 2)
+    xn3, gate_n3, _ = nmos(28.08, 2, 2)
+    xm1, gate_m1, _ = nmos(34.0, 2, 2)
+    xm2, gate_m2, _ = nmos(37.6, 8, 2)
 
     stub(xs3[0], NMOS_TOP, "na")
     stub(gate_s3[0], bar, "ns")
@@ -113,16 +101,16 @@ def draw(layout, labels=True):
 
     # substrate rail, core guard ring
     x1, y1, x2, y2 = RING
-    tap(cell, "ptap1", 0.5, y1, x1 - 0.3, y1 + 1.0)
-    bridge(cell, x1 - 0.3, y1, x1, y1 + 1.0)
-    ring(cell, x1, y1, x2, y2)
+    tap(cell, "p", 0.5, y1, x1 - 0.3, y1 + 1.0)
+    bridge(cell, "p", x1 - 0.3, y1, x1, y1 + 1.0)
+    ring(cell, "p", x1, y1, x2, y2)
     for source in (xs2[0], xn5[0], xn4[1], xn3[1], xm1[0]):
         rect(cell, "Metal1", source - 0.1, y1 + 1.0, source + 0.1, NMOS_TOP - 1)
     rect(cell, "ThickGateOx", 0.0, y1 - 0.27, x2 + 0.27, y2 + 0.3)
 
     # n-wells: n5 alone, the outer pmos, the core mirror
     for left, right in ((2.0, 4.68), (7.8, 23.78), (34.0, 40.28)):
-        tap(cell, "ntap1", left, 21.0, right, 22.0)
+        tap(cell, "n", left, 21.0, right, 22.0)
         rect(cell, "NWell", left - 0.62, PMOS_BOTTOM - 0.62, right + 0.62, 22.62)
     for source in (xp5b[1], xp5a[0], xp5a[2], xp3[1], xp4[0], xp2[0], xp1[1]):
         rect(cell, "Metal1", source - 0.1, PMOS_BOTTOM + 2, source + 0.1, 21.0)
@@ -134,7 +122,7 @@ def draw(layout, labels=True):
     rect(cell, "GatPoly", 35.85, ys - 0.6, 36.15, ys - 0.18)
     via(cell, 36.0, ys - 0.45, "GatPoly", "Metal1")
     rect(cell, "Metal1", 35.9, y2, 36.1, ys - 0.4)
-    tap(cell, "ntap1", 0.8, 26.4, 53.6, 27.4)
+    tap(cell, "n", 0.8, 26.4, 53.6, 27.4)
     rect(cell, "NWell", 0.18, 24.92, 54.22, 28.02)
     rect(cell, "ThickGateOx", 0.0, y2 + 0.3, 54.3, 27.7)
     rect(cell, "Metal1", 51.23, ys + 0.3, 51.43, 26.4)
@@ -171,7 +159,7 @@ def draw(layout, labels=True):
     rect(cell, "Metal1", last + 0.02, rows[1] - 0.43, last + 1.1, rows[1] - 0.13)
     rect(cell, "Metal1", x0 + 0.02, y1 + 1.0, x0 + 0.48, rows[1] - 0.13)
     stub(x0 + 0.25, rows[0] + 1.93, "nx")
-    tap(cell, "ptap1", x2 + 0.6, y1, last + 1.5, y1 + 1.0)
+    tap(cell, "p", x2 + 0.6, y1, last + 1.5, y1 + 1.0)
     rect(cell, "Metal1", x2, y1, x2 + 0.6, y1 + 1.0)
 
     # decoupling caps: vbn to avss on the left, vbp to avdd on the right
@@ -194,21 +182,15 @@ def draw(layout, labels=True):
         rect(cell, "Metal2", min(xs) - 0.2, track[net] - 0.15, max(xs) + 0.2, track[net] + 0.15)
 
     # ports
-    ports["avss"] = [pad(cell, 2.0, 1.0), pad(cell, last, 1.0)]
-    ports["avdd"] = [pad(cell, 3.0, 26.9)]
+    ports["avss"] = [pad(cell, 2.0, 1.0, "Metal1"), pad(cell, last, 1.0, "Metal1")]
+    ports["avdd"] = [pad(cell, 3.0, 26.9, "Metal1")]
     ports["vbn"] = pad(cell, 26.5, 23.5, "Metal2")
     ports["vbp"] = pad(cell, 50.0, 20.0, "Metal2")
 
     if labels:
-        for name, where in ports.items():
-            for x, y in where if isinstance(where, list) else [where]:
-                kit.label(cell, name, "Metal3", x, y)
+        kit.label_ports(cell, ports)
     return cell, ports
 
 
 if __name__ == "__main__":
-    layout = kit.new_layout()
-    cell, ports = draw(layout)
-    os.makedirs("build/gds", exist_ok=True)
-    layout.write("build/gds/ztc_bias.gds")
-    print(cell.dbbox(), ports)
+    kit.write_block(draw)
