@@ -12,7 +12,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["ip/refbuf_core.spice", "ip/refbuf.spice", "tb/fixtures.spice"]
+LEVELS = ["ip/refbuf.spice", "tb/fixtures.spice"]
 _ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I)
 
 

@@ -5,7 +5,14 @@ saturation margin of the first stage
 
 VSUP vsup 0 DC {vdd}
 VREF vsrc 0 DC 1.0
-XB vsup vsrc vout vfar fx_bench code=32
+XPKG vsup avdd fx_pkg
+XRS vsrc vin 0 fx_rs
+XTRIM vsup t5 t4 t3 t2 t1 t0 0 fx_trim code=32
+XCORE avdd 0 vin fb vout refbuf_core
+XFB avdd 0 vout fb t5 t4 t3 t2 t1 t0 fb_trim
+XCW1 fb 0 cparasitic c=15f
+XCW2 vout 0 cparasitic c=50f
+XLINE vout vfar 0 fx_line
 
 * replicas, each net of the stage copied by a source after the first operating point
 * sizes follow ip/fc_stage.spice and ip/cs_output.spice
@@ -39,18 +46,18 @@ let vout_op = v(vout)
 if (vout_op < 1.46 | vout_op > 1.54)
   echo "Error: operating point: VOUT = $&vout_op V at code 32, outside 1.46..1.54 V"
 end
-alter vcfa dc = v(xb.xdut.xcore.xst1.fa)
-alter vcfb dc = v(xb.xdut.xcore.xst1.fb2)
-alter vcnsb dc = v(xb.xdut.xcore.xst1.nsb)
-alter vcout dc = v(xb.xdut.xcore.out1)
-alter vcvcn dc = v(xb.xdut.xcore.xst1.vcn)
-alter vcnm dc = v(xb.xdut.xcore.xst1.nm)
-alter vcpa dc = v(xb.xdut.xcore.xst1.pa)
-alter vcpb dc = v(xb.xdut.xcore.xst1.pb)
-alter vcvcp dc = v(xb.xdut.xcore.xst1.vcp)
-alter vcdd dc = v(xb.avdd)
-alter vcinp dc = v(xb.vin)
-alter vctail dc = v(xb.xdut.xcore.xst1.ntail)
+alter vcfa dc = v(xcore.xst1.fa)
+alter vcfb dc = v(xcore.xst1.fb2)
+alter vcnsb dc = v(xcore.xst1.nsb)
+alter vcout dc = v(xcore.out1)
+alter vcvcn dc = v(xcore.xst1.vcn)
+alter vcnm dc = v(xcore.xst1.nm)
+alter vcpa dc = v(xcore.xst1.pa)
+alter vcpb dc = v(xcore.xst1.pb)
+alter vcvcp dc = v(xcore.xst1.vcp)
+alter vcdd dc = v(avdd)
+alter vcinp dc = v(vin)
+alter vctail dc = v(xcore.xst1.ntail)
 alter vcvout dc = v(vout)
 op
 let vout_op = op1.vout_op
