@@ -1,1 +1,0 @@
-"""nepheline-refbuf: product code around the 1.500 V reference-line buffer macro."""

@@ -1,22 +1,3 @@
-"""Trim procedure of the reference-line buffer: two tester readings in, one trim code out.
-
-The feedback string is a ratio (architecture.md, "Error budget after trim"; DR-2): code k taps k
-segments below the code-0 tap, so the resistance under the tap is R_b(k) = R_b0 - k * R_u and
-
-    VOUT(k) = G / R_b(k) = VOUT(0) / (1 - k * r),        r = R_u / R_b0,
-
-where G = (VIN + V_os) * R_tot / (1 + 1/(A*beta)) does not depend on the code. The readings at codes
-0 and 63 give r = (1 - V0 / V63) / 63; the code for the target is k* = (1 - V0 / target) / r, rounded
-to the nearest code; the predicted residual error is V0 / (1 - k * r) - target.
-
-A part is refused (a message and a non-zero exit, DR-3) when a reading is missing, repeated or not a
-finite number, when V63 <= V0, when the span V63 / V0 - 1 lies outside the designed span and its
-tolerance, or when the target lies outside [V0, V63].
-
-Usage: python3 -m refbuf.trim codes.csv [--target 1.5]
-The CSV has a header line `code,vout_v` and one row for each of codes 0 and 63, in either order.
-"""
-
 import argparse
 import csv
 import math
@@ -24,10 +5,7 @@ import sys
 
 TARGET_V = 1.500
 CODE_MAX = 63
-# Designed span of the trim range, VOUT(63)/VOUT(0) - 1, in percent (ip/fb_trim.spice: R_u and
-# R_b(32)), and the tolerance around it inside which a part is accepted. The ratio bench gave
-# 5.999..6.002 % over the four corners and 5.960..5.971 % over eight resistor mismatch seeds at tt
-# (schematic), so +-0.15 % holds every simulated part; a part beyond it is not this design.
+# designed span VOUT(63)/VOUT(0) - 1 and the tolerance that holds every simulated corner and sample
 SPAN_PCT = 6.0
 SPAN_TOL_PCT = 0.15
 
@@ -37,35 +15,35 @@ class TrimError(Exception):
 
 
 def read_readings(path):
-    """Return {code: volts} for codes 0 and 63 from a tester CSV, or raise TrimError."""
+    """Readings in volts by code, for codes 0 and 63, from a tester CSV."""
     try:
-        with open(path, newline="") as f:
-            rows = list(csv.reader(f))
-    except OSError as e:
-        raise TrimError(f"cannot read {path}: {e.strerror}") from None
-    except (csv.Error, UnicodeDecodeError) as e:
-        raise TrimError(f"{path}: not a readable CSV ({e})") from None
-    rows = [r for r in rows if any(c.strip() for c in r)]
-    if not rows or [c.strip() for c in rows[0]] != ["code", "vout_v"]:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise TrimError(f"cannot read {path}: {error.strerror}") from None
+    except (csv.Error, UnicodeDecodeError) as error:
+        raise TrimError(f"{path}: not a readable CSV ({error})") from None
+    rows = [row for row in rows if any(cell.strip() for cell in row)]
+    if not rows or [cell.strip() for cell in rows[0]] != ["code", "vout_v"]:
         raise TrimError(f"{path}: the first line must be the header 'code,vout_v'")
     readings = {}
-    for n, row in enumerate(rows[1:], start=2):
+    for number, row in enumerate(rows[1:], start=2):
         if len(row) != 2:
-            raise TrimError(f"{path}:{n}: expected two fields 'code,vout_v', got {len(row)}")
+            raise TrimError(f"{path}:{number}: expected two fields 'code,vout_v', got {len(row)}")
         try:
             code = int(row[0].strip())
         except ValueError:
-            raise TrimError(f"{path}:{n}: code '{row[0].strip()}' is not a whole number") from None
+            raise TrimError(f"{path}:{number}: code '{row[0].strip()}' is not a whole number") from None
         if code not in (0, CODE_MAX):
-            raise TrimError(f"{path}:{n}: code {code} is not 0 or {CODE_MAX}")
+            raise TrimError(f"{path}:{number}: code {code} is not 0 or {CODE_MAX}")
         try:
             volts = float(row[1].strip())
         except ValueError:
-            raise TrimError(f"{path}:{n}: reading '{row[1].strip()}' is not a number") from None
+            raise TrimError(f"{path}:{number}: reading '{row[1].strip()}' is not a number") from None
         if not math.isfinite(volts):
-            raise TrimError(f"{path}:{n}: reading {row[1].strip()} is not finite")
+            raise TrimError(f"{path}:{number}: reading {row[1].strip()} is not finite")
         if code in readings:
-            raise TrimError(f"{path}:{n}: a second reading for code {code}")
+            raise TrimError(f"{path}:{number}: a second reading for code {code}")
         readings[code] = volts
     for code in (0, CODE_MAX):
         if code not in readings:
@@ -73,6 +51,7 @@ def read_readings(path):
     return readings
 
 
+# the law is a ratio, VOUT(k) = VOUT(0)/(1 - k*r), not a straight line
 def step_ratio(v0, v63):
     """r = R_u / R_b0 from the two end readings."""
     return (1.0 - v0 / v63) / CODE_MAX
@@ -84,7 +63,7 @@ def vout_at(code, v0, r):
 
 
 def choose(v0, v63, target=TARGET_V):
-    """Return (code, predicted VOUT, predicted error in V) for a part, or raise TrimError."""
+    """Code, predicted VOUT and predicted error in volts for a part."""
     if not (math.isfinite(v0) and math.isfinite(v63)):
         raise TrimError("readings must be finite")
     if v0 <= 0.0 or v63 <= v0:
@@ -105,15 +84,16 @@ def choose(v0, v63, target=TARGET_V):
 
 
 def main(argv=None):
-    p = argparse.ArgumentParser(prog="refbuf.trim", description=__doc__.splitlines()[0])
-    p.add_argument("csv", help="tester readings: header 'code,vout_v', rows for codes 0 and 63")
-    p.add_argument("--target", type=float, default=TARGET_V, help="target VOUT in volts")
-    a = p.parse_args(argv)
+    parser = argparse.ArgumentParser(
+        prog="refbuf.trim", description="Trim code of a part from its readings at codes 0 and 63.")
+    parser.add_argument("csv", help="tester readings: header 'code,vout_v', rows for codes 0 and 63")
+    parser.add_argument("--target", type=float, default=TARGET_V, help="target VOUT in volts")
+    args = parser.parse_args(argv)
     try:
-        readings = read_readings(a.csv)
-        code, predicted, err = choose(readings[0], readings[CODE_MAX], a.target)
-    except TrimError as e:
-        print(f"trim: refused: {e}", file=sys.stderr)
+        readings = read_readings(args.csv)
+        code, predicted, err = choose(readings[0], readings[CODE_MAX], args.target)
+    except TrimError as error:
+        print(f"trim: refused: {error}", file=sys.stderr)
         return 2
     print(f"code = {code}")
     print(f"predicted_vout_v = {predicted:.6f}")

@@ -1,17 +1,3 @@
-"""The trim bench: each part trimmed once at 27 C and 3.3 V by the product procedure, then swept.
-
-At this run's corner and mismatch sample (signoff's header and seed), the whole buffer on transistors
-is simulated (DC) at codes 0 and 63 at 27 C and 3.3 V; the two VOUT values are written as tester readings
-(codes.csv) and the product procedure (python3 -m refbuf.trim) chooses the code. The chosen code and
-the middle code 32 are then simulated over {3.0, 3.3, 3.6} V x {-40, 27, 85} C. Prints:
-  code, predicted_error_mv    what the procedure chose and predicted
-  err_trimmed_mv              worst |VOUT - 1.500 V| at the chosen code over the nine points
-  err_untrimmed_mv            the same at code 32
-  err_trim_point_mv           |VOUT - 1.500 V| at the chosen code at 27 C and 3.3 V
-Exits non-zero when a simulation fails, when the two decks do not reproduce one part (the same
-sample must give the same readings), or when the procedure refuses the part.
-"""
-
 import subprocess
 import sys
 
@@ -27,7 +13,7 @@ VSUP vsup 0 DC 3.3
 VREF vsrc 0 DC 1.0
 XB vsup vsrc vout vfar fx_bench code={code}
 .save v(vout)
-* A starting guess for Newton's method only (no effect on the solution), for the first point.
+* starting guess only
 .nodeset v(vout)=1.5 v(xb.xdut.fb)=1.0 v(xb.vin)=1.0
 """
 
@@ -37,11 +23,9 @@ TRIM_POINT = ((27,), (3.3,))
 
 
 def op_points(groups):
-    """ngspice control lines: an operating point at each (code, (temps, supplies)) of GROUPS.
-
-    Lone operating points, not a DC sweep in temperature: with the kit's mismatch models every step
-    of such a sweep fell back on gmin stepping and a sample took minutes (docs/design-notes.md).
-    """
+    """Control lines for an operating point at each code, temperature and supply of groups."""
+    # lone operating points, because a dc sweep in temperature falls back on gmin stepping at
+    # every step under the mismatch models
     lines = [".control"]
     for code, (temps, supplies) in groups:
         lines += [f"alterparam code={code}", "reset"]
@@ -53,16 +37,17 @@ def op_points(groups):
 
 
 def simulate(name, groups):
-    """{(code, temp, supply): VOUT} from one deck over GROUPS."""
+    """VOUT by code, temperature and supply from one deck over groups."""
     out = spice.run(name, spice.deck(f"trim bench: {name}", BENCH + op_points(groups)))
     # printed as microvolts from 1.5 V: ngspice's $& keeps six significant digits
-    got = {(int(c), int(t), v): 1.5 + uv * 1e-6 for c, t, v, uv in spice.points(out, "POINT", 4)}
+    got = {(int(code), int(temp), supply): 1.5 + microvolts * 1e-6
+           for code, temp, supply, microvolts in spice.points(out, "POINT", 4)}
     want = sum(len(temps) * len(supplies) for _, (temps, supplies) in groups)
     if len(got) != want:
         raise spice.SpiceError(f"{name}: {len(got)} of {want} points printed")
-    for key, vo in got.items():
-        if not 1.40 < vo < 1.60:
-            raise spice.SpiceError(f"{name}: VOUT {vo:.6f} V at code {key[0]}, {key[1]} C, "
+    for key, volts in got.items():
+        if not 1.40 < volts < 1.60:
+            raise spice.SpiceError(f"{name}: VOUT {volts:.6f} V at code {key[0]}, {key[1]} C, "
                                    f"{key[2]} V lies outside 1.40..1.60 V: a failed operating point")
     return got
 
@@ -71,13 +56,14 @@ def main():
     folder = spice.environment()[2]
     ends = simulate("readings", [(0, TRIM_POINT), (63, TRIM_POINT)])
     v0, v63 = ends[(0, 27, 3.3)], ends[(63, 27, 3.3)]
-    csv = folder / "codes.csv"
-    csv.write_text(f"code,vout_v\n0,{v0:.7f}\n63,{v63:.7f}\n")
-    p = subprocess.run([sys.executable, "-m", "refbuf.trim", str(csv)], capture_output=True,
-                       text=True, cwd=spice.ROOT)
-    if p.returncode != 0:
-        raise spice.SpiceError(f"the procedure refused the part: {p.stderr.strip()}")
-    chosen = {k.strip(): float(v) for k, v in (l.split("=") for l in p.stdout.splitlines())}
+    readings = folder / "codes.csv"
+    readings.write_text(f"code,vout_v\n0,{v0:.7f}\n63,{v63:.7f}\n")
+    procedure = subprocess.run([sys.executable, "-m", "refbuf.trim", str(readings)],
+                               capture_output=True, text=True, cwd=spice.ROOT)
+    if procedure.returncode != 0:
+        raise spice.SpiceError(f"the procedure refused the part: {procedure.stderr.strip()}")
+    chosen = {key.strip(): float(value)
+              for key, value in (line.split("=") for line in procedure.stdout.splitlines())}
     code = int(chosen["code"])
     codes = (code, 32) if code != 32 else (32,)
     # code 0 at the trim point again: the same sample must give the same reading in this deck
@@ -101,6 +87,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except spice.SpiceError as e:
-        print(f"trim bench: {e}", file=sys.stderr)
+    except spice.SpiceError as error:
+        print(f"trim bench: {error}", file=sys.stderr)
         sys.exit(1)

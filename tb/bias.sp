@@ -1,24 +1,13 @@
-* bias -- ztc_bias alone: the unit current of the vbp and vbn lines, its span over -40/27/85 C,
-* the cell's supply current, its AVDD line sensitivity and its start-up from AVDD = 0.
-* The cell (ztc_bias) is supplied by signoff. Each line is loaded by one contract device whose drain
-* goes to a bench source through a 0 V ammeter: the PMOS w=4u l=2u at VSD = 1.0 V (source held
-* 1.0 V below the avdd pin), the NMOS w=2u l=2u at VDS = 1.0 V; no ideal source enters the cell.
-* Figures: ibias_ua is the vbp unit current (ibias_n_ua the vbn one); ibias_span_pct and
-* ibias_line_pct are the worse of the two lines; t_start_us is the later of the two to enter and
-* stay within 1 % of its operating-point value. The operating point is asserted: a unit current
-* outside 7..13 uA, a failed or unsettled start-up, voids the run and prints no figure.
-* A separate w=2u l=2u device (XZ, VDS = 2.0 V, not connected to the cell) is swept at -40 and
-* 85 C to print this corner's V_ZTC beside the reference device's V_GS.
+ztc_bias alone: unit currents over temperature and supply, start-up
 
-* Supply: {vdd} through 1 Ohm and 2 nH of package; DC {vdd} for the operating points, a 2 us ramp
-* from 0 for the start-up transient.
+* package, dc for the operating points, a 2 us ramp for the start-up
 Vsup vs 0 DC {vdd} PWL(0 0 2u {vdd})
 Rpk vs vp 1
 Lpk vp avdd 2n
 
 XDUT avdd 0 vbp vbn ztc_bias
 
-* Unit loads (the contract devices), read by 0 V ammeters.
+* one contract device on each line, 1.0 V across it
 XLP dp vbp avdd avdd sg13_hv_pmos w=4u l=2u
 Vip dp dps 0
 Vdp avdd dps 1.0
@@ -26,7 +15,7 @@ XLN dn vbn 0 0 sg13_hv_nmos w=2u l=2u
 Vin dn dns 0
 Vdn dns 0 1.0
 
-* V_ZTC probe: the reference device's size, alone.
+* v_ztc probe, the reference device's size, not connected to the cell
 XZ zd zg 0 0 sg13_hv_nmos w=2u l=2u
 Vzd zd 0 2.0
 Vzg zg 0 1.0
@@ -35,7 +24,7 @@ Vzg zg 0 1.0
 
 .control
 set errs = 0
-* --- 1. operating point at the corner's temperature and {vdd} ---
+* operating point
 op
 let ip = i(vip)*1e6
 let in = -i(vin)*1e6
@@ -56,19 +45,19 @@ set vds0 = "$&tmp"
 let tmp = v(xdut.ns)
 set vns0 = "$&tmp"
 
-* --- 2. start-up: AVDD 0 -> {vdd} in 2 us, from zero ---
+* start-up
 tran 5n 40u
 let ep = abs(i(vip)*1e6/$ip0 - 1)
 let en = abs(-i(vin)*1e6/$in0 - 1)
 let e = (ep + en + abs(ep - en))/2
-* A failed measure keeps its old value: -1 marks "never settled".
+* a failed measure keeps its old value, so -1 marks a start-up that never settled
 let tstart_s = -1
 meas tran tstart_s when e=0.01 fall=last
 let efin = e[length(e)-1]
 set ts0 = "$&tstart_s"
 set efin0 = "$&efin"
 
-* --- 3. AVDD line: 3.0 and 3.6 V at the corner's temperature ---
+* supply at 3.0 and 3.6 V
 alter vsup dc=3.0
 op
 let tmp = i(vip)*1e6
@@ -83,7 +72,7 @@ let tmp = -i(vin)*1e6
 set in36 = "$&tmp"
 alter vsup dc=$vddv
 
-* --- 4. temperature: operating points at -40, 27 and 85 C; V_ZTC of the probe device ---
+* temperature
 option temp=-40
 op
 let tmp = i(vip)*1e6
@@ -102,14 +91,15 @@ let tmp = i(vip)*1e6
 set iph = "$&tmp"
 let tmp = -i(vin)*1e6
 set inh = "$&tmp"
-* One DC sweep nested in temperature: points 0..400 at -40 C, 401..801 at 85 C.
+
+* v_ztc, points 0..400 at -40 C and 401..801 at 85 C
 dc vzg 0.7 1.5 0.002 temp -40 85 125
 let dz = i(vzd)[0,400] - i(vzd)[401,801]
 let vztc_meas_v = -1
 meas dc vztc_meas_v when dz=0 cross=last
 set vztc0 = "$&vztc_meas_v"
 
-* --- 5. assert, then print ---
+* assertions
 let ibias_ua = $ip0
 let ibias_n_ua = $in0
 if ibias_ua < 7 or ibias_ua > 13 or ibias_n_ua < 7 or ibias_n_ua > 13
@@ -131,6 +121,8 @@ if $errs > 0
   print bias_run_void_undefined_vector
   quit 1
 end
+
+* figures
 compose tp values $ipc $ipr $iph
 compose tn values $inc $inr $inh
 let spp = (vecmax(tp) - vecmin(tp))/mean(tp)*100

@@ -1,18 +1,12 @@
-* fixtures -- the bench around the macro, shared by every deck (architecture.md, "Bench fixtures").
-* Nothing here is part of the IP. Decks .include it and instantiate fx_bench (or the pieces).
-
-* Package: {vdd} source -> 1 Ohm + 2 nH -> the macro's AVDD pin. The macro's current is read at the
-* pin side by the deck (DR-9). Bond wire and package are ideal R and L: the kit has no inductor model.
 .subckt fx_pkg vsup avdd
+* ideal r and l, the kit has no inductor model
 RPKG vsup npkg 1
 LPKG npkg avdd 2n
 .ends fx_pkg
 
-* Aggressor: an hv NMOS sink of about 5 mA on the package side of the AVDD pin, clocked at 50 MHz with
-* 1 ns edges in 2 us bursts every 10 us, gates through 100 Ohm. Two series devices: one clocked, one
-* gated by the burst. agg=0 (the default) holds both gates at 0 V: off (DR-9), and moves the first
-* edge 1000 s out, so that an idle clock sets no time-step breakpoints (every 10 ns otherwise).
 .subckt fx_aggr avdd avss agg=0 td=5u
+* agg=0 also moves the first edge 1000 s out, because an idle clock still sets a time-step breakpoint
+* at every edge
 VCK ck avss PULSE(0 {agg*vdd} {td + (1 - agg)*1e3} 1n 1n 9n 20n)
 VBU bu avss PULSE(0 {agg*vdd} {td + (1 - agg)*1e3} 1n 1n 2u 10u)
 RCK ck g1 100
@@ -21,13 +15,10 @@ XMA avdd g1 nm avss sg13_hv_nmos w=14u l=0.45u ng=2
 XMB nm g2 avss avss sg13_hv_nmos w=14u l=0.45u ng=2
 .ends fx_aggr
 
-* Input source impedance: 1 kOhm of rppd, (70 + 260*7.42)/2 Ohm, in series with the reference.
 .subckt fx_rs src vin avss
 XRS src vin avss rppd w=2u l=7.42u
 .ends fx_rs
 
-* Column line: 10 segments of rsil (about 20 Ohm each) and cmim (1 pF each): 200 Ohm, 10 pF in all.
-* near is the macro's VOUT pin, far the line's far end.
 .subckt fx_line near far avss
 XR1 near n1 avss rsil w=4u l=10.2u
 XC1 n1 avss cap_cmim w=25.8u l=25.8u
@@ -51,7 +42,7 @@ XR10 n9 far avss rsil w=4u l=10.2u
 XC10 far avss cap_cmim w=25.8u l=25.8u
 .ends fx_line
 
-* Trim pins: static levels of 0 or the supply source's voltage, each through 1 kOhm. Bit i of code.
+* bit i of the code
 .func fx_bit(c, i) {floor(c/pow(2, i)) - 2*floor(c/pow(2, i + 1))}
 .subckt fx_trim vsup t5 t4 t3 t2 t1 t0 avss code=32
 ES5 s5 avss vsup avss {fx_bit(code, 5)}
@@ -68,13 +59,11 @@ R1 s1 t1 1k
 R0 s0 t0 1k
 .ends fx_trim
 
-* The whole bench: supply source node vsup, reference source node vsrc (the deck's sources), the
-* macro's VOUT pin vout and the line's far end vfar. The aggressor hangs on the package side of the
-* AVDD pin (xb.pad), where its current through the package moves AVDD; the 0 V ammeter VIPIN between
-* pad and pin reads the macro's own current, i(v.xb.vipin) (DR-9). Inner nets: xb.avdd, xb.vin.
 .subckt fx_bench vsup vsrc vout vfar code=32 agg=0 td=5u
 XPKG vsup pad fx_pkg
+* aggressor on the package side of the pin
 XAGG pad 0 fx_aggr agg={agg} td={td}
+* the macro's own current
 VIPIN pad avdd 0
 XRS vsrc vin 0 fx_rs
 XTRIM vsup t5 t4 t3 t2 t1 t0 0 fx_trim code={code}

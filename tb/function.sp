@@ -1,16 +1,15 @@
-* function - the whole buffer on transistors from power-up, with the AVDD aggressor on (DR-9)
-* Prints vout_err_mv (|VOUT - 1.500 V| at code 32, between bursts), ripple_uvpp and ripple_far_uvpp
-* (peak-to-peak at the pin and at the line's far end during a burst), trim_span_mv (VOUT at code 63
-* less VOUT at code 0, from operating points with the aggressor idle) and vout_op (code 32).
+whole buffer from power-up with the avdd aggressor on
 .include ip/refbuf_core.spice
 .include ip/refbuf.spice
 .include tb/fixtures.spice
+
 .param code=32
-* AVDD rises from 0 in 2 us; the aggressor's first 2 us burst starts at 8 us.
+* avdd rises in 2 us, the first aggressor burst starts at 8 us
 VSUP vsup 0 PWL(0 0 2u {vdd})
 VREF vsrc 0 DC 1.0
 XB vsup vsrc vout vfar fx_bench code={code} agg=1 td=8u
 .save v(vout) v(vfar) v(xb.avdd) v(vsup)
+
 .control
 tran 1n 10.2u
 meas tran vsup_dc find v(vsup) at=10u
@@ -19,9 +18,13 @@ meas tran vout_op avg v(vout) from=6u to=8u
 if (vout_op < 1.46 | vout_op > 1.54)
   echo "Error: operating point: VOUT = $&vout_op V at code 32, outside 1.46..1.54 V"
 end
+
+* error, worse of the quiet and burst windows
 meas tran vout_quiet avg v(vout) from=6u to=8u
 meas tran vout_burst avg v(vout) from=8u to=10u
 let vout_err_mv = max(abs(vout_quiet - 1.5), abs(vout_burst - 1.5))*1e3
+
+* disturbance during the burst
 meas tran vmax max v(vout) from=8u to=10.2u
 meas tran vmin min v(vout) from=8u to=10.2u
 meas tran vfmax max v(vfar) from=8u to=10.2u
@@ -34,7 +37,9 @@ let peak_uv = max(vmax - vout_quiet, vout_quiet - vmin)*1e6
 let peak_far_uv = max(vfmax - vout_quiet, vout_quiet - vfmin)*1e6
 let avdd_ripple_mvpp = (avdd_max - avdd_min)*1e3
 print vout_err_mv ripple_uvpp ripple_far_uvpp peak_uv peak_far_uv avdd_ripple_mvpp
-* the trim span from operating points at the two end codes (aggressor gates at 0 V at t = 0)
+
+* trim span from operating points at codes 0 and 63
+* reset reloads the supply's pwl from 0 V, so it is altered again after each reset
 alterparam code=0
 reset
 alter vsup pwl = [ 0 $vsup_dc 1 $vsup_dc ]

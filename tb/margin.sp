@@ -8,7 +8,7 @@ VREF vsrc 0 DC 1.0
 XB vsup vsrc vout vfar fx_bench code=32
 
 * replicas, each net of the stage copied by a source after the first operating point
-* sizes follow ip/fc_stage.spice and ip/cs_output.spice
+* sizes must match fc_stage and cs_output
 VCFA cfa 0 0
 VCFB cfb 0 0
 VCNSB cnsb 0 0

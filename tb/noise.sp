@@ -1,22 +1,25 @@
-* noise - output noise at the macro pin from 100 Hz to 10 MHz by .noise, at the corner's own
-* temperature, code 32, with the 1 kOhm source and the 10 pF line (no KLU: it breaks .noise).
-* vn_uvrms: the integrated output noise over the band; vn_1k_nv, vn_100k_nv: densities at VOUT.
+output noise from 100 Hz to 10 MHz, code 32
 .include ip/refbuf_core.spice
 .include ip/refbuf.spice
 .include tb/fixtures.spice
+
 VSUP vsup 0 DC {vdd}
 VREF vsrc 0 DC 1.0 AC 1
 XB vsup vsrc vout vfar fx_bench code=32
+
 .control
 op
 let vout_op = v(vout)
 if (vout_op < 1.46 | vout_op > 1.54)
   echo "Error: operating point: VOUT = $&vout_op V at code 32, outside 1.46..1.54 V"
 end
+
 noise v(vout) vref dec 20 100 10meg
 setplot noise2
 let vn_uvrms = onoise_total*1e6
 print vn_uvrms
+
+* densities at 1 kHz and 100 kHz
 setplot noise1
 let vn_1k_nv = onoise_spectrum[20]*1e9
 let vn_100k_nv = onoise_spectrum[60]*1e9

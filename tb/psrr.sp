@@ -1,19 +1,16 @@
-* psrr -- rejection of AVDD at 10 kHz and 1 MHz: the whole macro closed at gain 1.5, code 32, through
-* the package (1 Ohm, 2 nH) with the 1 kOhm source and the 10 pF line (fixtures fx_bench).
-* AC 1 V on the supply source vsup; PSRR = -20*log10(|v(vout)/v(vsup)|) at the macro's VOUT pin.
-* Also prints iavdd_ma (DC, at the AVDD pin, i.e. through the package) and vout_op. VOUT must sit
-* within 1.46..1.54 V at code 32, else the deck references an undefined vector and prints no figure
-* (DR-10).
+psrr from avdd at 10 kHz and 1 MHz, code 32
 .include ip/refbuf_core.spice
 .include ip/refbuf.spice
 .include tb/fixtures.spice
+
 VSUP vsup 0 DC {vdd} AC 1
 VREF vsrc 0 DC 1.0
 XB vsup vsrc vout vfar fx_bench code=32
+
 .control
 op
 let vout_op = v(vout)
-* current into the macro's AVDD pin = the package's current (the aggressor is off and draws none)
+* pin current, the aggressor is off
 let iavdd_ma = -i(vsup)*1000
 let ok = 1
 if vout_op lt 1.46

@@ -1,32 +1,19 @@
-* ratio -- fb_trim alone: string ratio at codes 0, 32 and 63, its drift over -40..85 C (DR-8), the
-* span of the trim, the Thevenin resistance at fb and the fb pole at code 32 (DR-6).
-* signoff supplies fb_trim (a leaf cell), the corner's models, .temp and .param vdd.
-*
-* Figures (printed as name = number):
-*   gain_c0, gain_c32, gain_c63  VOUT/fb = 1/ratio at the corner's own temperature
-*   span_pct                     (gain_c63/gain_c0 - 1) in %
-*   drift_c0_mv, drift_c32_mv, drift_c63_mv
-*                                VOUT change in mV, 1500 mV * (gain(T)/gain(27 C) - 1), at the worse of
-*                                T = -40 C and T = 85 C (signed); to first order this is minus the change
-*                                of 1.5 V * ratio(T)/ratio(27 C)
-*   ratio_drift_mv               worst |drift| of the three codes
-*   rth_kohm                     Thevenin resistance at fb at code 32 (R_thev of tap 32 + tree), from .ac
-*   fbpole_mhz                   -3 dB frequency of v(fb)/v(vout) at code 32 with the 0.1 pF input load
-*   itail_ua                     string current at code 32
-* Operating-point assertion: gain_c32 outside 1.49..1.51 prints an error, references an undefined
-* vector and quits with status 1, so the run is void (signoff reports the ngspice ERROR).
-*
+fb_trim alone: ratio, span, drift over temperature and the fb pole
+
 XDUT avdd 0 vout fb t5 t4 t3 t2 t1 t0 fb_trim
 vdd avdd 0 {vdd}
-* vout: 1.500 V through ~1.6 Ohm of rsil, standing for the closed-loop output impedance of the output
-* stage (the amplifier holds vout; the string is its load). AC 1 V for the fb pole.
+
+* 1.6 Ohm of rsil stands for the closed-loop output impedance
 vout vsrc 0 dc 1.5 ac 1
 XRO vsrc vout 0 rsil w=10u l=1u
-* fb: the input pair's gate, ~0.1 pF (a wire-load element that follows the cap corner).
+
+* input pair's gate
 XCL fb 0 cparasitic c=100f
-* Test current into fb for the Thevenin resistance (AC only; zero at DC and in the pole run).
+
+* test current for the thevenin resistance
 itest 0 fb dc 0 ac 0
-* Trim pins: static sources of 0 or AVDD through 1 kOhm of rppd each (70 + 260*3.58 = 1.0 kOhm).
+
+* trim pins through 1 kOhm
 vt5 p5 0 dc 0
 vt4 p4 0 dc 0
 vt3 p3 0 dc 0
@@ -39,17 +26,19 @@ XRT3 p3 t3 0 rppd w=1u l=3.58u
 XRT2 p2 t2 0 rppd w=1u l=3.58u
 XRT1 p1 t1 0 rppd w=1u l=3.58u
 XRT0 p0 t0 0 rppd w=1u l=3.58u
+
 .control
-* Each op makes a new plot and a vector lives in its plot, so a result is carried between analyses as a
-* string: its deviation from 1.5 in ppm ($& prints 6 significant digits: 0.1 ppm resolution).
-* The corner's own temperature first (the drift sweep below changes it).
+* a vector lives in its own analysis's plot, so results are carried in strings, as ppm from 1.5
+* because $& keeps six significant digits
+
+* code 0 at the corner's temperature
 op
 let vhi = v(avdd)
 set vhi = "$&vhi"
-* --- code 0 (all bits low)
 let gp = (v(vout)/v(fb) - 1.5)*1e6
 set gc0 = "$&gp"
-* --- code 63 (all bits high)
+
+* code 63
 alter vt5 dc = $vhi
 alter vt4 dc = $vhi
 alter vt3 dc = $vhi
@@ -59,7 +48,8 @@ alter vt0 dc = $vhi
 op
 let gp = (v(vout)/v(fb) - 1.5)*1e6
 set gc63 = "$&gp"
-* --- code 32 (trim5 high only)
+
+* code 32
 alter vt4 dc = 0
 alter vt3 dc = 0
 alter vt2 dc = 0
@@ -77,20 +67,23 @@ if (gain_c32 lt 1.49) or (gain_c32 gt 1.51)
 end
 let gp = (gain_c32 - 1.5)*1e6
 set gc32 = "$&gp"
-* --- fb pole at code 32: v(fb)/v(vout) with vout driven (AC 1 V), 0.1 pF on fb
+
+* fb pole at code 32
 ac dec 40 100k 10g
 let hfb = db(v(fb)/v(vout))
 let h3 = hfb[0] - 3
 meas ac fbpole_hz when hfb=h3 fall=1
 let fbpole_mhz = fbpole_hz/1e6
 set fbpole = "$&fbpole_mhz"
-* --- Thevenin resistance at fb at code 32: AC 1 A into fb, vout held (AC 0), at 1 kHz
+
+* thevenin resistance at fb, code 32
 alter vout acmag = 0
 alter itest acmag = 1
 ac lin 1 1k 1k
 let rth_kohm = mag(v(fb))/1e3
 set rth = "$&rth_kohm"
-* --- ratio drift from 27 C to -40 C and 85 C at codes 0, 32, 63 (trim sources set for code 32 now)
+
+* drift from 27 C to -40 and 85 C at codes 0, 32 and 63
 foreach tt 27 -40 85
   option temp = $tt
   alter vt5 dc = 0
@@ -115,7 +108,8 @@ foreach tt 27 -40 85
   alter vt1 dc = 0
   alter vt0 dc = 0
 end
-* --- results, all in one plot
+
+* figures
 let gain_c0 = 1.5 + ($gc0)/1e6
 let gain_c32 = 1.5 + ($gc32)/1e6
 let gain_c63 = 1.5 + ($gc63)/1e6

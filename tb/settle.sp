@@ -1,21 +1,23 @@
-* settle - settling of VOUT at the macro pin after a 200 mV input step with 1 ns edges, rising
-* (1.000 -> 1.200 V at 1 us) and falling (back at 3 us), code 32, 10 pF line, 1 kOhm source.
-* t_settle_ns: the worse of the two, from the edge to the last exit from +-1 mV of the final value
-* (the value just before the next edge, 2 us later).
+settling after a 200 mV input step, rising and falling, code 32
 .include ip/refbuf_core.spice
 .include ip/refbuf.spice
 .include tb/fixtures.spice
+
 VSUP vsup 0 DC {vdd}
 VREF vsrc 0 PWL(0 1.0 1u 1.0 1.001u 1.2 3u 1.2 3.001u 1.0)
 XB vsup vsrc vout vfar fx_bench code=32
 .save v(vout)
+
 .control
 op
 let vout_op = v(vout)
 if (vout_op < 1.46 | vout_op > 1.54)
   echo "Error: operating point: VOUT = $&vout_op V at code 32, outside 1.46..1.54 V"
 end
+
 tran 0.5n 5u
+
+* last exit from 1 mV of the value before the next edge
 meas tran v_hi find v(vout) at=2.999u
 meas tran v_lo find v(vout) at=4.999u
 let err_r = abs(v(vout) - v_hi)

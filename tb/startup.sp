@@ -1,23 +1,22 @@
-* startup - power-up from AVDD = 0 with a ramp of {ramp} (2 us and 200 us), ZTC bias start-up (DR-10)
-* t_ready_us: from AVDD crossing 2.9 V to VOUT entering, for the last time, 1 mV of its final value
-* (final = the operating point at full supply, asserted first, and VOUT at the end must agree with it).
-* vout_in_40mv_us: VOUT entering 1.500 V +- 40 mV from below, a measure that must succeed.
-* vbn_end_mv, iavdd_end_pct: the bias line and the macro's current at the end against the operating
-* point, so that a bias stuck low shows.
+power-up from avdd = 0, code 32
 .include ip/refbuf_core.spice
 .include ip/refbuf.spice
 .include tb/fixtures.spice
+
 .param ramp=2u
 VSUP vsup 0 PWL(0 0 {ramp} {vdd})
 VREF vsrc 0 DC 1.0
 XB vsup vsrc vout vfar fx_bench code=32
-* {vdd} on a node of its own, read by .control to hold the supply for the operating point
+* vdd on a node of its own, for the operating point at full supply
 VDDREF vddref 0 DC {vdd}
 RDDREF vddref 0 1meg
-* print step 10 ns; internal step at most ramp/100 or 200 ns, whichever is less
+
+* internal step at most ramp/100 or 200 ns
 .tran 10n {ramp + 25u} 0 {min(ramp/100, 200n)}
 .save v(vout) v(xb.avdd) v(xb.xdut.xcore.vbn) i(v.xb.vipin) v(vddref)
+
 .control
+* operating point at full supply
 op
 let vdd_v = v(vddref)
 alter vsup pwl = [ 0 $&vdd_v 1 $&vdd_v ]
@@ -32,6 +31,8 @@ print vout_op
 if (vout_op < 1.46 | vout_op > 1.54)
   echo "Error: operating point: VOUT = $&vout_op V at code 32, outside 1.46..1.54 V"
 end
+
+* ramp
 reset
 run
 let last = length(time) - 1
@@ -45,6 +46,8 @@ let iavdd_end = i(v.xb.vipin)[last]
 if (abs(vout_end - $vout_op) > 1e-3)
   echo "Error: VOUT at the end ($&vout_end V) is not the operating point ($vout_op V)"
 end
+
+* figures
 let vout_in_40mv_us = (t40 - t29)*1e6
 let t_ready_us = (t_in - t29)*1e6
 if (t_ready_us < 0)

@@ -1,14 +1,15 @@
-* supply - the macro's supply current at its AVDD pin, from a transient (kit-notes: an operating point
-* can silently become a transient one), aggressor off (DR-9), code 32, after power-up from 0.
-* iavdd_ma: mean current through the pin's ammeter over the last 2 us of a 12 us run.
+supply current at the avdd pin, code 32
 .include ip/refbuf_core.spice
 .include ip/refbuf.spice
 .include tb/fixtures.spice
+
 VSUP vsup 0 PWL(0 0 2u {vdd})
 VREF vsrc 0 DC 1.0
 XB vsup vsrc vout vfar fx_bench code=32
 .save v(vout) i(v.xb.vipin)
+
 .control
+* from a transient, because an operating point can silently become a transient one
 tran 10n 12u
 meas tran vout_op avg v(vout) from=10u to=12u
 if (vout_op < 1.46 | vout_op > 1.54)
