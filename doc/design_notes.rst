@@ -1,0 +1,151 @@
+Design notes
+============
+
+Each failure met while the macro was built is kept here with its symptom, cause and fix. Figures
+are from the schematic (transistor level, ``signoff sim signoff/refbuf.toml BENCH --corner C``)
+unless a note names another source.
+
+ztc_bias output lines stuck at zero while the core ran (ss_cold)
+-----------------------------------------------------------------
+In the ss_cold transient the reference node nx reached V_ZTC, but the unit currents of vbp and vbn
+stayed near zero. The vcp sink XN5 was gated from vbn, and vbn needs vcp, so the output branches had
+a zero-current state of their own. XN5 is now gated from nx, the core's own node, and the bias
+bench's start-up takes 2.6 us at ss_cold.
+
+ztc_bias cascode bias vcp collapsed at ss_cold
+----------------------------------------------
+vcp sat at 0.12 V, which left XN5 in triode. Two stacked PMOS diodes, both with body effect, need
+about 2.9 V at 3.0 V and -40 C. The lower diode XP5A was widened to 8u for a lower V_SG, and the
+upper diode XP5B was given its own well. vcp is about 0.65 V at ss_cold.
+
+fc_stage folding cascodes in triode (tt)
+----------------------------------------
+At tt the folding nodes sat at 0.57 V and the NMOS cascodes had 0.13 V of V_DS, below V_dsat. The
+vcn diode was too weak, and the first stage's output (the driver's V_GS) is only 0.63 to 0.78 V
+across the corners, which left the cascodes no room. vcn is now made from a copy of the driver's
+current density under a wider diode, so the folding nodes sit 0.15 to 0.2 V below the first stage's
+output at every corner. The driver's length went to 0.7u to raise its V_GS.
+
+fc_stage 1/f corner near 120 kHz
+--------------------------------
+The first .noise run of the amplifier put the 1/f corner near 120 kHz against a block budget of
+20 kHz. The flicker noise came from the folding sinks, 8u/2u devices mirrored from vbn. The sinks
+became 32u/8u devices mirrored from a local 5 uA diode (4u/8u) fed from vbp. The corner was then
+about 47 kHz (an estimate from the densities at tt), still over the block budget, which stands in
+signoff/pending.
+
+Operating-point assertion that did not void a run
+-------------------------------------------------
+A deck whose VOUT lay outside 1.46 to 1.54 V referenced an undefined vector to void itself, but
+ngspice only warned ("vector ... is not available") and exited with code 0, because it treats an
+undefined vector in ``let`` or ``print`` as a warning. Every deck now echoes a line starting with
+"Error:" or "ERROR:" when its operating point is off, and signoff reads such a line as an ngspice
+error that voids the run.
+
+Trim-span operating points at 0 V in the function bench
+-------------------------------------------------------
+After the power-up transient, the operating points at codes 0 and 63 gave VOUT = 0 V. ``reset``
+reloads the deck, so the supply's PWL (0 V at t = 0) came back after it had been altered, and a
+vector made by ``let`` lives in the plot of its analysis and is gone after the next one. The deck
+now alters the supply after each ``reset`` and carries values across analyses in ``set`` variables.
+
+.noise stopped without an operating point
+-----------------------------------------
+The noise bench aborted with "Too many iterations without convergence" after a good ``op``. The
+cause was not established. The log said "Noise input source vref has no AC value" just before the
+failure. The reference source now carries ``AC 1``, and the noise analysis has converged since at
+tt, with gmin stepping as in the plain ``op``.
+
+Whole-buffer operating points stalled or failed (trim bench)
+------------------------------------------------------------
+The trim bench's operating points at tt spent minutes in gmin and source stepping, some ended with
+"Transient op failed, timestep too small", and one printed no value. The log showed "Pivot for
+step = 3737 not found", a singular matrix. The kit's MOS and resistor models are OSDI models, to
+which ngspice adds no gmin, and with the 126 pass devices of the trim tree, nodes whose devices were
+all in deep cut-off during the Newton iterations had no conductance at all. A 1e15 Ohm shunt from
+every node to ground (``rshunt=1e15`` in the [spice] options of signoff/refbuf.toml) and a
+``.nodeset`` starting guess in the trim bench fixed it. At 1e12, 1e13, 1e14 and 1e15 Ohm the same
+point converged in 2 to 5 s, and VOUT moved by under a microvolt between 1e14 and 1e15 Ohm.
+
+Trim bench slow under mismatch in a DC sweep of temperature
+-----------------------------------------------------------
+A DC sweep of supply inside temperature (1 C steps, each point starting from its neighbour) took
+15 s at tt but over 7 minutes for the two codes of one mismatch sample. Under the kit's mismatch
+models every step of the sweep fell back on gmin stepping (seen in the log), which was not traced
+further. The bench now runs lone operating points at its nine points, about 3.5 s each under
+mismatch with the shunt.
+
+Transient benches slowed by the idle aggressor
+----------------------------------------------
+The startup bench's 200 us ramp ran for more than 12 minutes at each corner. The idle aggressor's
+50 MHz PULSE source (0 V amplitude) still set a time-step breakpoint at every edge, 100 per
+microsecond, in every transient bench. With agg=0 the fixture now moves the first edge of both
+pulses 1000 s out, and the same run took 11 s at tt. The startup bench also bounds its internal
+step to ramp/100, at most 200 ns.
+
+fb_trim gain at code 32 off by 0.01 %
+-------------------------------------
+gain_c32 came out at 1.50011 in the ratio bench. The kit's rppd body uses w + 0.012u (the model's
+weff and xw, 0.006u each), not w + 0.006u. The generator now sizes with 0.012u, and gain_c32 is
+1.500006 at tt.
+
+fb_trim ratio drift from resistor mismatch over its budget
+----------------------------------------------------------
+The ratio drift was 0.17 mV at one mismatch seed at tt with 1u x 0.5u units, against a budget of
+0.15 mV. At L = 0.5u the units' length spread (0.01u, 2 % of the body) moves each unit's head
+fraction and so its temperature coefficient. The top and bottom sections now use 4u-wide units,
+four times the area. The worst of eight seeds is 0.043 mV at tt (a ratio bench run with the
+res_typ_mismatch library, not committed).
+
+fb_trim span below 6.00 % under the mismatch library
+----------------------------------------------------
+The span was 5.960 to 5.971 % under the res_*_mismatch libraries against 6.000 % nominal. The
+shift is common to every sample and was not traced into the kit's model code. The circuit was left
+as it is, and the trim procedure accepts 6.0 % +- 0.15 %, which holds every simulated corner and
+sample.
+
+fb_trim feedback pole short of its 60 MHz target
+------------------------------------------------
+fb_trim first carried no wire capacitance, so its feedback pole looked better than it was. With an
+estimated wire load on every tap, every inner tree node and fb, the pole is 34.0 MHz at sf_hot in
+the ratio bench, against a target of 60 MHz. Every node of the tree hangs on some tap through
+conducting devices, so the whole tree's capacitance (63 gates, the junctions of 126 devices, the
+rppd segments and the wires, about 1.6 pF) loads the string at its Thevenin resistance. The string
+was lowered from 22 to 11 kOhm (136 uA), and the tree widths grow by about sqrt(2) a level towards
+fb. Phase margin is met with it at every corner (loop bench). The 60 MHz target stays open in
+signoff/pending and is printed by the project row fb_pole.
+
+Values lost to six digits in ngspice control
+--------------------------------------------
+A gain of 1.4999969 read back as 1.5, and VOUT points read to 10 uV. ``$&vector`` in an echo keeps
+six significant digits. The benches now print deviations (ppm of gain, microvolts from 1.5 V)
+instead of the values.
+
+fc_stage sinks and NMOS cascode at the triode edge at 85 C
+----------------------------------------------------------
+At ff_hot the first stage's output (the driver's V_GS) was 0.617 V, and the folding sink XM3 had
+0.409 V of V_DS against a V_dsat of 0.413 V. The NMOS cascode XM5 was only 11 to 36 mV above V_dsat
+at every corner. The worst A0 (83.4 dB), PSRR at 10 kHz (66.3 dB) and trim error (1.06 mV) were all
+at ff_hot. The sinks (32u/8u) ran at a high current density, with a V_dsat of about 0.41 V hot, and
+vcn left XM5 little room. The sinks XM3 and XM4 are now 96u/8u with ng=8 and their diode XMB7 is
+12u/8u, a third of the density. The vcn bias current was halved (XMB1 from 2u to 1u, 2.5 uA), which
+lowers vcn by about 45 mV and gives XM5 room. The worst margin of the sinks, cascodes and mirror
+is now 75.5 mV at tt, 66.6 mV at ss_cold, 84.1 mV at ff_hot and 86.8 mV at sf_hot (margin bench),
+set by XM5 at tt and ss_cold and by XM3 at ff_hot. At ff_hot A0 is 98.4 dB, phase margin 68.5 deg,
+PSRR at 10 kHz 69.5 dB and the trim error 0.349 mV, still the worst of the four corners.
+
+vcp diode left the diode-side PMOS cascode in triode at 85 C
+------------------------------------------------------------
+The diode-side PMOS cascode XM10 was in triode at every 85 C corner, with 0.134 V of V_SD against a
+V_dsat of 0.273 V at ff_hot, while the comment beside the vcp diode said that it had room. The vcp
+diode XMB4 (1u/4u) ran at a V_SG of 1.91 V, which set vcp too low. XMB4 is now 2u/4u. The margin of
+XM10 is 137 mV at ff_hot, 185 mV at sf_hot and 301 mV at tt (margin bench).
+
+Function row blind to the aggressor
+-----------------------------------
+The function bench averaged VOUT over 6 to 8 us, before the aggressor's first burst at 8 us, so the
+aggressor never reached the row. During a burst the mean happened to agree within 1 uV. The figure
+is now the worse of the quiet window (6 to 8 us) and the burst window (8 to 10 us) at code 32, and
+the bench also prints the peak disturbance at the pin and at the line's far end (peak_uv,
+peak_far_uv). The figure is 0.122 mV at tt, with a peak of 1038 uV at the pin and 376 uV at the far
+end, and 0.349 mV at ff_hot, with 1203 uV and 430 uV.

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was written. Each finding is a concrete case
+that fails, worked step by step through the plan (headroom, range, stability and start-up at the
+worst corner with real loads, budgets recomputed), and each was fixed in the plan before the design
+began. The missing wire loads of fb_trim (R2-1) were found after the first circuits ran, and the first
+landing was reviewed again with simulations of the project's own benches at the locked corners and at
+crossings (R3-1 to R3-3). No requirement was eased.
+
+Severity is high where a binding row fails or a broken part would pass, medium where a margin,
+budget or check is lost, and low where only a planted fault could escape. Figures in the state
+column are from the schematic, in the whole sign-off run ``signoff run signoff/refbuf.toml`` of
+2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 25 20 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+     - State
+   * - DR-1
+     - The plan fed vin to the folded cascode's plus input, and the common-source stage inverts, so read literally the loop had positive feedback and VOUT would latch at a rail.
+     - high
+     - The ports name the amplifier's inputs. VOUT rises with inp, fc_stage's out falls as inp rises, vin drives inp and fb drives inn.
+     - loop bench (t_sign from T at 10 Hz, and a positive-feedback loop voids the run), every bench's VOUT assertion, function and function_typ rows
+     - closed, t_sign = +1 at all four corners
+   * - DR-2
+     - The law VOUT ~ 1/(R_b0 + k R_u) falls with the code while the pins make code 63 the highest, so a procedure written to one and a tree to the other would choose code 63 - k, up to about 90 mV off.
+     - high
+     - One law in procedure and tree, R_b(k) = R_b0 - k R_u, so that V63 > V0.
+     - trim tests (synthetic part with a known code, readings in both orders), ratio bench (gain_c0 < gain_c32 < gain_c63), trim_error and trim_error_mismatch rows
+     - closed for the procedure and the tree, and the model's part is open with DR-5
+   * - DR-3
+     - Two readings fit any part. A stuck level, exchanged pins, V0 = V63 (a division by zero), a span far from 6 % or a target outside the span still got a code or a traceback.
+     - medium
+     - The procedure exits non-zero with a message for a missing, repeated or non-finite reading, V63 <= V0, a span outside 6.0 % +- 0.15 %, and 1.500 V outside the span.
+     - trim tests, one tests/cases/ file for each refusal and a garbled CSV
+     - closed, every case refused with exit code 2
+   * - DR-4
+     - A loop probe at the macro pin lies outside the loop, because the string joins VOUT inside refbuf. T(0) is A beta, not A, and abs(T) = 1 is the crossover near 8 MHz, not the 12 MHz GBW.
+     - medium
+     - Tian's probe on fb between refbuf_core and fb_trim. a0_db is abs(T(0)) less 20 log beta0 with beta0 from the operating point, gbw_hz is where abs(T)/beta0 = 1, and pm_deg and ugf_hz come from T.
+     - loop bench, dc_gain and phase_margin rows
+     - closed
+   * - DR-5
+     - The model's codes 0, 9, ..., 63 are multiples of 9, so exchanging tree bits i and i+3 moves none of them and a planted tree fault escapes model_match.
+     - medium
+     - The model is compared at codes 0, 1, 2, 4, 8, 16, 32 and 63, where every pair of bits differs, and the planted fault exchanges trim0 and trim1 in the tree.
+     - model bench, model_match row, planted fault tree_bits_swapped
+     - open, the model, its model bench and the planted tree fault are not built
+   * - DR-6
+     - Phase margin was summed at typical only. At sf_hot (wcs capacitors, slow hot NMOS, wcs rppd) p2 near 24 MHz and the fb pole near 39 MHz give about 54 deg, and 46 deg at a GBW of 15 MHz.
+     - high
+     - Poles tabulated at every corner and the stages sized at sf_hot (gm2 >= 3 mS, R_thev + R_tree <= 8 kOhm, GBW within +-15 % of 12 MHz from the ZTC bias). Rz lies above 1/gm2 at every corner, so the zero stays in the left half-plane.
+     - loop bench, phase_margin row at all four corners, ratio bench (fbpole_mhz, rth_kohm)
+     - closed for the row, phase margin 68.5 deg at worst (ff_hot). The fb pole (34.0 MHz at sf_hot against 60 MHz), the GBW spread (-23 % at sf_hot) and gm2 (2.99 mS at sf_hot) miss their targets and stand in signoff/pending
+   * - DR-7
+     - With 80 dB at the trim point and 70 dB at ss_cold, finite gain moves VOUT by about 0.5 mV, not the 0.25 mV budgeted, while half a step is 0.76 mV at the top of the range.
+     - medium
+     - A design floor of A0 >= 80 dB at every supply and temperature of the trim grid, and the error budget redone. The 70 dB row is unchanged.
+     - loop bench (a0_db), dc_gain, trim_error and trim_error_mismatch rows
+     - closed, A0 98.4 dB at worst (ff_hot), trim error 0.349 mV at worst over the corners and 0.804 mV over the mismatch samples
+   * - DR-8
+     - Trim segments of 20 to 25 Ohm are 30 to 65 % contact head (-950 ppm/K) while the body sections are long bars (+170 ppm/K), so near codes 0 and 63 the ratio drifts 1.4 to 2.8 mV from 27 to -40 C, and trims near code 32 hide it.
+     - high
+     - Every rppd of the string has the same length (0.5u), so the head fraction and the ratio have no first-order temperature coefficient, and values are set by width and count.
+     - ratio bench at codes 0, 32 and 63 over -40 to 85 C, project row ratio_drift
+     - closed, 0.0025 mV at worst (ff_hot)
+   * - DR-9
+     - The supply and start-up benches would carry the aggressor (0.5 mA mean, 2.5 mA in a burst), and the string was counted twice, so the sum read 1.1 to 3.1 mA.
+     - medium
+     - The aggressor is off by default and on in the function bench alone, the current is read at the macro's AVDD pin, and the string is counted once, in the output stage's current.
+     - supply bench, supply_current row
+     - closed, 0.534 mA at tt
+   * - DR-10
+     - The start-up row could not tell a working ZTC generator from a stuck one, because its final value was the last sample, and an operating point in any other bench could land in either state.
+     - high
+     - The startup bench measures VOUT entering 1.500 V +- 40 mV (a measure that must succeed) and compares VOUT, vbn and the pin current at the end with the operating point. Every bench asserts VOUT within 1.46 to 1.54 V at code 32.
+     - startup row at both ramps and all four corners, the assertion in every bench
+     - closed, t_ready 1.18 us at worst (ss_cold, 2 us ramp)
+   * - DR-11
+     - The noise budget mixed a 27 C amplifier figure with 85 C resistors and a 9 MHz bandwidth. At 85 C and a GBW of 15 MHz the sum is 135 to 147 uVrms, with terms missing.
+     - medium
+     - A budget at each corner's own temperature and bandwidth, with the missing terms named (vbp into the output load, Rz, rppd flicker noise) and a target of 120 uVrms.
+     - noise bench, noise row at all four corners
+     - closed, 98.7 uVrms at worst (sf_hot)
+   * - DR-12
+     - A planted Rz short may escape, because the right half-plane zero at 80 to 160 MHz costs only 3 to 6 deg, so a design with margin stays above 55 deg.
+     - low
+     - Each planted fault is simulated at all its row's corners before it lands. When a slip does not fail its row, a larger real slip is chosen (Cc written 0.3p for 3p), never a weaker design.
+     - faults check, phase_margin row
+     - open, the planted Miller fault is not built
+   * - R2-1
+     - fb_trim carried no wire capacitance, so the fb pole was optimistic.
+     - medium
+     - An estimated cparasitic on each of the 64 taps, the 62 inner tree nodes and fb, kept after the core is drawn, and 15 fF on fb and 50 fF on vout between the cells. The string was lowered from 22 to 11 kOhm and the tree widths grow towards fb.
+     - ratio bench (fbpole_mhz), project row fb_pole, phase_margin row
+     - closed for the phase margin. The fb pole is 34.0 MHz at sf_hot against its 60 MHz target, printed by fb_pole and listed in signoff/pending
+   * - R3-1
+     - At 85 C the folding sinks XM3/XM4 (32u/8u) and the NMOS cascode XM5 had no headroom. At ff_hot the driver's V_GS was 0.617 V and XM3 had 0.409 V of V_DS against 0.413 V of V_dsat, and XM5 was 11 to 36 mV above V_dsat at every corner. The worst A0 (83.4 dB), PSRR at 10 kHz (66.3 dB) and trim error (1.06 mV) were all at ff_hot.
+     - medium
+     - Sinks 96u/8u ng=8 and their diode XMB7 12u/8u, a third of the density. The vcn bias current was halved (XMB1 1u/2u, 2.5 uA), which lowers vcn by about 45 mV and gives XM5 room.
+     - margin bench (stage1_margin row), loop, psrr and trim rows at ff_hot
+     - closed, worst margin 66.6 mV (XM5, ss_cold) against 50 mV. At ff_hot A0 98.4 dB, PSRR 69.5 dB, trim error 0.349 mV
+   * - R3-2
+     - The function row averaged VOUT over 6 to 8 us, and the aggressor's first burst starts at 8 us, so the aggressor never reached the row.
+     - medium
+     - The figure is the worse of the quiet window (6 to 8 us) and the burst window (8 to 10 us), and the bench prints the peak disturbance at the pin and at the far end (peak_uv, peak_far_uv).
+     - function bench, function and function_typ rows
+     - closed, 0.122 mV at tt and 0.349 mV at worst (ff_hot), with a peak of 1203 uV at the pin and 430 uV at the far end
+   * - R3-3
+     - The vcp diode XMB4 (1u/4u, V_SG 1.91 V) left the diode-side PMOS cascode XM10 in triode at every 85 C corner (V_SD 0.134 V against V_dsat 0.273 V at ff_hot), while its comment said it had room.
+     - medium
+     - XMB4 is 2u/4u, and its comment was made true.
+     - margin bench, stage1_margin row
+     - closed, XM10 margin 137 mV at ff_hot, 185 mV at sf_hot and 301 mV at tt
+
+The plan's typical figures were checked and found sound: the 1.43 mV step, the straight-line
+error of about 1.4 mV at mid-code, the typical fb pole and settling estimate, the headroom at 3.0 V
+and the DC supply term. The review of the first landing, before the fixes of R3-1 to R3-3, also found no second state or hysteresis in
+DC supply sweeps from 0 to 3.6 V and back, start-up after a supply stalled at 1.3, 1.8 or 2.2 V, a
+ZTC current spread of 1.10 to 1.76 % at the process and resistor crossings, and at those crossings
+A0 >= 83.4 dB, phase margin >= 67.3 deg and PSRR at 10 kHz >= 68.6 dB. Against layout, 100 fF at any
+of nine core nodes costs at most 1.7 deg of phase margin, and 10 to 20 fF more on each of the 64 taps
+costs 3.3 to 6.5 deg. Only XM1/XM2 (bulk ntail) and XP5B (bulk n5) have a bulk other than a rail, and
+each needs its own n-well.
