@@ -1,0 +1,529 @@
+Circuit
+=======
+
+The macro is a non-inverting amplifier of gain 1.5 that takes the 1.000 V reference and drives the
+10 pF column reference line at 1.500 V. A PMOS-input folded-cascode stage drives an NMOS
+common-source output stage with an AVDD-referred PMOS load and RC Miller compensation. The feedback
+network is an rppd string from VOUT to AVSS with 64 taps, and a 6-bit tree of NMOS pass devices
+selects the tap that feeds the inverting input, which trims VOUT by about +-3 %. Every bias current
+comes from a ZTC-point generator, so gm, slew and settling hold over temperature. All devices are
+sg13_hv_nmos, sg13_hv_pmos, rppd, rsil and cmim, and every bulk is tied on purpose (the input pair's
+n-well to its tail).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - Cell
+     - Ports
+     - Contains
+   * - ztc_bias
+     - avdd avss vbp vbn
+     - ZTC-point core, start-up, cascode bias, output lines
+   * - fc_stage
+     - avdd avss inp inn out vbp vbn
+     - input pair, folding sinks and cascodes, PMOS cascode mirror, cascode bias
+   * - cs_output
+     - avdd avss in out vbp
+     - NMOS driver, PMOS load, Miller Rz and Cc
+   * - fb_trim
+     - avdd avss vout fb trim5 trim4 trim3 trim2 trim1 trim0
+     - rppd string, 6-level pass tree, 6 inverters
+   * - refbuf_core
+     - avdd avss inp inn vout
+     - the three amplifier cells, the drawn core
+   * - refbuf
+     - avdd avss vin vout trim5 trim4 trim3 trim2 trim1 trim0
+     - refbuf_core and fb_trim, the macro
+
+Figures are from the schematic with estimated wire loads. Unless a table names another source, they
+come from the whole sign-off run ``signoff run signoff/refbuf.toml`` of 2026-12-25, with the bench
+named beside each table. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ff_hot (3.6 V,
+85 C) and sf_hot (3.0 V, 85 C).
+
+ztc_bias
+--------
+
+The reference transistor XM1 (w=2u l=2u) has its gate on nx. The follower XM2 copies V_GS1 onto the
+rppd resistor R from nx to AVSS, so I_R = V_GS1/R, and the PMOS mirror XP1/XP2 returns I_R to the
+drain of XM1. The only stable non-zero point is I_1 = I_R = V_GS1/R, with gm_ref R > 1 (gm_ref of
+XM1). The load line
+I = V/R meets the I_D-V_GS curves of every temperature where they all cross when R = V_ZTC/I_ZTC,
+so XM1 sits at V_ZTC and the current follows R alone.
+
+R is 7 bars of 16 segments of rppd w=0.5u l=1.5u, about 101 kOhm (7 x 16 x 0.90 kOhm), which is
+V_ZTC/I_ZTC at tt. At l=1.5u the contact heads (-950 ppm/K) are 70/(70 + 390) = 15 % of each segment
+and the body (+170 ppm/K) is 85 %, so the first-order temperature coefficient cancels. A segment was
+simulated at 903.5, 901.9 and 902.8 Ohm at -40, 27 and 85 C. The wcs and bcs resistor corners track
+the ss and ff values of V_ZTC.
+
+V_ZTC of sg13_hv_nmos w=2u l=2u at V_DS = 2.0 V is the crossing of its -40 C and 85 C I_D-V_GS
+curves. A first DC sweep outside the repository gave the values in the second and third columns.
+The bias bench repeats the sweep at each corner's process (vztc_v) and prints how far V_GS of XM1
+lies from it. The 27 C curve crosses the other two within +-9 mV of V_ZTC, and the current is about
+10 uA per square at l=2u, so V_ZTC/I_ZTC is 96 to 110 kOhm.
+
+======= ================= ================== ======================= ===================
+corner  V_ZTC, sweep (V)  I_ZTC, sweep (uA)  vztc_v, bias bench (V)  V_GS1 - V_ZTC (mV)
+======= ================= ================== ======================= ===================
+tt      1.053             10.2               1.0529                  3.7
+ss_cold 1.104             10.0               1.1042                  -0.9
+ff_hot  1.000             10.4               0.9998                  12.1
+sf_hot  1.079             10.1               1.0786                  -11.3
+======= ================= ================== ======================= ===================
+
+The cell's outputs follow a contract. vbp is the gate voltage at which one sg13_hv_pmos w=4u l=2u
+(source and bulk at avdd) carries 10 uA, and vbn is the gate voltage at which one sg13_hv_nmos
+w=2u l=2u (source and bulk at avss) carries 10 uA. Users mirror from them with l=2u. vbp is
+decoupled to avdd and vbn to avss, so each follows its own rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Devices
+     - Sizing and reason
+   * - XM1 (2u/2u)
+     - The reference, the same device as the vbn contract, at about 10 uA.
+   * - XM2 (8u/2u)
+     - Four squares keep V_GS2 low, so v(na) is 2.28 V at ss_cold and XP2 keeps its headroom.
+   * - XP1, XP2 (4u/2u)
+     - A 1:1 mirror at the users' length.
+   * - XN5 (1u/2u)
+     - A half-size copy of the reference gives 5 uA for vcp. It is gated from nx, so that the branch has no zero-current state of its own.
+   * - XP5A (8u/2u), XP5B (2u/2u)
+     - A wide diode (low V_SG) under a diode in its own well (no body effect) puts vcp at about 0.65 V at ss_cold.
+   * - XP3, XP3C, XN3
+     - A copy of I_R, cascoded so that its V_SD (about 0.7 V) does not follow AVDD, feeds the vbn contract diode.
+   * - XN4, XN4C, XP4
+     - A contract NMOS on vbn (V_DS about 0.9 V, close to the V_GS of XN3), cascoded from na (V_GS1 + V_GS2, independent of AVDD), feeds the vbp contract diode.
+   * - XS1, XS2, XS3
+     - The start-up, described below.
+   * - XCP, XCN
+     - 45u x 45u of cmim, 3.0 pF each.
+
+XM1's V_DS is V_GS1 + V_GS2 and does not move with AVDD. XM2's V_DS follows AVDD, but R sets its
+current. XP2's V_SD follows AVDD because there is no room to cascode it (AVDD - v(na) is 0.72 V at
+3.0 V, ss, -40 C), and its r_o error reaches I_R only through (I/gm_ref)/V_ZTC, about 0.2. The output
+branches are cascoded.
+
+With the loop off (nx at 0 V) the weak pull-up XS1 (0.3u/50u) holds ns at AVDD and XS3 injects
+current into na, which turns the follower on. Once nx passes about 0.7 V, XS2 (10 uA capacity) pulls
+ns to about 20 mV and XS3 is off by 2 V. Only XS1's current of about 1 uA stays.
+
+With the diodes' gm of about 50 uS, the 3.0 pF decoupling capacitors filter the lines' noise above
+about 2.6 MHz. About 30 user gates add some 0.4 pF. The cell draws about 47 uA at tt by hand count
+(core 2 x 10 uA, vbn branch 10 uA, vbp branch 10 uA, cascode bias 5 uA, start-up about 1 uA), against
+a budget of 60 uA.
+
+======= ============= ============= ======== ======== ============= ========= =======
+corner  vbp unit (uA) vbn unit (uA) span (%) line (%) start-up (us) cell (uA) ns (mV)
+======= ============= ============= ======== ======== ============= ========= =======
+tt      10.32         10.39         0.17     0.13     2.28          47.6      10.1
+ss_cold 9.95          9.99          0.49     0.11     2.60          45.9      8.6
+ff_hot  10.75         10.85         0.29     0.16     1.98          49.8      11.7
+sf_hot  9.57          9.63          0.82     0.16     2.58          43.9      8.4
+======= ============= ============= ======== ======== ============= ========= =======
+
+The table is from the bias bench. The span is the worse of the two lines over -40, 27 and 85 C at
+the corner's process, and the project row ztc_flatness holds it to 6 %. The line figure is the
+change of the unit current from 3.0 to 3.6 V, the cell's own supply current is in the next column,
+and the last column is the start-up node ns, which must sit near AVSS once the loop holds.
+
+fc_stage
+--------
+
+The stage's out falls as inp rises. inp's drain folds into the branch whose cascode drain is out,
+and inn's branch holds the diode side of the PMOS cascode mirror. cs_output inverts again, so VOUT
+rises with inp, and fb on inn closes negative feedback.
+
+Every device on vbp or vbn has l=2u and a width scaled from the contract unit. The tail carries
+50 uA, each input device 25 uA and each folding sink 40 uA, which leaves 15 uA in each cascode
+branch. The bias branches take 2.5 uA (vcn), 5 uA (sink diode) and 5 uA (vcp). By this count the
+stage draws 92.5 uA from AVDD, against a budget of 150 uA. The simulated branch currents are a few
+percent higher, 98 uA at tt and 90 to 102 uA over the corners (the margin bench's deck with the
+branch currents printed, not committed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Devices
+     - Sizing and reason
+   * - XMT 20u/2u ng=4
+     - Five units of vbp give 50 uA. l=2u keeps r_o high, and the tail's swing is common mode.
+   * - XM1, XM2 80u/1u ng=8
+     - 25 uA each gives gm1 of 0.29 mS at tt with Cgg of about 0.22 pF. A wider pair would raise gm only as the square root while it loads fb. The n-well is tied to the tail, so there is no body effect and AVDD ripple stays common mode. The two devices are separate instances, each with its own mismatch draw.
+   * - XM3, XM4 96u/8u ng=8
+     - 40 uA each is mirrored from the local long diode XMB7, not from vbn, because at l=2u their flicker noise set a 1/f corner near 120 kHz. They run at a third of the unit's current density, which keeps them out of triode at 85 C.
+   * - XM5, XM6 20u/1u ng=4
+     - The NMOS cascodes carry 15 uA. l=1u gives r_o, and the folding-node pole (gm of about 0.2 mS over about 0.25 pF) lies above 100 MHz by estimate.
+   * - XM7, XM8 8u/1u ng=2
+     - The top of the PMOS cascode mirror, in its low-voltage form with the top gates on the cascode drain nm. r_o sets the gain, and the small gate area keeps the mirror pole at nm high.
+   * - XM9, XM10 8u/0.5u ng=2
+     - The PMOS cascodes are short, because their r_o is multiplied by gm r_o of the top devices, and they put little Cgs on vcp.
+   * - XMB1 1u/2u
+     - 2.5 uA for vcn, a quarter unit of vbp.
+   * - XMB2 40u/1u ng=2, XMB5 40u/0.7u ng=4
+     - The vcn diode stack. XMB5 has the driver's length at a small fraction of its density, so vcn tracks V_GS2 and stays below it.
+   * - XMB6 2u/2u, XMB7 12u/8u
+     - 5 uA into the sink diode, at a third of the unit's density at l=8u and 1:8 to the sinks.
+   * - XMB3 1u/2u, XMB4 2u/4u
+     - 5 uA out of a PMOS diode of W/L 0.5, so vcp follows AVDD and both the top devices and the cascodes stay saturated.
+
+vcn follows AVSS and tracks the driver's V_GS, which is also the stage's output voltage, so the
+folding nodes sit 0.20 to 0.26 V below out at every corner. V_GS2 is lowest at ff_hot (0.617 V),
+where the sinks and the NMOS cascodes have the least room (same deck).
+
+The margin bench copies the stage's node voltages onto replicas of its devices and prints V_DS -
+V_dsat of each, and gm of the input device and the driver at the core's own operating point. The
+project row stage1_margin holds the worst margin to 50 mV.
+
+======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======== ======== =========
+corner  XM3     XM4     XM5     XM6     XM7     XM8     XM9     XM10    worst   gm1 (mS) gm2 (mS) I_D2 (uA)
+======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======== ======== =========
+tt      226.7   240.9   75.5    1651    237.3   229.1   1880    300.6   75.5    0.289    3.62     251.5
+ss_cold 364.6   376.5   66.6    1175    211.8   206.5   1575    462.5   66.6    0.322    3.98     246.1
+ff_hot  84.1    100.5   85.0    2133    267.8   255.1   2188    136.6   84.1    0.267    3.31     257.4
+sf_hot  158.8   171.0   86.8    1462    240.5   232.0   1563    185.2   86.8    0.245    2.99     230.7
+======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======== ======== =========
+
+Margins are in mV. gm1 is 0.245 mS at sf_hot, just under the block budget of 0.25 mS, which stands
+in signoff/pending. The stage's input-referred white noise is 18.1 nV/rtHz at sf_hot against a
+budget of 18 nV/rtHz (a .noise run outside the repository), and its 1/f corner is about 47 kHz at tt
+against 20 kHz (an estimate from the noise densities of an earlier sizing with 32u/8u sinks). Both
+stand in signoff/pending, and the noise row is met with them.
+
+cs_output
+---------
+
+The load XMP (152u/2u ng=16) is 38 units of vbp, 380 uA, which feeds the string and the driver.
+Its l=2u gives r_o for PSRR, because AVDD enters the output through this device's g_ds. The driver
+XMN (280u/0.7u ng=28) carries the load current less the string's, 252 uA at tt. Its length of 0.7u
+raises V_GS2, which is the first stage's headroom.
+
+The Miller capacitor Cc is a 48.3 um square of cmim, 3.5 pF, so GBW = gm1/Cc is about 12 MHz with
+gm1 near 0.28 mS. Rz is 1 kOhm of rppd, (70 + 260 x 7.42)/2 Ohm, above 1/gm2 (251 to 334 Ohm) at
+every corner, so the zero stays in the left half-plane.
+
+The pole table is for code 32, with fb_trim's tree and wire loads. C_L is 10.5 pF (11.5 pF at wcs,
+9.5 pF at bcs), p2 is gm2/C_L, and the zero is 1/(2 pi Cc (Rz - 1/gm2)) with the rppd and cmim
+corner spreads applied by hand. The columns marked "est" are hand estimates made with an earlier
+gm2 of 3.25 to 4.25 mS. gm1 and gm2 are from the margin bench, the fb pole from the ratio bench,
+and A0, ugf, GBW, f(-180), phase margin and gain margin from the loop bench.
+
+======= ======== ======== ============ ============== ============= ===================== ======= ========= ========= ============= ======== =======
+corner  gm1 (mS) gm2 (mS) p2 est (MHz) zero est (MHz) fb pole (MHz) fold/mirror est (MHz) A0 (dB) ugf (MHz) GBW (MHz) f(-180) (MHz) PM (deg) GM (dB)
+======= ======== ======== ============ ============== ============= ===================== ======= ========= ========= ============= ======== =======
+tt      0.289    3.62     60           61             37.9          100/160               106.6   7.90      11.44     49.8          70.0     22.0
+ss_cold 0.322    3.98     59           48             34.7          not run               108.9   8.08      11.71     56.4          71.0     23.1
+ff_hot  0.267    3.31     62           79             41.6          not run               98.4    7.98      11.56     43.4          68.5     20.1
+sf_hot  0.245    2.99     45           52             34.0          not run               104.2   6.11      8.85      41.2          71.2     22.7
+======= ======== ======== ============ ============== ============= ===================== ======= ========= ========= ============= ======== =======
+
+GBW at sf_hot is 23 % under tt, because gm1 falls hot and the capacitors are at wcs. The +-15 %
+target is not met there, and the case stands in signoff/pending. gm2 is 2.99 mS at sf_hot, just under
+the 3 mS budget, because the string takes 129 uA there and leaves the driver 231 uA.
+
+The string takes 126 to 148 uA (ratio bench), so the output slews up at about
+(380 - 136 - 70) uA / 10 pF, about 17 V/us at tt, where 70 uA is what Cc takes at 20 V/us. That is a
+hand estimate under the 20 V/us budget, and it stands in signoff/pending. The settling row is met
+with it.
+
+======= ========= ========= =============
+corner  rise (ns) fall (ns) t_settle (ns)
+======= ========= ========= =============
+tt      86.3      76.4      86.3
+ss_cold 86.9      74.2      86.9
+ff_hot  84.4      78.8      84.4
+sf_hot  108.7     75.7      108.7
+======= ========= ========= =============
+
+The table is from the settle bench, for a 200 mV step at the input and 300 mV at VOUT.
+
+fb_trim
+-------
+
+The string runs from vout to avss in three parts: a top section of 69 units down to tap0, 63 trim
+segments from tap0 to tap63, and a bottom section of 143 units from tap63 to avss. A binary tree of
+126 NMOS pass devices connects the selected tap to fb, which is the input pair's gate, and six small
+hv inverters (0.5u/0.5u) make the complements of the static trim bits. The cell is regular, so
+ip/gen_fb_trim.py writes it (``python3 ip/gen_fb_trim.py > ip/fb_trim.spice``), and the committed
+netlist must equal the generator's output.
+
+Code k taps k segments below the code-0 tap, so the resistance under the tap is
+R_b(k) = R_b0 - k R_u and VOUT(k) = VIN R_tot/R_b(k). At code 32, R_b is exactly 2/3 of R_tot, which
+gives a gain of 1.5. The law is a ratio, not a line, so a straight line through codes 0 and 63 is
+wrong by about 1.4 mV at mid-code. Code 0 gives the lowest VOUT and code 63 the highest, and trim0 is
+the LSB.
+
+The values at typical follow from R = 70/W + 260 L/(W + 0.012) Ohm for rppd (L and W in um). The
+body's width carries 0.012u, the model's weff and xw together.
+
+================================== ==================================
+Quantity                           Value at typical
+================================== ==================================
+R_tot                              11.000 kOhm, 136 uA at 1.5 V
+R_u, one trim segment              6.7838 Ohm, w=29.474u
+R_b(32)                            7333.33 Ohm
+R_top, vout to tap0                3449.58 Ohm, 69 units of 49.99 Ohm (w=3.9927u)
+R_bot, tap63 to avss               7123.03 Ohm, 143 units of 49.81 Ohm (w=4.0074u)
+R_u/R_b(32)                        0.00092507
+span, gain(63)/gain(0) - 1         6.00 %
+code 0, code 63                    -2.875 %, +2.952 %
+step at VOUT                       1.310 mV (code 0 to 1) to 1.469 mV (code 62 to 63)
+================================== ==================================
+
+Every rppd in the string has l=0.5u. The head fraction 70/(70 + 260 L), 35 % at -950 ppm/K, is then
+the same in every resistor, so the ratio has no first-order temperature coefficient, and values are
+set by width and series count. The length is the kit's minimum because the trim segments must be
+wide (R_u of about 7 Ohm needs w of about 29u), and their area capacitance to the substrate grows as
+(L + 0.86u) (70 + 260 L) and hangs on the taps. The top and bottom sections use units about 4u wide
+(50 Ohm). At l=0.5u the units' length spread (0.01u, 2 % of the body) moves each unit's head
+fraction and so its temperature coefficient, and 4u units (four times the count and area of 1u
+units) cut the ratio drift under mismatch from 0.17 mV to 0.04 mV, worst of 8 seeds at tt. Their
+widths differ by less than 1 %, so the width offset gives no ratio drift.
+
+The string is 11 kOhm, the low end of the 11 to 22 kOhm allowed. The fb pole is set by about 1.6 pF
+that hangs on the taps (tree devices, segments and wires) through R_thev = 2/9 R_tot (2.44 kOhm). With
+R_thev + R_tree held near 7.5 kOhm at sf_hot, the best sizing found reaches 35 MHz at 11 kOhm,
+33 MHz at 12 kOhm and 26 MHz at 15 kOhm, so the extra 36 uA buys about 3 deg of phase at an 8 MHz
+crossover. The segments' own capacitance gives an R_thev C that does not depend on R_tot, because R_u
+scales with R_tot and the width with 1/R_tot, while the fixed loads of the tree and wires gain from a
+low R_tot.
+
+Level 1 of the tree, at the taps, is switched by trim0 (tap 2m with trim0 = 0, tap 2m+1 with
+trim0 = 1), and level 6, at fb, by trim5. A device that is on has its gate at AVDD and its source and
+drain near 1.0 V, so V_GS is about 2.0 V at 3.0 V with V_SB of about 1.0 V. l=0.45u (the kit's
+minimum) gives the lowest R_on C. No DC current flows in the tree, because fb is a gate, so R_on never
+enters the ratio, only the fb pole and the noise. Every NMOS has its bulk at avss, and the junction
+areas are left to the kit.
+
+Every tree node off the selected path hangs on some tap through devices that are on, so the whole
+tree (63 gates that are on and the junctions of 126 devices) loads the string at R_thev. Level k has
+2^(7-k) devices, and the least total width for a given path resistance has W growing by about
+sqrt(2) a level towards fb. R_on is about 3.3 kOhm um at sf_hot (V_GS 2.0 V, V_SB 1.0 V, 85 C).
+
+===== ===== ======= ======= ==== ============================================
+Level Bit   Devices W (um)  ng   Wire load on each upper node
+===== ===== ======= ======= ==== ============================================
+1     trim0 64      2.0     1    1.5 fF
+2     trim1 32      2.9     1    1.5 fF
+3     trim2 16      4.0     2    2.0 fF
+4     trim3 8       5.3     2    3.5 fF
+5     trim4 4       6.0     2    6.0 fF
+6     trim5 2       8.4     2    10 fF (fb)
+===== ===== ======= ======= ==== ============================================
+
+The widths came from a greedy search at sf_hot, and ng=2 from 4u keeps the shared drain on the upper
+node small. The wire loads are estimates at about 0.1 fF/um of Metal1 and Metal2 plus about 0.3 fF a
+via stack. A tap carries 3.0 fF for its contact strap across the segment's width, about 10 um of
+route to its level-1 device and the vias. An inner node of level k carries a wire that spans 2^(k-1)
+tap pitches of about 3 um and a hop of about 5 um between tree columns. fb carries 10 fF because the
+level-6 node spans half the tree, about 100 um. The wire on from fb to the amplifier and the input
+gate belong to refbuf. fb_trim is not part of the drawn core, so these loads stay after the core is
+drawn.
+
+======= ======== ======== ======== ======== =========== ====================== ============= ==========
+corner  gain_c0  gain_c32 gain_c63 span (%) string (uA) R_thev + R_tree (kOhm) fb pole (MHz) drift (mV)
+======= ======== ======== ======== ======== =========== ====================== ============= ==========
+tt      1.456878 1.500006 1.544292 6.0001   136.3       5.62                   37.9          0.0023
+ss_cold 1.456878 1.500006 1.544293 6.0002   126.2       5.60                   34.7          0.0023
+ff_hot  1.456879 1.500005 1.544291 5.9999   147.8       5.50                   41.6          0.0025
+sf_hot  1.456876 1.500007 1.544298 6.0006   129.4       7.48                   34.0          0.0023
+======= ======== ======== ======== ======== =========== ====================== ============= ==========
+
+The table is from the ratio bench. R_thev + R_tree meets its 8 kOhm budget at every corner, but the
+fb pole misses its 60 MHz target, and the project row fb_pole prints it. The limit is the 1.6 pF on
+string, taps and tree (0.49 pF of rppd, 0.19 pF of tap wires, 0.93 pF of tree devices and node wires)
+at an R_thev of 2.4 to 2.7 kOhm. A decoded tree (six devices on) or a compensated divider would be
+needed to reach 60 MHz, and neither is in this design. A large capacitor on fb or on the taps is
+avoided, because a capacitive divider whose ratio differs from the resistive one makes a pole-zero
+doublet with a slow tail. The string, tap and tree capacitance is about 1.6 pF against the 0.3 pF of
+the block budget (an AC run of fb_trim alone, not a committed bench), and the string is 11 kOhm
+instead of 22 kOhm to hold the fb pole.
+
+Trim procedure
+--------------
+
+refbuf/trim.py turns two tester readings into a trim code. With r = R_u/R_b0, the law of fb_trim
+gives VOUT(k) = G/R_b(k) = VOUT(0)/(1 - k r), where G = (VIN + V_os) R_tot/(1 + 1/(A beta)) does not
+depend on the code. The readings at codes 0 and 63 give r = (1 - V0/V63)/63. The code for the
+target is k* = (1 - V0/target)/r rounded to the nearest code, and the predicted residual error is
+V0/(1 - k r) - target.
+
+The input is a CSV file with the header ``code,vout_v`` and one row for each of codes 0 and 63, in
+either order (``make trim MEAS=codes.csv``, or ``python3 -m refbuf.trim codes.csv [--target 1.5]``).
+The output is ``code``, ``predicted_vout_v`` and ``predicted_error_mv``. A part that the procedure
+cannot trim is refused with a message and exit code 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Refused when
+     - Reason
+   * - The file cannot be read, or its header is not ``code,vout_v``.
+     - Not a tester file.
+   * - A row has other than two fields, a code other than 0 or 63, a reading that is not a finite number, or a code given twice.
+     - A garbled file.
+   * - A code is missing.
+     - Two readings are needed.
+   * - V63 <= V0, or V0 <= 0.
+     - Pins exchanged, a stuck level or a dead part.
+   * - The span V63/V0 - 1 lies outside 6.0 % +- 0.15 %.
+     - Not a part of this design.
+   * - The target lies outside V0 .. V63.
+     - Out of the trim range.
+
+The tolerance of the span covers every simulated part. The ratio bench gives 5.9999 to 6.0006 % over
+the four corners and gave 5.960 to 5.971 % over eight resistor mismatch seeds at tt.
+
+refbuf_core and refbuf
+----------------------
+
+refbuf_core joins ztc_bias, fc_stage and cs_output, and it is the part that will be drawn. Until it
+is, it carries estimated wire loads. vbp and vbn run from the bias to both stages, about 150 um of
+Metal2 each at about 0.1 fF/um, 15 fF each. out1 runs between the stages, about 100 um or 10 fF, and
+with the Miller capacitor's bottom-plate wire it carries 20 fF. These loads go once the extraction
+holds them.
+
+refbuf adds fb_trim. vin feeds inp, and the selected tap (fb) feeds inn, which gives negative
+feedback at a gain of 1.5. This level is not drawn, so its wire loads stay. fb carries 15 fF for the
+wire from the tree's root to the input pair's gate (about 150 um of Metal2), and vout carries 50 fF
+for the wire from the output device to the top of the string and the pin (about 300 um of wide
+Metal3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 20 53
+
+   * - Pin
+     - Direction
+     - Level
+     - Description
+   * - avdd
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - avss
+     - supply
+     - 0 V
+     - analog ground
+   * - vin
+     - input
+     - 1.000 V
+     - reference input, a MOS gate
+   * - vout
+     - output
+     - 1.500 V
+     - reference line, 10 pF of rsil and cmim line
+   * - trim5..trim0
+     - input
+     - 0 or AVDD, static
+     - trim code with trim0 the LSB, code 0 lowest, 63 highest, 32 nominal
+
+Bench fixtures
+--------------
+
+tb/fixtures.spice holds the bench around the macro, which is shared by every deck and is no part of
+the IP. fx_bench joins the pieces. Its ports are the supply source node (vsup), the reference
+source node (vsrc), the macro's VOUT pin (vout) and the line's far end (vfar), and its parameters
+are the trim code (code, 32 by default), the aggressor's switch (agg, 0 by default) and the time of
+its first burst (td). Inside it, xb.pad is the package side of the AVDD pin, xb.avdd the pin and
+xb.vin the amplifier's input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Fixture
+     - Contents
+   * - fx_pkg
+     - 1 Ohm and 2 nH from the supply source to the pin, ideal because the kit has no inductor model.
+   * - fx_aggr
+     - An hv NMOS sink of about 5 mA on the package side of the pin. Two 14u/0.45u devices are in series, one clocked at 50 MHz with 1 ns edges and one gated by 2 us bursts every 10 us, with their gates through 100 Ohm.
+   * - fx_rs
+     - The 1 kOhm source impedance, rppd w=2u l=7.42u, (70 + 260 x 7.42)/2 Ohm.
+   * - fx_line
+     - 10 segments of rsil (4u/10.2u, about 20 Ohm) and cmim (a 25.8 um square, 1 pF), 200 Ohm and 10 pF in all.
+   * - fx_trim
+     - Static levels of 0 or the supply source's voltage on each trim pin, through 1 kOhm.
+
+A 0 V source, VIPIN, between pad and pin reads the macro's own current, i(v.xb.vipin), so the
+aggressor's current is never counted. With agg=0 both aggressor gates stay at 0 V, and the first edge
+of both pulses moves 1000 s out, because an idle clock still sets a time-step breakpoint at every
+edge (100 per microsecond). The aggressor is on in the function bench alone.
+
+Every deck asserts its operating point. When VOUT lies outside 1.46 to 1.54 V at code 32, the deck
+echoes a line that starts with "Error:" or "ERROR:", which signoff reads as a failed run, so a bias
+stuck at zero voids a run and never passes it.
+
+Benches
+-------
+
+The benches are ngspice decks in tb/, run by signoff at each corner with the corner's models,
+temperature and ``vdd``. The trim bench is a command, ``python3 -m refbuf.trim_bench``, that writes
+its own decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Bench
+     - Circuit and stimulus
+     - Prints
+   * - function
+     - The whole buffer from power-up (AVDD from 0 in 2 us) with the aggressor on from 8 us, at code 32, then operating points at codes 0 and 63 with the aggressor idle.
+     - vout_err_mv (the worse mean of abs(VOUT - 1.500 V) over 6 to 8 us and over 8 to 10 us), ripple_uvpp and ripple_far_uvpp (peak to peak over 8 to 10.2 us), peak_uv and peak_far_uv (the largest excursion from the quiet mean), avdd_ripple_mvpp, trim_span_mv, vout_c0, vout_c63.
+   * - startup
+     - AVDD from 0 in {ramp} (2 us and 200 us), code 32.
+     - t_ready_us (from AVDD at 2.9 V to VOUT's last entry into 1 mV of the operating point, 0 when VOUT is there first), vout_in_40mv_us (a measure that must succeed), vbn_end_mv and iavdd_end_pct (the end against the operating point).
+   * - supply
+     - A 12 us transient from power-up, aggressor off, code 32.
+     - iavdd_ma, the mean pin current over the last 2 us.
+   * - loop
+     - refbuf_core and fb_trim with Tian's probe on fb between them, and refbuf's two wire loads as bench elements, code 32.
+     - a0_db, pm_deg, ugf_hz, gbw_hz, gm_db, t_sign, beta0, vout_op.
+   * - margin
+     - The whole buffer at code 32, with replicas of the first stage's devices and of the driver at the core's node voltages.
+     - The sink, cascode and mirror margins (V_DS - V_dsat), margin_mv, gm1_ms, gm2_ms, id2_ua.
+   * - psrr
+     - The whole buffer with AC 1 V on the supply source, code 32.
+     - psrr_10k_db, psrr_1m_db, iavdd_ma (DC).
+   * - settle
+     - Input steps of 200 mV with 1 ns edges, up at 1 us and down at 3 us, code 32.
+     - t_settle_ns (the worse of rise and fall, from the edge to the last exit from 1 mV of the value just before the next edge), t_rise_ns, t_fall_ns.
+   * - noise
+     - .noise from 100 Hz to 10 MHz at the corner's own temperature, with the source impedance and the line, code 32.
+     - vn_uvrms, vn_1k_nv, vn_100k_nv.
+   * - bias
+     - ztc_bias alone behind the package, with one contract device on each line at 1.0 V through a 0 V ammeter, and a separate V_ZTC probe.
+     - ibias_ua, ibias_n_ua, ibias_span_pct, ibias_line_pct, t_start_us, iavdd_bias_ua, vztc_v, vgs_minus_vztc_mv.
+   * - ratio
+     - fb_trim alone, with vout held at 1.5 V through 1.6 Ohm of rsil (the closed-loop output impedance), 0.1 pF on fb and the trim pins through 1 kOhm of rppd.
+     - gain_c0, gain_c32, gain_c63, span_pct, drift_c0_mv, drift_c32_mv, drift_c63_mv, ratio_drift_mv, rth_kohm, fbpole_mhz, itail_ua.
+   * - trim
+     - Codes 0 and 63 at 27 C and 3.3 V, the product procedure on those readings, then the chosen code and code 32 over 3.0, 3.3 and 3.6 V and -40, 27 and 85 C.
+     - code, predicted_error_mv, err_trimmed_mv, err_untrimmed_mv, err_trim_point_mv.
+
+The loop bench's formula gives the return ratio T, with x the string's side of the probe, y the
+amplifier's input and i(Vi) the current from x through Vi into y. T is positive and real at DC for
+negative feedback (t_sign = +1), and the phase margin is 180 deg plus the phase of T where abs(T) = 1.
+a0_db is abs(T(0)) in dB less 20 log10(beta0), with beta0 = v(fb)/v(vout) at the operating point, and
+gbw_hz is where abs(T)/beta0 = 1. The convention was checked on a separate loop with a known answer,
+an inverting gm/C amplifier with 10 MOhm behind a 2/3 divider (T0 = 6667, ugf 106 kHz, 90 deg). The
+formula gave 6640, 107 kHz and 90.0 deg, and -6640 when the amplifier was made non-inverting.
+
+The ratio bench's drift is 1500 mV (gain(T)/gain(27 C) - 1) at the worse of -40 C and 85 C, signed.
+rth_kohm comes from 1 A of AC current into fb at 1 kHz with vout held, and fbpole_mhz is the -3 dB
+point of v(fb)/v(vout) at code 32. The trim bench simulates code 0 at the trim point again in its
+second deck, and the reading must agree within 2 uV, so that both decks are shown to hold the same
+part. It runs lone operating points rather than a DC sweep of temperature, because under the
+mismatch models every step of such a sweep fell back on gmin stepping. The noise bench runs without
+KLU, which breaks .noise.
+
+Crossings
+---------
+
+The table of the crossing runs is added with those runs.
