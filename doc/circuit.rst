@@ -135,7 +135,8 @@ fc_stage
 
 The stage's out falls as inp rises. inp's drain folds into the branch whose cascode drain is out,
 and inn's branch holds the diode side of the PMOS cascode mirror. cs_output inverts again, so VOUT
-rises with inp, and fb on inn closes negative feedback.
+rises with inp, and fb on inn closes negative feedback. The input common mode is 1.0 V, and the pair
+must accept it at 3.0 V, ss, -40 C.
 
 Every device on vbp or vbn has l=2u and a width scaled from the contract unit. The tail carries
 50 uA, each input device 25 uA and each folding sink 40 uA, which leaves 15 uA in each cascode
@@ -155,7 +156,7 @@ branch currents printed, not committed).
    * - XM1, XM2 80u/1u ng=8
      - 25 uA each gives gm1 of 0.29 mS at tt with Cgg of about 0.22 pF. A wider pair would raise gm only as the square root while it loads fb. The n-well is tied to the tail, so there is no body effect and AVDD ripple stays common mode. The two devices are separate instances, each with its own mismatch draw.
    * - XM3, XM4 96u/8u ng=8
-     - 40 uA each is mirrored from the local long diode XMB7, not from vbn, because at l=2u their flicker noise set a 1/f corner near 120 kHz. They run at a third of the unit's current density, which keeps them out of triode at 85 C.
+     - 40 uA each is mirrored from the local long diode XMB7, not from vbn, because at l=2u their flicker noise set a 1/f corner near 120 kHz (in that .noise run the sinks gave most of the output noise at 10 kHz). They run at a third of the unit's current density, which keeps them out of triode at 85 C.
    * - XM5, XM6 20u/1u ng=4
      - The NMOS cascodes carry 15 uA. l=1u gives r_o, and the folding-node pole (gm of about 0.2 mS over about 0.25 pF) lies above 100 MHz by estimate.
    * - XM7, XM8 8u/1u ng=2
@@ -197,7 +198,8 @@ stand in signoff/pending, and the noise row is met with them.
 cs_output
 ---------
 
-The load XMP (152u/2u ng=16) is 38 units of vbp, 380 uA, which feeds the string and the driver.
+The load XMP (152u/2u ng=16) is 38 units of vbp, 380 uA, which feeds the string and the driver and
+lies within the stage's budget of 300 to 400 uA with the string's current.
 Its l=2u gives r_o for PSRR, because AVDD enters the output through this device's g_ds. The driver
 XMN (280u/0.7u ng=28) carries the load current less the string's, 252 uA at tt. Its length of 0.7u
 raises V_GS2, which is the first stage's headroom.
@@ -247,7 +249,8 @@ fb_trim
 The string runs from vout to avss in three parts: a top section of 69 units down to tap0, 63 trim
 segments from tap0 to tap63, and a bottom section of 143 units from tap63 to avss. A binary tree of
 126 NMOS pass devices connects the selected tap to fb, which is the input pair's gate, and six small
-hv inverters (0.5u/0.5u) make the complements of the static trim bits. The cell is regular, so
+hv inverters (0.5u/0.5u) make the complements of the static trim bits. In all the cell holds 275
+resistors (212 units and 63 segments), 126 pass devices and 126 wire loads. It is regular, so
 ip/gen_fb_trim.py writes it (``python3 ip/gen_fb_trim.py > ip/fb_trim.spice``), and the committed
 netlist must equal the generator's output.
 
@@ -463,8 +466,12 @@ Benches
 -------
 
 The benches are ngspice decks in tb/, run by signoff at each corner with the corner's models,
-temperature and ``vdd``. The trim bench is a command, ``python3 -m refbuf.trim_bench``, that writes
-its own decks.
+temperature and ``vdd``. The trim bench is a command, ``python3 -m refbuf.trim_bench``. signoff gives
+it the corner's model lines, the cells and a folder of its own ($SIGNOFF_HEADER, $SIGNOFF_NETLIST,
+$SIGNOFF_DIR), and refbuf/spice.py builds each deck from them, the levels above the leaf cells, the
+fixtures and a body. A simulation that exits non-zero or prints an error line stops the command with
+a non-zero exit, and so does a procedure that refuses the part or a second deck that does not
+reproduce the first deck's reading, so signoff voids the run.
 
 .. list-table::
    :header-rows: 1
@@ -515,7 +522,14 @@ gbw_hz is where abs(T)/beta0 = 1. The convention was checked on a separate loop 
 an inverting gm/C amplifier with 10 MOhm behind a 2/3 divider (T0 = 6667, ugf 106 kHz, 90 deg). The
 formula gave 6640, 107 kHz and 90.0 deg, and -6640 when the amplifier was made non-inverting.
 
+In the loop bench, refbuf's 15 fF on fb sits on the string's side of the probe. The psrr bench
+gives PSRR as -20 log10(abs(v(vout)/v(vsup))) at the macro's VOUT pin, and its iavdd_ma is the DC
+current through the package. The supply bench reads its current from a transient, because an
+operating point can silently become a transient one.
+
 The ratio bench's drift is 1500 mV (gain(T)/gain(27 C) - 1) at the worse of -40 C and 85 C, signed.
+To first order it is minus the change of 1.5 V ratio(T)/ratio(27 C). A gain at code 32 outside
+1.49 to 1.51 voids the run.
 rth_kohm comes from 1 A of AC current into fb at 1 kHz with vout held, and fbpole_mhz is the -3 dB
 point of v(fb)/v(vout) at code 32. The trim bench simulates code 0 at the trim point again in its
 second deck, and the reading must agree within 2 uV, so that both decks are shown to hold the same
