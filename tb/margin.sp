@@ -15,7 +15,7 @@ XCW2 vout 0 cparasitic c=50f
 XLINE vout vfar 0 fx_line
 
 * replicas, each net of the stage copied by a source after the first operating point
-* sizes follow ip/fc_stage.spice and ip/cs_output.spice
+* sizes must match fc_stage and cs_output
 VCFA cfa 0 0
 VCFB cfb 0 0
 VCNSB cnsb 0 0
