@@ -1,4 +1,5 @@
 ztc_bias alone: unit currents over temperature and supply, start-up
+.include ip/ztc_bias.spice
 
 * package, dc for the operating points, a 2 us ramp for the start-up
 Vsup vs 0 DC {vdd} PWL(0 0 2u {vdd})
