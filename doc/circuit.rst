@@ -385,11 +385,9 @@ the four corners and gave 5.960 to 5.971 % over eight resistor mismatch seeds at
 refbuf_core and refbuf
 ----------------------
 
-refbuf_core joins ztc_bias, fc_stage and cs_output, and it is the part that will be drawn. Until it
-is, it carries estimated wire loads. vbp and vbn run from the bias to both stages, about 150 um of
-Metal2 each at about 0.1 fF/um, 15 fF each. out1 runs between the stages, about 100 um or 10 fF, and
-with the Miller capacitor's bottom-plate wire it carries 20 fF. These loads go once the extraction
-holds them.
+refbuf_core joins ztc_bias, fc_stage and cs_output, and it is the drawn core. Its netlist holds no
+wire loads, because every row of the whole buffer simulates the core from its extracted layout, which
+carries them (735.8 fF of wiring capacitance, pex of ``signoff run signoff/refbuf_core.toml``).
 
 refbuf adds fb_trim. vin feeds inp, and the selected tap (fb) feeds inn, which gives negative
 feedback at a gain of 1.5. This level is not drawn, so its wire loads stay. fb carries 15 fF for the
@@ -537,7 +535,71 @@ part. It runs lone operating points rather than a DC sweep of temperature, becau
 mismatch models every step of such a sweep fell back on gmin stepping. The noise bench runs without
 KLU, which breaks .noise.
 
+Layout
+------
+
+The core is drawn by ``layout/refbuf_core.py`` from the kit's PCells (``make layout``). The three
+blocks are placed side by side, ztc_bias, fc_stage and cs_output from left to right, and joined by
+Metal4 tracks above them (avdd and the signals) and below them (avss), with a Metal3 drop from each
+block's port pad. The blocks use GatPoly, Metal1 and Metal2 inside, so Metal3 and Metal4 belong to
+the wiring between them. The core is 243.7 um x 108.6 um.
+
+.. image:: plots/refbuf_core.png
+   :width: 100 %
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 70
+
+   * - Block
+     - Size (um)
+     - Placement
+   * - ztc_bias
+     - 94.7 x 75.0
+     - A PMOS row over seven Metal2 tracks over an NMOS row. The ZTC core sits in a p+ guard ring
+       beside the 112 rppd segments of the reference resistor (two rows of 56), XP5B has its own
+       well, and both 45 um cmim decoupling capacitors lie on top.
+   * - fc_stage
+     - 83.2 x 63.2
+     - The input pair is common-centroid (DABBAD over DBAABD, dummies on ntail) in one n-well tied to
+       ntail by one strap, inside a p+ guard ring. The sinks XM3/XM4 are interdigitated ABAB over
+       BABA, the NMOS cascodes ABBA, and the PMOS mirror ABAB over ABAB.
+   * - cs_output
+     - 49.9 x 77.4
+     - The driver XMN is one 28-finger PCell over a substrate strip and the load XMP 16 fingers in
+       one n-well. Rz is one rppd and Cc one 48.3 um cmim on top.
+
+The layout passes the kit's KLayout DRC deck, Magic and netgen LVS (152 devices, 5 ports) and the
+extraction, and the project's own measure of LU.b and the wide-metal spacing (``make rules``), all
+from ``signoff run signoff/refbuf_core.toml`` and ``make check``. The locked row core_dc_gain, the
+open-loop gain of the extracted core alone loaded by fb_trim and the line (core_ac bench), is
+106.6 dB at tt and 98.4 dB at worst (ff_hot).
+
 Crossings
 ---------
 
-The table of the crossing runs is added with those runs.
+Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI,
+by ``make crossings`` (``signoff run tb/crossings.toml --only spec``, 2026-12-25, schematic with the
+wire loads estimated before the core was drawn). The crossing corners are slow and cold at low supply
+(ss_cold_low), fast and hot at low supply (ff_hot_low), and passives against transistors: slow MOS
+with bcs rppd and cmim at -40 C (ss_bcs_cold), fast MOS with wcs passives at 85 C and 3.6 V
+(ff_wcs_hot), and typical MOS with wcs (tt_wcs) and bcs (tt_bcs) passives at 27 C.
+
+=========== ===== ===== ===== ===== ====== ======= ========
+corner      A0    PM    t_s   func  ZTC    ratio   margin
+            (dB)  (deg) (ns)  (mV)  (%)    (mV)    (mV)
+=========== ===== ===== ===== ===== ====== ======= ========
+tt          106.6 70.0  86.3  0.122 0.17   0.0023  75.5
+ss_cold_low 108.8 69.1  74.4  0.076 0.49   0.0023  70.3
+ff_hot_low  99.4  69.7  101.7 0.214 0.91   0.0023  79.7
+ss_bcs_cold 108.7 66.8  62.5  0.078 1.38   0.0025  74.4
+ff_wcs_hot  100.2 71.8  118.8 0.298 1.76   0.0023  75.5
+tt_wcs      106.8 71.6  100.7 0.119 1.04   0.0023  71.6
+tt_bcs      106.4 67.9  72.4  0.127 0.97   0.0025  80.1
+=========== ===== ===== ===== ===== ====== ======= ========
+
+The columns are the loop bench's A0 and phase margin, the settle bench's settling time, the
+function bench's error at code 32, the bias bench's ZTC current spread over -40, 27 and 85 C, the
+ratio bench's drift and the margin bench's worst saturation margin of the first stage. Every block
+works at every crossing, and every row holds there with the same margins as at the locked corners,
+so no case was added.

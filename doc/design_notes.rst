@@ -149,3 +149,39 @@ is now the worse of the quiet window (6 to 8 us) and the burst window (8 to 10 u
 the bench also prints the peak disturbance at the pin and at the line's far end (peak_uv,
 peak_far_uv). The figure is 0.122 mV at tt, with a peak of 1038 uV at the pin and 376 uV at the far
 end, and 0.349 mV at ff_hot, with 1203 uV and 430 uV.
+
+Resistor rows broke the implant rules (ztc_bias layout)
+--------------------------------------------------------
+DRC reported 330 pSD.b and 220 EXTB.b errors along the reference resistor's rows. At a 0.9 um pitch
+the pSD and EXTBlock of each rppd PCell stop just short of its neighbour's, leaving 0.04 um slivers.
+One pSD and one EXTBlock rectangle now cover each row.
+
+Via stack to a cap top plate under minimum metal area
+------------------------------------------------------
+DRC reported M2.d, M3.d and M4.d at the via to Cc's top plate. With one cut, the kit's via_stack
+draws 0.29 x 0.2 um squares on Metal2 to Metal4, under the 0.144 um² minimum area. The stacks to the
+cap plates use two by two cuts.
+
+Narrow PMOS drain under minimum Metal1 area
+-------------------------------------------
+DRC reported M1.d at the drain of the start-up device XS1, whose 0.3 um finger gives a contact strip
+of 0.16 x 0.3 um. A 0.3 x 0.5 um Metal1 patch covers it.
+
+Cascode mirror split into two devices (fc_stage layout)
+--------------------------------------------------------
+LVS counted 14 sg13_hv_pmos in the layout against 10 in the schematic. Each half of XM7 was linked
+straight down to its own half of XM9, so each half had its own pa node (likewise pb), and netgen
+could not merge the halves into one device. A Metal2 strap now joins the two pa links and the two
+pb links.
+
+pSD notch between neighbouring PMOS PCells
+-------------------------------------------
+Each pmosHV draws pSD 0.18 um past its Activ, which leaves a 0.24 um gap between devices placed
+0.6 um apart, under the pSD spacing. One pSD rectangle covers each row of PMOS devices, and one
+ThickGateOx rectangle covers the whole block for the same reason.
+
+Pad columns crossing in the core
+--------------------------------
+The core's script runs each block's port pad straight up on Metal3 (avss down) and stops with an
+error when a drop passes another net's pad. The first fc_stage placement had inp, inn and vbn in one
+column and vbp under an avdd pad. The pads were moved so that every drop clears the others.

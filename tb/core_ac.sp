@@ -15,6 +15,9 @@ XLINE vout vfar 0 fx_line
 RDC fb inn 1g
 CDC inn 0 1
 
+* a lone source resistor, whose noise is taken off the input-referred figure
+XRN 0 rn 0 fx_rs
+
 .control
 op
 let vout_op = v(vout)
@@ -25,7 +28,21 @@ ac dec 10 0.1 100meg
 let gain_db = db(v(vout)/(v(vin) - v(inn)))
 meas ac a0_db find gain_db at=0.1
 meas ac f3db_hz when gain_db=a0_db-3 fall=1
+
+* input-referred noise of the core, the 1 kOhm source taken off
+noise v(vout) vref dec 10 10 10meg
+setplot noise1
+let vin_sq = inoise_spectrum^2
+noise v(rn) vref dec 10 10 10meg
+setplot noise3
+let core_sq = noise1.vin_sq - onoise_spectrum^2
+let core_nv = sqrt(core_sq)*1e9
+* points at 10 Hz times 10^(k/10): k = 20 is 1 kHz, k = 50 is 1 MHz
+let vn_1k_nv = core_nv[20]
+let vn_white_nv = core_nv[50]
+let f_corner_hz = 1e3*(vn_1k_nv^2 - vn_white_nv^2)/vn_white_nv^2
+print frequency[20] frequency[50]
 let vout_op = op1.vout_op
-print vout_op
+print vout_op vn_white_nv vn_1k_nv f_corner_hz
 .endc
 .end

@@ -144,6 +144,8 @@ print span_pct
 print itail_ua
 print rth_kohm
 print fbpole_mhz
+let cfb_ff = 1e6/(2*pi*rth_kohm*fbpole_mhz)
+print cfb_ff
 print drift_c0_mv
 print drift_c32_mv
 print drift_c63_mv

@@ -29,5 +29,12 @@ let t_fall_ns = (t_f - 3u)*1e9
 let t_settle_ns = max(t_rise_ns, t_fall_ns)
 let step_mv = (v_hi - v_lo)*1e3
 print t_rise_ns t_fall_ns t_settle_ns step_mv
+
+* steepest edges of the output
+let slope = deriv(v(vout))/1e6
+meas tran slew_up_v_us max slope from=1u to=1.5u
+meas tran slew_min min slope from=3u to=3.5u
+let slew_down_v_us = -slew_min
+print slew_up_v_us slew_down_v_us
 .endc
 .end

@@ -1,5 +1,3 @@
-"""Tests of the product trim procedure (refbuf/trim.py) on the inputs in tests/cases/."""
-
 import math
 import subprocess
 import sys
@@ -53,8 +51,8 @@ def test_span_inside_its_tolerance_is_trimmed():
 
 
 def test_ratio_law_is_not_a_straight_line():
-    # A line through codes 0 and 63 is wrong by about 1.4 mV at mid-code (architecture.md, DR-2);
-    # the law must reproduce its own end points and bow away from the chord in the middle.
+    # a chord through codes 0 and 63 is about 1.4 mV off at mid-code, so the law must keep
+    # its end points and bow away from the chord
     v0, v63 = 1.455, 1.455 * 1.06
     r = trim.step_ratio(v0, v63)
     assert math.isclose(trim.vout_at(63, v0, r), v63, rel_tol=1e-12)
