@@ -185,3 +185,18 @@ Pad columns crossing in the core
 The core's script runs each block's port pad straight up on Metal3 (avss down) and stops with an
 error when a drop passes another net's pad. The first fc_stage placement had inp, inn and vbn in one
 column and vbp under an avdd pad. The pads were moved so that every drop clears the others.
+
+Margin bench gave no value on the extracted core
+------------------------------------------------
+Once refbuf_core was simulated from its extraction, the margin bench stopped with "no such vector
+xb.xdut.xcore.xst1.fa". The extracted netlist names the stage's inner nets xst1_fa and so on, and
+signoff maps a schematic probe onto those names only when the drawn cell is instantiated in the
+bench itself, not inside the bench fixture. The margin bench now instantiates refbuf_core, fb_trim
+and the fixture's pieces directly, as the loop bench does, and probes xcore.xst1.fa.
+
+Bias bench lost its cell when the core became one leaf
+------------------------------------------------------
+The bias bench stopped with "unknown subckt ztc_bias" after refbuf_core replaced its three children
+as the listed cell. The bench measures the ZTC generator alone and had relied on signoff to supply
+it. It now includes ip/ztc_bias.spice itself, so it runs the generator's netlist at every corner,
+and the crossings configuration, which lists the children, still replaces it with its own copy.

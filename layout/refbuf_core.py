@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import klayout.db as db
+import klayout.lay as lay
 
 import cs_output
 import fc_stage
@@ -89,9 +89,9 @@ def draw(layout, labels=True):
         if labels and net in PORTS:
             kit.label(top, net, "Metal4", x1 + 1.0, centre)
 
-    for net, x, y, down in result:
+    for net, x, y, _ in result:
         rect(top, "Metal3", x - 0.3, y, x + 0.3, tracks[net])
-        via(top, x, tracks[net], "Metal3", "Metal4", 2, 2 if net not in ("avdd", "avss") else 2)
+        via(top, x, tracks[net], "Metal3", "Metal4", 2, 2)
     return top
 
 
@@ -104,7 +104,6 @@ if __name__ == "__main__":
     print(f"refbuf_core {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
 
     # picture for the documents
-    import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout("build/gds/refbuf_core.gds")
     view.load_layer_props(os.path.join(kit.TECH, "sg13g2.lyp"))
