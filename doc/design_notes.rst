@@ -200,3 +200,13 @@ The bias bench stopped with "unknown subckt ztc_bias" after refbuf_core replaced
 as the listed cell. The bench measures the ZTC generator alone and had relied on signoff to supply
 it. It now includes ip/ztc_bias.spice itself, so it runs the generator's netlist at every corner,
 and the crossings configuration, which lists the children, still replaces it with its own copy.
+
+Transients on the extracted core six times slower at ss_cold
+------------------------------------------------------------
+With the core simulated from its extraction, the function bench took 25 minutes at ss_cold against
+7 at tt, close to signoff's 30-minute limit for one run. Both corners took the same 10,024 time
+points and the same iterations, but Sparse 1.3 spent six times as long factoring the matrix at
+ss_cold (297 s against 50 s in the settle bench). The transient benches and the trim bench now set
+``option klu``, which gives the same figures (settling 86.657 ns at ss_cold with either solver) and
+ran the function bench at ss_cold in 3.2 minutes. The noise benches keep Sparse, because KLU breaks
+``.noise``.

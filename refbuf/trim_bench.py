@@ -13,6 +13,7 @@ VSUP vsup 0 DC 3.3
 VREF vsrc 0 DC 1.0
 XB vsup vsrc vout vfar fx_bench code={code}
 .save v(vout)
+.option klu
 * starting guess only
 .nodeset v(vout)=1.5 v(xb.xdut.fb)=1.0 v(xb.vin)=1.0
 """

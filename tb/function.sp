@@ -9,6 +9,8 @@ VSUP vsup 0 PWL(0 0 2u {vdd})
 VREF vsrc 0 DC 1.0
 XB vsup vsrc vout vfar fx_bench code={code} agg=1 td=8u
 .save v(vout) v(vfar) v(xb.avdd) v(vsup)
+* klu, because sparse 1.3 factors the extracted core six times slower at ss_cold
+.option klu
 
 .control
 tran 1n 10.2u

@@ -7,6 +7,8 @@ VSUP vsup 0 DC {vdd}
 VREF vsrc 0 PWL(0 1.0 1u 1.0 1.001u 1.2 3u 1.2 3.001u 1.0)
 XB vsup vsrc vout vfar fx_bench code=32
 .save v(vout)
+* klu, because sparse 1.3 factors the extracted core six times slower at ss_cold
+.option klu
 
 .control
 op

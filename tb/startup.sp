@@ -14,6 +14,8 @@ RDDREF vddref 0 1meg
 * internal step at most ramp/100 or 200 ns
 .tran 10n {ramp + 25u} 0 {min(ramp/100, 200n)}
 .save v(vout) v(xb.avdd) v(xb.xdut.xcore.vbn) i(v.xb.vipin) v(vddref)
+* klu, because sparse 1.3 factors the extracted core six times slower at ss_cold
+.option klu
 
 .control
 * operating point at full supply

@@ -7,6 +7,8 @@ VSUP vsup 0 PWL(0 0 2u {vdd})
 VREF vsrc 0 DC 1.0
 XB vsup vsrc vout vfar fx_bench code=32
 .save v(vout) i(v.xb.vipin)
+* klu, because sparse 1.3 factors the extracted core six times slower at ss_cold
+.option klu
 
 .control
 * from a transient, because an operating point can silently become a transient one
