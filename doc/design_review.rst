@@ -93,8 +93,8 @@ column are from the schematic, in the whole sign-off run ``signoff run signoff/r
      - A planted Rz short may escape, because the right half-plane zero at 80 to 160 MHz costs only 3 to 6 deg, so a design with margin stays above 55 deg.
      - low
      - Each planted fault is simulated at all its row's corners before it lands. When a slip does not fail its row, a larger real slip is chosen (Cc written 0.3p for 3p), never a weaker design.
-     - faults check, phase_margin row
-     - open, the planted Miller fault is not built
+     - faults check (miller_cap_slip), phase_margin row
+     - closed, the planted slip miller_cap_slip (Cc written 4.83u long for 48.3u, 0.35 pF, in the netlist and the layout) fails phase_margin at all four corners (-13.1 to -9.2 deg, extracted core). The Cc slip was chosen because it fails the row at every corner, and an Rz short was not simulated
    * - R2-1
      - fb_trim carried no wire capacitance, so the fb pole was optimistic.
      - medium

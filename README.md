@@ -1,10 +1,10 @@
 # nepheline-refbuf
 
-A trimmed 1.500 V reference-line buffer hard macro for a CMOS image sensor on IHP SG13G2 (sg13_hv
-devices, AVDD 3.0-3.6 V, -40..85 C): gain 1.5 from a 1.000 V reference onto a 10 pF column line,
-+-3 % trim by a 6-bit NMOS tap tree in an rppd string, biased by a ZTC-point generator. It drives the
-reference line of the column comparators while the column counters switch beside it, so rejection
-of AVDD is the figure that matters most.
+nepheline-refbuf is a trimmed 1.500 V reference-line buffer hard macro for the column comparators of
+a CMOS image sensor, on IHP SG13G2 with sg13_hv devices (AVDD 3.0 to 3.6 V, -40 to 85 C). It takes a
+1.000 V reference to a 10 pF column line at a gain of 1.5, trims it by +-3 % with a 6-bit NMOS tap
+tree in an rppd string, and is biased by a ZTC-point generator. The column counters switch beside
+it, so rejection of AVDD is its main figure.
 
 ```
             AVDD --+---------------+-----------------------+------------------+
@@ -35,89 +35,102 @@ of AVDD is the figure that matters most.
 | vout | output | 1.500 V | reference line, 10 pF of rsil/cmim line |
 | trim5..trim0 | input | 0 / AVDD, static | trim code, trim0 the LSB; code 0 lowest VOUT, 63 highest, 32 nominal |
 
-## Key parameters (schematic, `signoff run signoff/refbuf.toml`, 2026-12-25; corners tt, ss_cold, ff_hot, sf_hot)
+## Key parameters
+
+Over tt, ss_cold, ff_hot and sf_hot, from `signoff run signoff/refbuf.toml` of 2026-12-25 with the
+core simulated from its extracted layout (GBW, supply current) and from the netlists of fb_trim and
+ztc_bias (gain, span, bias current).
 
 | Parameter | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|
 | Gain at code 32 (ratio bench) | 1.50000 | 1.50001 | 1.50001 | V/V |
 | Trim span, code 63 over code 0 (ratio bench) | 5.9999 | 6.0001 | 6.0006 | % |
-| Trim step at VOUT (from fb_trim's values at typical, not a bench) | 1.31 | | 1.47 | mV |
-| Supply current (supply bench) | | 0.538 | | mA |
-| GBW (loop bench) | 8.79 | 11.43 | 11.71 | MHz |
+| Trim step at VOUT (fb_trim's values at typical) | 1.31 | | 1.47 | mV |
+| Supply current (supply bench, tt only) | | 0.534 | | mA |
+| GBW (loop bench) | 8.85 | 11.44 | 11.71 | MHz |
 | Bias unit current (bias bench) | 9.57 | 10.32 | 10.75 | uA |
+| Core area (drawn refbuf_core) | | 243.7 x 108.6 | | um |
 
 ## Results
 
-Every figure is from the schematic (transistor-level ngspice through `signoff`), with estimated wire
-loads; no layout is drawn yet, so no figure is from an extracted layout, and no Python model exists
-yet. Run: `signoff run signoff/refbuf.toml`, 2026-12-25, whose verdict was SIGNOFF OPEN (only the
-model row is open, in signoff/pending). "Worst" is over tt, ss_cold, ff_hot and sf_hot (and the
-fixed-seed mismatch samples where the row has them).
+Two runs made these figures. The schematic column is `signoff run signoff/refbuf.toml` at commit
+9009cd0 (2026-12-25), before the core was drawn, with estimated wire loads on the core's nets. The
+extracted column is the same sign-off with refbuf_core simulated from its extracted layout (Magic,
+capacitance only), from the clean run of the faults check, `signoff run signoff/refbuf.toml --only
+faults` of 2026-12-25. fb_trim is not drawn and runs from its netlist with estimated wire loads in
+both. signoff labels these rows "met on the schematic" because fb_trim has no layout, while the core
+in them is its extraction. "Worst" is over tt, ss_cold, ff_hot and sf_hot and, where the row has them, the fixed-seed
+mismatch samples. No figure comes from a model, because the model is not built yet.
 
-| Row | Limit | Value at tt | Worst | Where | Source | Status |
-|---|---|---|---|---|---|---|
-| dc_gain | >= 70 dB | 100.7 | 83.4 | ff_hot | schematic | met (extracted: pending layout) |
-| phase_margin | >= 55 deg | 70.3 | 68.7 | ff_hot | schematic | met (extracted: pending layout) |
-| psrr_10k | >= 55 dB | 77.2 | 66.3 | ff_hot | schematic | met (extracted: pending layout) |
-| psrr_10k_mismatch | >= 55 dB | | 76.9 | tt, sample 4 of 8 | schematic | met |
-| settling | <= 300 ns | 85.8 | 108.3 | sf_hot | schematic | met (extracted: pending layout) |
-| trim_error | <= 3 mV | 0.543 | 1.061 | ff_hot | schematic | met |
-| trim_error_mismatch | <= 3 mV | | 1.185 | tt, sample 5 of 16 | schematic | met |
-| noise | <= 150 uVrms | 82.1 | 94.3 | sf_hot | schematic | met |
-| supply_current | <= 1.1 mA | 0.538 | 0.538 | tt | schematic | met |
-| function_typ | <= 40 mV | 0.146 | 0.146 | tt | schematic | met |
-| function | <= 40 mV | 0.146 | 1.061 | ff_hot | schematic | met |
-| startup (2 us and 200 us ramps) | <= 20 us | 0.72 | 0.85 | ss_cold, 2 us | schematic | met |
-| model_match | <= 0.5 mV | | | | model not built | pending |
-| psrr_1m (stretch) | >= 30 dB | 38.6 | 38.0 | sf_hot | schematic | met |
-| untrimmed_error (printed) | | 0.543 | 1.061 | ff_hot | schematic | printed; the trim bench's mismatch samples print 0.30 to 4.69 |
-| ztc_flatness (project, stretch) | <= 6 % | 0.17 | 0.82 | sf_hot | schematic | met |
-| ratio_drift (project, stretch) | <= 0.15 mV | 0.0023 | 0.0025 | ff_hot | schematic | met |
-| fb_pole (project, stretch; second review, case 1) | >= 60 MHz | 37.9 | 34.0 | sf_hot | schematic | missed, printed; phase margin holds with it |
+| Row | Limit | Schematic, worst (where) | Extracted, tt | Extracted, worst (where) | Status |
+|---|---|---|---|---|---|
+| dc_gain | >= 70 dB | 98.4 (ff_hot) | 106.6 | 98.4 (ff_hot) | met |
+| phase_margin | >= 55 deg | 68.5 (ff_hot) | 69.9 | 68.4 (ff_hot) | met |
+| psrr_10k | >= 55 dB | 69.5 (ff_hot) | 76.8 | 69.4 (ff_hot) | met |
+| psrr_10k_mismatch | >= 55 dB | 76.9 (sample 4) | | 76.5 (sample 7) | met |
+| settling | <= 300 ns | 108.7 (sf_hot) | 86.2 | 108.5 (sf_hot) | met |
+| trim_error | <= 3 mV | 0.349 (ff_hot) | 0.230 | 0.349 (ff_hot) | met |
+| trim_error_mismatch | <= 3 mV | 0.804 (sample 5) | | 0.748 (sample 5) | met |
+| noise | <= 150 uVrms | 98.7 (sf_hot) | 85.3 | 98.1 (sf_hot) | met |
+| supply_current | <= 1.1 mA | 0.534 (tt) | 0.534 | 0.534 (tt) | met |
+| function_typ | <= 40 mV | 0.122 (tt) | 0.122 | 0.122 (tt) | met |
+| function | <= 40 mV | 0.349 (ff_hot) | 0.122 | 0.349 (ff_hot) | met |
+| startup, 2 us and 200 us ramps | <= 20 us | 1.18 (ss_cold, 2 us) | 1.11 (2 us) | 1.23 (ss_cold, 2 us) | met |
+| model_match | <= 0.5 mV | | | | pending: the model is not built |
+| psrr_1m (stretch) | >= 30 dB | 38.0 (sf_hot) | 38.2 | 37.6 (sf_hot) | met |
+| untrimmed_error (printed) | | 0.349 (ff_hot) | 0.230 | 0.349 (ff_hot) | printed |
+| core_dc_gain (core alone) | >= 70 dB | 98.4 (ff_hot) | 106.6 | 98.4 (ff_hot) | met |
+| ztc_flatness (project, stretch) | <= 6 % | 0.82 (sf_hot) | 0.17 | 0.82 (sf_hot) | met |
+| ratio_drift (project, stretch) | <= 0.15 mV | 0.0025 (ff_hot) | 0.0023 | 0.0025 (ff_hot) | met |
+| stage1_margin (project, stretch) | >= 50 mV | 66.6 (ss_cold) | 75.5 | 66.6 (ss_cold) | met |
+| fb_pole (project, stretch) | >= 60 MHz | 34.0 (sf_hot) | 37.9 | 34.0 (sf_hot) | missed, printed |
 
-The block budgets of the architecture that the schematic misses (fb pole, string capacitance, GBW
-spread, gm1, gm2, white noise and 1/f corner of the first stage, slew) stand in signoff/pending with their
-figures; design failures and their fixes are in docs/design-notes.md; the review findings are in
-docs/review.md.
+core_dc_gain comes from `signoff run signoff/refbuf_core.toml` (core_ac bench, its schematic column
+from `signoff sim signoff/refbuf_core.toml core_ac --schematic`), which also passes the kit's DRC,
+LVS (152 devices, 5 ports) and the extraction, and catches the planted n-well fault. The Miller
+slip fails phase_margin at all four corners (-13.1 to -9.2 deg). The block budgets that the design
+misses (fb pole, string capacitance, GBW spread, gm1, gm2, the core's white noise and 1/f corner,
+slew) stand in signoff/pending with their figures. The blocks, their sizes, the layout and the
+crossing runs are described in doc/circuit.rst, design failures and their fixes in
+doc/design_notes.rst, and the review findings in doc/design_review.rst.
 
 ## How to run
 
-On a fresh machine of the project's kind, two commands do everything:
-
+    make typical      # every bench on the whole buffer at tt in one signoff sim call, then the table
     bash .ci/run      # installs what is missing, builds, signs off every configuration, runs the tests
-    make test         # the tests alone (pytest on the trim procedure)
-
-The make targets:
 
 | Target | What it does |
 |---|---|
-| `make typical` | every bench on the whole buffer at the typical corner (`signoff sim`, no mismatch) |
+| `make typical` | every bench at tt on all cores (`signoff sim`, no mismatch), ending with the results table |
 | `make corners` | every bench at ss_cold, ff_hot and sf_hot |
 | `make mismatch` | the psrr and trim benches with their fixed-seed mismatch samples at tt |
+| `make crossings` | the blocks' shortest benches at the crossings of process, supply, temperature and passives (tb/crossings.toml, outside CI) |
+| `make layout` | draws the core (build/gds/refbuf_core.gds) and its picture (doc/plots/refbuf_core.png) |
+| `make rules` | the project's own measure of LU.b and the wide-metal spacing on the drawn core |
 | `make trim MEAS=codes.csv` | the product trim procedure on tester readings (header `code,vout_v`, rows for codes 0 and 63): prints the code and the predicted residual error |
-| `make test` | pytest: the trim procedure's synthetic parts and refusals (tests/cases/) |
-| `make check` | rebuilds generated netlists, then `signoff run` on every configuration in signoff/ (what CI runs) |
+| `make test` | pytest: the trim procedure and the layout rule measure |
+| `make check` | builds netlists and layout, `signoff run` on every configuration in signoff/, then `make rules` (what CI runs) |
 | `make netlists` | ip/fb_trim.spice from its generator ip/gen_fb_trim.py, into build/gen/ |
-| `make layout`, `make yield` | not built yet: they say so and exit 1 |
+| `make yield` | not built yet: it says so and exits 1 |
 
-While designing: `signoff sim signoff/refbuf.toml BENCH --corner tt` prints one bench at one corner.
+While designing, `signoff sim signoff/refbuf.toml BENCH --corner tt` prints one bench at one corner.
 
-A whole `.ci/run` on a clean clone with an empty HOME took 324 s (about 5.5 minutes) on 8 cores on
-2026-12-25, of which `signoff run`'s spec check took 321 s; on 2 cores expect
-about four times as long.
+A whole `.ci/run` on a clean clone with an empty HOME is timed on 8 cores before each landing.
 
 ## Tools it needs
 
 - `signoff`, the project's sign-off command (on the machine image). `signoff run` prints a verdict
-  as its last line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails
-  stands in signoff/pending.
-- ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2), Python 3 with pytest, GNU make.
+  as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+  fails stands in signoff/pending.
+- ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2), KLayout with its Python module,
+  Magic and netgen, Python 3 with pytest, and GNU make.
 
 ## Layout of the repository
 
     ip/        ztc_bias, fc_stage, cs_output, fb_trim (generated by gen_fb_trim.py), refbuf_core, refbuf
-    tb/        fixtures.spice and one deck a bench: function startup supply loop psrr settle noise bias ratio
+    tb/        fixtures.spice, one deck a bench, crossings.toml
+    layout/    refbuf_core.py (the core's script), its three blocks, kit.py, rules.py
     refbuf/    trim.py (the product trim procedure), trim_bench.py (the trim bench), spice.py
-    signoff/   refbuf.toml, copies of the locked limits, pending
-    tests/     test_trim.py; cases/ (the project's own inputs); planted faults come with the parts they test
-    docs/      design-notes.md, review.md
+    signoff/   refbuf.toml, refbuf_core.toml, copies of the locked limits, pending
+    tests/     test_trim.py, test_rules.py, cases/ (the project's own inputs), faults/ (planted bugs)
+    doc/       circuit.rst, design_notes.rst, design_review.rst, plots/
