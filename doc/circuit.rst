@@ -58,19 +58,17 @@ simulated at 903.5, 901.9 and 902.8 Ohm at -40, 27 and 85 C. The wcs and bcs res
 the ss and ff values of V_ZTC.
 
 V_ZTC of sg13_hv_nmos w=2u l=2u at V_DS = 2.0 V is the crossing of its -40 C and 85 C I_D-V_GS
-curves. A first DC sweep outside the repository gave the values in the second and third columns.
-The bias bench repeats the sweep at each corner's process (vztc_v) and prints how far V_GS of XM1
-lies from it. The 27 C curve crosses the other two within +-9 mV of V_ZTC, and the current is about
-10 uA per square at l=2u, so V_ZTC/I_ZTC is 96 to 110 kOhm.
+curves. The bias bench sweeps them at each corner's process (vztc_v) and prints how far V_GS of XM1
+lies from it. The current is about 10 uA per square at l=2u, so V_ZTC/I_ZTC is 96 to 110 kOhm.
 
-======= ================= ================== ======================= ===================
-corner  V_ZTC, sweep (V)  I_ZTC, sweep (uA)  vztc_v, bias bench (V)  V_GS1 - V_ZTC (mV)
-======= ================= ================== ======================= ===================
-tt      1.053             10.2               1.0529                  3.7
-ss_cold 1.104             10.0               1.1042                  -0.9
-ff_hot  1.000             10.4               0.9998                  12.1
-sf_hot  1.079             10.1               1.0786                  -11.3
-======= ================= ================== ======================= ===================
+======= ======================= ===================
+corner  vztc_v, bias bench (V)  V_GS1 - V_ZTC (mV)
+======= ======================= ===================
+tt      1.0529                  3.7
+ss_cold 1.1042                  -0.9
+ff_hot  0.9998                  12.1
+sf_hot  1.0786                  -11.3
+======= ======================= ===================
 
 The cell's outputs follow a contract. vbp is the gate voltage at which one sg13_hv_pmos w=4u l=2u
 (source and bulk at avdd) carries 10 uA, and vbn is the gate voltage at which one sg13_hv_nmos
@@ -190,10 +188,10 @@ sf_hot  158.8   171.0   86.8    1462    240.5   232.0   1563    185.2   86.8    
 ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======== ======== =========
 
 Margins are in mV. gm1 is 0.245 mS at sf_hot, just under the block budget of 0.25 mS, which stands
-in signoff/pending. The stage's input-referred white noise is 18.1 nV/rtHz at sf_hot against a
-budget of 18 nV/rtHz (a .noise run outside the repository), and its 1/f corner is about 47 kHz at tt
-against 20 kHz (an estimate from the noise densities of an earlier sizing with 32u/8u sinks). Both
-stand in signoff/pending, and the noise row is met with them.
+in signoff/pending. The core's input-referred white noise at 1 MHz, which holds the output stage and the bias
+besides this stage, is 18.5 nV/rtHz at sf_hot against the stage's budget of 18 nV/rtHz, and its 1/f
+corner is 66 to 89 kHz against 20 kHz (core_ac bench, extracted core). Both stand in
+signoff/pending, and the noise row is met with them.
 
 cs_output
 ---------
@@ -208,29 +206,27 @@ The Miller capacitor Cc is a 48.3 um square of cmim, 3.5 pF, so GBW = gm1/Cc is 
 gm1 near 0.28 mS. Rz is 1 kOhm of rppd, (70 + 260 x 7.42)/2 Ohm, above 1/gm2 (251 to 334 Ohm) at
 every corner, so the zero stays in the left half-plane.
 
-The pole table is for code 32, with fb_trim's tree and wire loads. C_L is 10.5 pF (11.5 pF at wcs,
-9.5 pF at bcs), p2 is gm2/C_L, and the zero is 1/(2 pi Cc (Rz - 1/gm2)) with the rppd and cmim
-corner spreads applied by hand. The columns marked "est" are hand estimates made with an earlier
-gm2 of 3.25 to 4.25 mS. gm1 and gm2 are from the margin bench, the fb pole from the ratio bench,
-and A0, ugf, GBW, f(-180), phase margin and gain margin from the loop bench.
+The pole table is for code 32, with fb_trim's tree and wire loads, from the whole sign-off on the
+schematic. gm1 and gm2 are from the margin bench, the fb pole from the ratio bench, and A0, ugf, GBW,
+f(-180), phase margin and gain margin from the loop bench.
 
-======= ======== ======== ============ ============== ============= ===================== ======= ========= ========= ============= ======== =======
-corner  gm1 (mS) gm2 (mS) p2 est (MHz) zero est (MHz) fb pole (MHz) fold/mirror est (MHz) A0 (dB) ugf (MHz) GBW (MHz) f(-180) (MHz) PM (deg) GM (dB)
-======= ======== ======== ============ ============== ============= ===================== ======= ========= ========= ============= ======== =======
-tt      0.289    3.62     60           61             37.9          100/160               106.6   7.90      11.44     49.8          70.0     22.0
-ss_cold 0.322    3.98     59           48             34.7          not run               108.9   8.08      11.71     56.4          71.0     23.1
-ff_hot  0.267    3.31     62           79             41.6          not run               98.4    7.98      11.56     43.4          68.5     20.1
-sf_hot  0.245    2.99     45           52             34.0          not run               104.2   6.11      8.85      41.2          71.2     22.7
-======= ======== ======== ============ ============== ============= ===================== ======= ========= ========= ============= ======== =======
+======= ======== ======== ============= ======= ========= ========= ============= ======== =======
+corner  gm1 (mS) gm2 (mS) fb pole (MHz) A0 (dB) ugf (MHz) GBW (MHz) f(-180) (MHz) PM (deg) GM (dB)
+======= ======== ======== ============= ======= ========= ========= ============= ======== =======
+tt      0.289    3.62     37.9          106.6   7.90      11.44     49.8          70.0     22.0
+ss_cold 0.322    3.98     34.7          108.9   8.08      11.71     56.4          71.0     23.1
+ff_hot  0.267    3.31     41.6          98.4    7.98      11.56     43.4          68.5     20.1
+sf_hot  0.245    2.99     34.0          104.2   6.11      8.85      41.2          71.2     22.7
+======= ======== ======== ============= ======= ========= ========= ============= ======== =======
 
 GBW at sf_hot is 23 % under tt, because gm1 falls hot and the capacitors are at wcs. The +-15 %
 target is not met there, and the case stands in signoff/pending. gm2 is 2.99 mS at sf_hot, just under
 the 3 mS budget, because the string takes 129 uA there and leaves the driver 231 uA.
 
-The string takes 126 to 148 uA (ratio bench), so the output slews up at about
-(380 - 136 - 70) uA / 10 pF, about 17 V/us at tt, where 70 uA is what Cc takes at 20 V/us. That is a
-hand estimate under the 20 V/us budget, and it stands in signoff/pending. The settling row is met
-with it.
+The string takes 126 to 148 uA (ratio bench), which the load must supply before it can charge the
+line. On the 300 mV output step of the settle bench the steepest slope of VOUT is 9.1 V/us up at tt
+and 7.3 V/us at sf_hot (slew_up_v_us, extracted core), a lower bound of the slew rate and under the
+20 V/us budget, so the case stands in signoff/pending. The settling row is met with it.
 
 ======= ========= ========= =============
 corner  rise (ns) fall (ns) t_settle (ns)
@@ -287,11 +283,11 @@ fraction and so its temperature coefficient, and 4u units (four times the count 
 units) cut the ratio drift under mismatch from 0.17 mV to 0.04 mV, worst of 8 seeds at tt. Their
 widths differ by less than 1 %, so the width offset gives no ratio drift.
 
-The string is 11 kOhm, the low end of the 11 to 22 kOhm allowed. The fb pole is set by about 1.6 pF
-that hangs on the taps (tree devices, segments and wires) through R_thev = 2/9 R_tot (2.44 kOhm). With
-R_thev + R_tree held near 7.5 kOhm at sf_hot, the best sizing found reaches 35 MHz at 11 kOhm,
-33 MHz at 12 kOhm and 26 MHz at 15 kOhm, so the extra 36 uA buys about 3 deg of phase at an 8 MHz
-crossover. The segments' own capacitance gives an R_thev C that does not depend on R_tot, because R_u
+The string is 11 kOhm, the low end of the 11 to 22 kOhm allowed. The fb pole is set by the
+capacitance that hangs on the taps (tree devices, segments and wires) through R_thev = 2/9 R_tot
+(2.44 kOhm) and the tree's on-resistance. The ratio bench prints it as cfb_ff, the capacitance that
+gives the fb pole behind R_thev + R_tree: 747 fF at tt and 625 fF at sf_hot. The extra 36 uA of an
+11 kOhm string over a larger one buys about 3 deg of phase at an 8 MHz crossover. The segments' own capacitance gives an R_thev C that does not depend on R_tot, because R_u
 scales with R_tot and the width with 1/R_tot, while the fixed loads of the tree and wires gain from a
 low R_tot.
 
@@ -337,14 +333,12 @@ sf_hot  1.456876 1.500007 1.544298 6.0006   129.4       7.48                   3
 ======= ======== ======== ======== ======== =========== ====================== ============= ==========
 
 The table is from the ratio bench. R_thev + R_tree meets its 8 kOhm budget at every corner, but the
-fb pole misses its 60 MHz target, and the project row fb_pole prints it. The limit is the 1.6 pF on
-string, taps and tree (0.49 pF of rppd, 0.19 pF of tap wires, 0.93 pF of tree devices and node wires)
-at an R_thev of 2.4 to 2.7 kOhm. A decoded tree (six devices on) or a compensated divider would be
+fb pole misses its 60 MHz target, and the project row fb_pole prints it. The limit is the
+capacitance of string, taps and tree (cfb_ff, 625 to 747 fF) behind 5.5 to 7.5 kOhm. A decoded tree (six devices on) or a compensated divider would be
 needed to reach 60 MHz, and neither is in this design. A large capacitor on fb or on the taps is
 avoided, because a capacitive divider whose ratio differs from the resistive one makes a pole-zero
-doublet with a slow tail. The string, tap and tree capacitance is about 1.6 pF against the 0.3 pF of
-the block budget (an AC run of fb_trim alone, not a committed bench), and the string is 11 kOhm
-instead of 22 kOhm to hold the fb pole.
+doublet with a slow tail. The capacitance seen at the fb pole is 625 to 747 fF against the 0.3 pF of
+the block budget, and the string is 11 kOhm instead of 22 kOhm to hold the fb pole.
 
 Trim procedure
 --------------

@@ -110,7 +110,8 @@ fb_trim first carried no wire capacitance, so its feedback pole looked better th
 estimated wire load on every tap, every inner tree node and fb, the pole is 34.0 MHz at sf_hot in
 the ratio bench, against a target of 60 MHz. Every node of the tree hangs on some tap through
 conducting devices, so the whole tree's capacitance (63 gates, the junctions of 126 devices, the
-rppd segments and the wires, about 1.6 pF) loads the string at its Thevenin resistance. The string
+rppd segments and the wires) loads the string at its Thevenin resistance. The ratio bench prints
+the capacitance that sets the pole as cfb_ff, 625 fF at sf_hot. The string
 was lowered from 22 to 11 kOhm (136 uA), and the tree widths grow by about sqrt(2) a level towards
 fb. Phase margin is met with it at every corner (loop bench). The 60 MHz target stays open in
 signoff/pending and is printed by the project row fb_pole.
