@@ -37,8 +37,8 @@ it, so rejection of AVDD is its main figure.
 
 ## Key parameters
 
-Over tt, ss_cold, ff_hot and sf_hot, from `signoff run signoff/refbuf.toml` of 2026-12-25 with the
-core simulated from its extracted layout (GBW, supply current) and from the netlists of fb_trim and
+Over tt, ss_cold, ff_hot and sf_hot, from `signoff run signoff/refbuf.toml` in `.ci/run` (commit 707fe16,
+2026-12-25) with the core simulated from its extracted layout (GBW, supply current) and from the netlists of fb_trim and
 ztc_bias (gain, span, bias current).
 
 | Parameter | Min | Typ (tt) | Max | Unit |
@@ -56,8 +56,7 @@ ztc_bias (gain, span, bias current).
 Two runs made these figures. The schematic column is `signoff run signoff/refbuf.toml` at commit
 9009cd0 (2026-12-25), before the core was drawn, with estimated wire loads on the core's nets. The
 extracted column is the same sign-off with refbuf_core simulated from its extracted layout (Magic,
-capacitance only), from the clean run of the faults check, `signoff run signoff/refbuf.toml --only
-faults` of 2026-12-25. fb_trim is not drawn and runs from its netlist with estimated wire loads in
+capacitance only), as `.ci/run` ran it on a clean clone of commit 707fe16 (2026-12-25). fb_trim is not drawn and runs from its netlist with estimated wire loads in
 both. signoff labels these rows "met on the schematic" because fb_trim has no layout, while the core
 in them is its extraction. "Worst" is over tt, ss_cold, ff_hot and sf_hot and, where the row has them, the fixed-seed
 mismatch samples. No figure comes from a model, because the model is not built yet.
@@ -115,7 +114,8 @@ doc/design_notes.rst, and the review findings in doc/design_review.rst.
 
 While designing, `signoff sim signoff/refbuf.toml BENCH --corner tt` prints one bench at one corner.
 
-A whole `.ci/run` on a clean clone with an empty HOME is timed on 8 cores before each landing.
+A whole `.ci/run` on a clean clone of commit 707fe16 beside a copy of the shared folder, with an empty
+HOME, took 480 s (8 minutes) on 8 cores on 2026-12-25. On 2 cores expect about four times as long.
 
 ## Tools it needs
 
