@@ -24,7 +24,7 @@ XM9 out vcp pa avdd sg13_hv_pmos w=8u l=0.5u ng=2
 XM10 nm vcp pb avdd sg13_hv_pmos w=8u l=0.5u ng=2
 
 * vcn bias
-* 2.5 uA into diodes at the driver's length, so vcn tracks the driver's V_GS
+* 2.5 uA into a diode at the driver's length and one above it, so vcn tracks the driver's V_GS
 XMB1 vcn vbp avdd avdd sg13_hv_pmos w=1u l=2u
 XMB2 vcn vcn nr avss sg13_hv_nmos w=40u l=1u ng=2
 XMB5 nr nr avss avss sg13_hv_nmos w=40u l=0.7u ng=4

@@ -41,7 +41,9 @@ let core_nv = sqrt(core_sq)*1e9
 let vn_1k_nv = core_nv[20]
 let vn_white_nv = core_nv[50]
 let f_corner_hz = 1e3*(vn_1k_nv^2 - vn_white_nv^2)/vn_white_nv^2
-print frequency[20] frequency[50]
+if (abs(frequency[20] - 1e3) > 1 | abs(frequency[50] - 1e6) > 1e3)
+  echo "Error: noise points moved, 1 kHz and 1 MHz are no longer at index 20 and 50"
+end
 let vout_op = op1.vout_op
 print vout_op vn_white_nv vn_1k_nv f_corner_hz
 .endc
