@@ -114,8 +114,8 @@ doc/design_notes.rst, and the review findings in doc/design_review.rst.
 
 While designing, `signoff sim signoff/refbuf.toml BENCH --corner tt` prints one bench at one corner.
 
-A whole `.ci/run` on a clean clone of commit 707fe16 beside a copy of the shared folder, with an empty
-HOME, took 480 s (8 minutes) on 8 cores on 2026-12-25. On 2 cores expect about four times as long.
+A whole `.ci/run` on a clean clone of commit 2fb942a beside a copy of the shared folder, with an empty
+HOME, took 507 s (8.5 minutes) on 8 cores on 2026-12-25. On 2 cores expect about four times as long.
 
 ## Tools it needs
 
