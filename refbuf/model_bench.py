@@ -1,0 +1,319 @@
+import dataclasses
+import json
+import math
+import os
+import sys
+
+from refbuf import model, spice, trim_bench
+
+CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+TEMPS = trim_bench.TEMPS
+SUPPLIES = trim_bench.SUPPLIES
+
+CORE = """
+VSUP vsup 0 DC {vdd} AC 0
+VREF vsrc 0 DC 1.0 AC 1
+XPKG vsup avdd fx_pkg
+XRS vsrc vin 0 fx_rs
+VIM vin vinp 0
+XTRIM vsup t5 t4 t3 t2 t1 t0 0 fx_trim code=32
+XCORE avdd 0 vinp inn vout refbuf_core
+XFB avdd 0 vout fb t5 t4 t3 t2 t1 t0 fb_trim
+XCW1 fb 0 cparasitic c=15f
+XCW2 vout 0 cparasitic c=50f
+XLINE vout vfar 0 fx_line
+
+* dc feedback only: the loop opens above a few nanohertz
+RDC fb inn 1g
+CDC inn 0 1
+
+* a lone source resistor, whose noise is taken off the input-referred figure
+XRN 0 rn 0 fx_rs
+
+* starting guess only
+.nodeset v(vout)=1.5 v(fb)=1.0 v(inn)=1.0 v(vinp)=1.0
+"""
+
+CORE_CONTROL = """
+.control
+op
+let vo = v(vout)
+let vd = v(vinp) - v(inn)
+let b32 = v(fb)/v(vout)
+echo "OP $&vo $&vd $&b32"
+
+ac lin 3 0.1 1meg
+let a = v(vout)/(v(vinp) - v(inn))
+let cin = imag(i(vim))/(2*pi*frequency*v(vinp))
+let ar = real(a[0])
+let ai = imag(a[0])
+let cin1m = cin[2]
+echo "GAIN $&ar $&ai"
+echo "CIN $&cin1m"
+
+* dominant pole at -3 dB, phase where the loop at code 32 crosses unity
+ac dec 40 0.1 1g
+let am = abs(v(vout)/(v(vinp) - v(inn)))
+let ap = cph(v(vout)/(v(vinp) - v(inn)))
+let tm = am*op1.b32
+let a3 = am[0]/sqrt(2)
+meas ac f_p1 when am=a3 fall=1
+meas ac f_x when tm=1 fall=1
+meas ac ph_x find ap at=f_x
+echo "POLES $&f_p1 $&f_x $&ph_x"
+
+alter vref acmag = 0
+alter vsup acmag = 1
+ac lin 1 0.1 0.1
+let s = real(v(vout)/v(vsup))
+echo "SUPPLY $&s"
+alter vref acmag = 1
+alter vsup acmag = 0
+
+{grid}
+.endc
+"""
+
+# sparse, because klu breaks .noise
+NOISE_CONTROL = """
+.control
+* input-referred noise, the source resistor taken off
+noise v(vout) vref lin 2 1k 1meg
+setplot noise1
+let vin_sq = inoise_spectrum^2
+noise v(rn) vref lin 2 1k 1meg
+setplot noise3
+let core_sq = noise1.vin_sq - onoise_spectrum^2
+let f1 = frequency[0]
+let f2 = frequency[1]
+let n1 = core_sq[0]
+let n2 = core_sq[1]
+echo "NOISE $&f1 $&n1"
+echo "NOISE $&f2 $&n2"
+.endc
+"""
+
+SLEW = """
+VSUP vsup 0 DC {vdd}
+VREF vsrc 0 PWL(0 1.0 100n 1.0 101n 1.2 600n 1.2 601n 0.8)
+XPKG vsup avdd fx_pkg
+XRS vsrc vin 0 fx_rs
+XTRIM vsup t5 t4 t3 t2 t1 t0 0 fx_trim code=32
+XCORE avdd 0 vin inn vout refbuf_core
+XFB avdd 0 vout fb t5 t4 t3 t2 t1 t0 fb_trim
+XCW1 fb 0 cparasitic c=15f
+XCW2 vout 0 cparasitic c=50f
+XLINE vout vfar 0 fx_line
+RDC fb inn 1g
+CDC inn 0 1
+.save v(vout)
+.option klu
+
+.control
+tran 0.2n 1.1u
+meas tran t_up_lo when v(vout)=1.55 rise=1 from=100n
+meas tran t_up_hi when v(vout)=1.75 rise=1 from=100n
+meas tran t_dn_hi when v(vout)=1.75 fall=1 from=600n
+meas tran t_dn_lo when v(vout)=1.55 fall=1 from=600n
+let up = 0.2/(t_up_hi - t_up_lo)
+let dn = 0.2/(t_dn_lo - t_dn_hi)
+echo "SLEW $&up $&dn"
+.endc
+"""
+
+STRING = """
+.param code=0
+VSUP vsup 0 DC {vdd} AC 0
+XPKG vsup avdd fx_pkg
+VO vout 0 DC 1.5 AC 0
+XTRIM vsup t5 t4 t3 t2 t1 t0 0 fx_trim code={code}
+XFB avdd 0 vout fb t5 t4 t3 t2 t1 t0 fb_trim
+XCW1 fb 0 cparasitic c=15f
+XCIN fb 0 cparasitic c={cin}
+ITEST 0 fb DC 0 AC 0
+
+* the bench's source resistor, at a few millivolts
+VRS rs 0 DC 0.01
+XRS rs 0 0 fx_rs
+"""
+
+STRING_CONTROL = """
+.control
+op
+let rs = 0.01/(-i(vrs))
+echo "SOURCE $&rs"
+{ends}
+alterparam code=32
+reset
+op
+alter itest acmag = 1
+ac lin 1 1k 1k
+let rth = real(v(fb))
+echo "RTH $&rth"
+alter itest acmag = 0
+alter vo acmag = 1
+ac dec 40 100k 10g
+let h = db(v(fb)/v(vout))
+let h3 = h[0] - 3
+meas ac f_fb when h=h3 fall=1
+echo "POLE $&f_fb"
+alter vo acmag = 0
+alter vsup acmag = 1
+ac lin 1 10k 10k
+let x = imag(v(fb)/v(vsup))/(2*pi*10e3)
+echo "TAU $&x"
+.endc
+"""
+
+
+def points_lines(grid, body):
+    """Control lines running body at each (temp, supply) of grid, restoring nothing."""
+    lines = []
+    for temp, supply in grid:
+        lines += [f"option temp={temp}", f"alter vsup dc={supply}"] + [line.format(t=temp, v=supply)
+                                                                        for line in body]
+    return "\n".join(lines)
+
+
+def corner():
+    return float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+
+
+def one(rows, tag):
+    if len(rows) != 1:
+        raise spice.SpiceError(f"{len(rows)} lines tagged {tag}, expected one")
+    return rows[0]
+
+
+def core_runs():
+    """The core alone: offset, gain and poles, supply coupling, noise, input capacitance, dc grid."""
+    grid = [(t, v) for t in TEMPS for v in SUPPLIES]
+    body = ["op", "let vo = v(vout)", "let vd = v(vinp) - v(inn)", 'echo "GRIDOP {t} {v} $&vo $&vd"',
+            "ac lin 1 0.1 0.1", "let a = abs(v(vout)/(v(vinp) - v(inn)))", 'echo "GRIDA {t} {v} $&a"']
+    control = CORE_CONTROL.replace("{grid}", points_lines(grid, body))
+    out = spice.run("core", spice.deck("model bench: the core alone", CORE + ".option klu\n" + control))
+    noise = spice.points(spice.run("core_noise", spice.deck("model bench: the core's noise",
+                                                            CORE + NOISE_CONTROL)), "NOISE", 2)
+
+    vout_op, vd_op, _ = one(spice.points(out, "OP", 3), "OP")
+    a_re, a_im = one(spice.points(out, "GAIN", 2), "GAIN")
+    a0 = abs(complex(a_re, a_im))
+    (cin,) = one(spice.points(out, "CIN", 1), "CIN")
+    f_p1, f_x, phase_x = one(spice.points(out, "POLES", 3), "POLES")
+    (supply,) = one(spice.points(out, "SUPPLY", 1), "SUPPLY")
+    if [round(f) for f, _ in noise] != [1000, 1000000]:
+        raise spice.SpiceError("noise points at 1 kHz and 1 MHz not printed")
+
+    # the second pole that gives the phase at the crossing, the first pole's lag taken off
+    lag = -phase_x - math.atan(f_x / f_p1)
+    if not 0.0 < lag < math.pi / 2:
+        raise spice.SpiceError(f"the core's phase at {f_x:.3g} Hz does not fit two poles")
+    white_sq = noise[1][1]
+    core = dict(a0=a0, f_p1_hz=f_p1, f_p2_hz=f_x / math.tan(lag),
+                vos_v=vout_op / a0 - vd_op,
+                supply_coupling=supply / a0,
+                en_white_v_rthz=math.sqrt(white_sq),
+                f_corner_hz=1e3 * (noise[0][1] - white_sq) / white_sq)
+
+    ops = {(t, v): (vo, vd) for t, v, vo, vd in spice.points(out, "GRIDOP", 4)}
+    gains = {(t, v): a for t, v, a in spice.points(out, "GRIDA", 3)}
+    if set(ops) != set(grid) or set(gains) != set(grid):
+        raise spice.SpiceError("the core's grid is not complete")
+    dc = {}
+    for point in grid:
+        (vo, vd), a = ops[point], gains[point]
+        dc[point] = dict(vos_v=vo / a - vd, a0=a)
+    return core, dc, cin
+
+
+def slew_run():
+    out = spice.run("slew", spice.deck("model bench: the core's slew", SLEW))
+    up, down = one(spice.points(out, "SLEW", 2), "SLEW")
+    return dict(slew_up_v_per_s=up, slew_down_v_per_s=down)
+
+
+def string_runs(cin):
+    """fb_trim alone: the string at codes 0 and 63 over the grid, the tree, fb pole and supply path."""
+    grid = [(t, v) for t in TEMPS for v in SUPPLIES]
+    body = ["alterparam code=0", "reset", "option temp={t}", "alter vsup dc={v}", "op",
+            "let i0 = -i(vo)", "let b0 = v(fb)/1.5", 'echo "ENDS0 {t} {v} $&i0 $&b0"',
+            "alterparam code=63", "reset", "option temp={t}", "alter vsup dc={v}", "op",
+            "let b63 = v(fb)/1.5", 'echo "ENDS63 {t} {v} $&b63"']
+    temp, vdd = corner()
+    here = points_lines([(temp, vdd)], body).replace("ENDS", "HERE")
+    ends = points_lines(grid, body) + "\n" + here
+    control = STRING_CONTROL.replace("{ends}", ends)
+    deck = STRING.replace("{cin}", f"{cin:.6g}")
+    out = spice.run("string", spice.deck("model bench: fb_trim alone", deck + control))
+
+    (r_source,) = one(spice.points(out, "SOURCE", 1), "SOURCE")
+    (rth,) = one(spice.points(out, "RTH", 1), "RTH")
+    (f_fb,) = one(spice.points(out, "POLE", 1), "POLE")
+    (tau,) = one(spice.points(out, "TAU", 1), "TAU")
+
+    def law(i0, b0, b63):
+        r_total = 1.5 / i0
+        return dict(r_total_ohm=r_total, r_bottom0_ohm=b0 * r_total,
+                    r_unit_ohm=(b0 - b63) * r_total / model.CODE_MAX)
+
+    def by_point(low, high):
+        first = {(t, v): (i0, b0) for t, v, i0, b0 in spice.points(out, low, 4)}
+        last = {(t, v): b63 for t, v, b63 in spice.points(out, high, 3)}
+        if set(first) != set(last):
+            raise spice.SpiceError(f"{low} and {high} points differ")
+        return {point: law(*first[point], last[point]) for point in first}
+
+    dc = by_point("ENDS0", "ENDS63")
+    if set(dc) != set(grid):
+        raise spice.SpiceError("the string's grid is not complete")
+    here = by_point("HERE0", "HERE63")
+    if set(here) != {(temp, vdd)}:
+        raise spice.SpiceError("the string at the run's point was not printed")
+    string = here[(temp, vdd)]
+    below = string["r_bottom0_ohm"] - model.CODE_NOMINAL * string["r_unit_ohm"]
+    above = string["r_total_ohm"] - below
+    string.update(r_tree_ohm=rth - above * below / string["r_total_ohm"], f_fb_hz=f_fb,
+                  fb_supply_tau_s=tau)
+    return string, dc, r_source
+
+
+def main():
+    folder = spice.environment()[2]
+    temp, vdd = corner()
+    core, core_dc, cin = core_runs()
+    slew = slew_run()
+    string, string_dc, r_source = string_runs(cin)
+
+    params = model.from_dict(dict(temp_c=temp, vin_v=1.0, r_source_ohm=r_source,
+                                  **core, **slew, **string))
+    grid = [dict(temp_c=t, vdd_v=v, **core_dc[(t, v)], **string_dc[(t, v)])
+            for t in TEMPS for v in SUPPLIES]
+    record = dict(params=dataclasses.asdict(params), grid=grid)
+    (folder / "model_params.json").write_text(json.dumps(record, indent=1) + "\n")
+    # the record read back as every user of it reads it
+    params, _ = model.load(folder / "model_params.json")
+
+    buffer = trim_bench.simulate("buffer", [(code, ((int(temp),), (vdd,))) for code in CODES])
+    errors = []
+    for code in CODES:
+        simulated = buffer[(code, int(temp), vdd)]
+        predicted = model.vout_v(params, code)
+        errors.append(abs(predicted - simulated))
+        print(f"err_c{code}_mv = {(predicted - simulated) * 1e3:.4f}")
+    print(f"max_err_mv = {max(errors) * 1e3:.4f}")
+
+    print(f"model_vout_c32_v = {model.vout_v(params, 32):.6f}")
+    print(f"model_pm_deg = {model.phase_margin_deg(params):.2f}")
+    print(f"model_psrr_10k_db = {model.psrr_db(params, 10e3):.2f}")
+    print(f"model_psrr_1m_db = {model.psrr_db(params, 1e6):.2f}")
+    print(f"model_vn_uvrms = {model.noise_rms(params) * 1e6:.2f}")
+    print(f"model_t_settle_ns = {model.settling_s(params) * 1e9:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, model.ParamError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
