@@ -60,6 +60,7 @@ let tmag = abs(t)
 let tph = 180/pi*cph(t)
 let tre = real(t)
 let tmagb = tmag/op1.beta0
+wrdata loop_gain.txt tmag tph
 
 * figures
 meas ac t10 find tre at=10

@@ -21,6 +21,7 @@ print vn_uvrms
 
 * densities at 1 kHz and 100 kHz
 setplot noise1
+wrdata noise_density.txt onoise_spectrum
 let vn_1k_nv = onoise_spectrum[20]*1e9
 let vn_100k_nv = onoise_spectrum[60]*1e9
 print frequency[20] frequency[60] vn_1k_nv vn_100k_nv

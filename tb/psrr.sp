@@ -28,6 +28,8 @@ ac dec 20 100 100meg
 let psrr = -db(v(vout)/v(vsup))
 meas ac psrr_10k_db find psrr at=10k
 meas ac psrr_1m_db find psrr at=1meg
+* curve for the datasheet
+wrdata psrr_curve.txt psrr
 let iavdd_ma = op1.iavdd_ma
 let vout_op = op1.vout_op
 print iavdd_ma vout_op

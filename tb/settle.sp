@@ -18,6 +18,7 @@ if (vout_op < 1.46 | vout_op > 1.54)
 end
 
 tran 0.5n 5u
+wrdata step.txt v(vout) v(vsrc)
 
 * last exit from 1 mV of the value before the next edge
 meas tran v_hi find v(vout) at=2.999u
