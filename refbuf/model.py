@@ -1,4 +1,3 @@
-import cmath
 import dataclasses
 import json
 import math
@@ -54,10 +53,13 @@ def check(fields, names):
         value = fields[name]
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise ParamError(f"parameter {name} is not a number: {value!r}")
-        value = float(value)
+        try:
+            value = float(value)
+        except OverflowError:
+            value = math.inf
         if not math.isfinite(value):
             raise ParamError(f"parameter {name} is not finite")
-        if name not in SIGNED and name != "vdd_v" and value <= 0.0:
+        if name not in SIGNED and value <= 0.0:
             raise ParamError(f"parameter {name} must be positive, got {value}")
         values[name] = value
     extra = set(fields) - set(names)
@@ -93,6 +95,8 @@ def load(path):
     params = from_dict(record["params"])
     if not isinstance(record["grid"], list):
         raise ParamError(f"{path}: 'grid' is not a list")
+    if not record["grid"]:
+        raise ParamError(f"{path}: 'grid' is empty")
     grid = []
     for point in record["grid"]:
         if not isinstance(point, dict):
@@ -159,7 +163,10 @@ def phase_margin_deg(p, code=CODE_NOMINAL):
             low = middle
         else:
             high = middle
-    return 180.0 + math.degrees(cmath.phase(loop_gain(p, low, code)))
+    # sum the three lags rather than take the phase of T, which wraps past -180 and
+    # would read an unstable loop as a wide margin
+    lag = sum(math.atan(low / pole) for pole in (p.f_p1_hz, p.f_p2_hz, p.f_fb_hz))
+    return 180.0 - math.degrees(lag)
 
 
 def supply_gain(p, f, code=CODE_NOMINAL):

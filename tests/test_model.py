@@ -1,0 +1,242 @@
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from refbuf import model
+
+CASES = Path(__file__).parent / "cases"
+
+# round numbers, so that the answers below can be worked by hand:
+# R_b(32) = 8000 - 32 * 10 = 7680, beta(32) = 7680 / 12000 = 0.64
+BASE = dict(temp_c=27.0, vin_v=1.0, r_total_ohm=12000.0, r_bottom0_ohm=8000.0, r_unit_ohm=10.0,
+            r_tree_ohm=1000.0, f_fb_hz=1e13, fb_supply_tau_s=0.0, r_source_ohm=1000.0,
+            a0=1e4, f_p1_hz=10.0, f_p2_hz=1e13, vos_v=0.0, supply_coupling=1e-4,
+            en_white_v_rthz=10e-9, f_corner_hz=1e-9, slew_up_v_per_s=1e12, slew_down_v_per_s=1e12)
+
+
+def params(**changes):
+    return model.from_dict({**BASE, **changes})
+
+
+# trim transfer
+
+@pytest.mark.parametrize("code, expected", [
+    (0, 1.5 / 1.00015),
+    (1, 12000 / 7990 / (1 + 12000 / 7.99e7)),
+    (32, 1.5625 / 1.00015625),
+    (63, 12000 / 7370 / (1 + 12000 / 7.37e7)),
+])
+def test_trim_transfer_at_worked_codes(code, expected):
+    assert math.isclose(model.vout_v(params(), code), expected, rel_tol=1e-12)
+
+
+def test_input_and_offset_add_before_the_gain():
+    p = params(vin_v=0.9, vos_v=2e-3)
+    assert math.isclose(model.vout_v(p, 32), 0.902 * 1.5625 / 1.00015625, rel_tol=1e-12)
+
+
+@pytest.mark.parametrize("vos, shift", [(2e-3, 3.125e-3), (-2e-3, -3.125e-3)])
+def test_offset_moves_vout_by_its_own_sign(vos, shift):
+    # the finite gain takes 1/(1 + 1/6400) off the 3.125 mV
+    moved = model.vout_v(params(vos_v=vos), 32) - model.vout_v(params(), 32)
+    assert math.isclose(moved, shift / 1.00015625, rel_tol=1e-9)
+    assert math.isclose(model.offset_out_v(params(vos_v=vos)), shift, rel_tol=1e-12)
+
+
+def test_ratio_error_against_gain_1p5():
+    assert abs(model.ratio_error(params(), 0)) < 1e-15
+    assert math.isclose(model.ratio_error(params(), 32), 1 / 24, rel_tol=1e-12)
+
+
+# supply rejection
+
+@pytest.mark.parametrize("code, loop", [(32, 6400.0), (0, 1e4 * 8000 / 12000)])
+def test_one_pole_psrr_at_its_pole(code, loop):
+    p = params()
+    dc = -20 * math.log10(1e-4 * 1e4 / (1 + loop))
+    pole = 10.0 * (1 + loop)
+    assert math.isclose(model.psrr_db(p, 1e-3, code), dc, abs_tol=1e-6)
+    # the supply gain falls by sqrt(2) at the pole, so the rejection rises by 3.01 dB
+    assert math.isclose(model.psrr_db(p, pole, code) - dc, 10 * math.log10(2), abs_tol=1e-4)
+    assert math.isclose(model.psrr_db(p, 10 * pole, code) - dc, 10 * math.log10(101), abs_tol=1e-4)
+
+
+@pytest.mark.parametrize("coupling", [1e-4, -1e-4])
+def test_supply_gain_keeps_the_coupling_sign(coupling):
+    gain = model.supply_gain(params(supply_coupling=coupling), 1e-3)
+    assert math.isclose(gain.real, coupling * 1e4 / 6401, rel_tol=1e-9)
+    assert math.isclose(model.psrr_db(params(supply_coupling=coupling), 1e-3),
+                        -20 * math.log10(1e-4 * 1e4 / 6401), abs_tol=1e-6)
+
+
+@pytest.mark.parametrize("f", [1e3, 10e3])
+def test_fb_supply_path_inside_the_loop_band(f):
+    # loop crossing near 6.4 MHz, so the loop gain is at least 640 here
+    p = params(a0=1e5, f_p1_hz=100.0, f_p2_hz=1e9, f_fb_hz=1e9, fb_supply_tau_s=1e-9,
+               supply_coupling=0.0)
+    gain = model.supply_gain(p, f)
+    assert math.isclose(abs(gain), 2 * math.pi * f * 1e-9 / 0.64, rel_tol=2e-3)
+
+    # fb pushed up by the supply pulls VOUT down
+    assert gain.imag < 0
+    assert abs(gain.real) < 1e-2 * abs(gain)
+
+
+# noise
+
+WIDE_LOOP = dict(a0=1e6, f_p1_hz=1e5, f_p2_hz=1e14, f_fb_hz=1e14)
+
+# 4kT at 300.15 K times the source, the string's two parts in parallel and the tree
+RESISTORS = 4 * 1.380649e-23 * 300.15 * (1000 + 4320 * 7680 / 12000 + 1000)
+
+
+def test_white_noise_integral():
+    expected = math.sqrt(1e-16 + RESISTORS) / 0.64 * math.sqrt(10e6 - 100)
+    assert math.isclose(model.noise_rms(params(**WIDE_LOOP)), expected, rel_tol=5e-3)
+    assert math.isclose(model.noise_rms(params(**WIDE_LOOP), 1e3, 1e5),
+                        math.sqrt(1e-16 + RESISTORS) / 0.64 * math.sqrt(1e5 - 1e3), rel_tol=5e-3)
+
+
+def test_flicker_noise_integral():
+    # a 1 THz corner buries the white floor and the resistors a million times over
+    p = params(f_corner_hz=1e12, **WIDE_LOOP)
+    expected = math.sqrt(1e-16 * 1e12 * math.log(10e6 / 100)) / 0.64
+    assert math.isclose(model.noise_rms(p), expected, rel_tol=5e-3)
+
+
+def test_noise_density_below_the_corner():
+    p = params(f_corner_hz=1e4, **WIDE_LOOP)
+    expected = math.sqrt(1e-16 * (1 + 1e4 / 1e3) + RESISTORS) / 0.64
+    assert math.isclose(model.noise_density(p, 1e3), expected, rel_tol=1e-5)
+
+
+# settling
+
+ONE_POLE = dict(a0=1e5, f_p1_hz=100.0, f_p2_hz=1e11, f_fb_hz=1e11)
+W_LOOP = 2 * math.pi * 1e5 * 100 * 0.64
+
+
+def test_one_pole_settling():
+    expected = math.log(0.3 / 1e-3) / W_LOOP
+    assert math.isclose(model.settling_s(params(**ONE_POLE)), expected, rel_tol=2e-3)
+
+
+@pytest.mark.parametrize("up, down", [(2e6, 5e6), (5e6, 2e6)])
+def test_slew_takes_the_slower_rate(up, down):
+    # slew at 2 V/us until the loop can follow, then settle linearly from there
+    linear = 2e6 / W_LOOP
+    expected = (0.3 - linear) / 2e6 + math.log(linear / 1e-3) / W_LOOP
+    p = params(slew_up_v_per_s=up, slew_down_v_per_s=down, **ONE_POLE)
+    assert math.isclose(model.settling_s(p), expected, rel_tol=2e-3)
+
+
+# stability
+
+def test_phase_margin_with_the_crossing_on_the_second_pole():
+    # |T| = 1 at f_p2 = 10 MHz takes 45 degrees from each pole, less atan(1e-5) from the first
+    a0 = math.sqrt((1 + 1e10) * 2) / 0.64
+    p = params(a0=a0, f_p1_hz=100.0, f_p2_hz=1e7, f_fb_hz=1e17)
+    assert math.isclose(model.phase_margin_deg(p), 45.0 + math.degrees(1e-5), abs_tol=1e-6)
+
+
+@pytest.mark.parametrize("a0, f_p1, f_p2", [(2e5, 60.0, 70e6), (1e4, 1e3, 5e6)])
+def test_two_pole_phase_margin(a0, f_p1, f_p2):
+    # (1 + x/f_p1^2)(1 + x/f_p2^2) = (0.64 a0)^2 solved for x = f_u^2
+    a, b, loop = f_p1 ** 2, f_p2 ** 2, 0.64 * a0
+    linear = 1 / a + 1 / b
+    crossing = math.sqrt((-linear + math.sqrt(linear ** 2 + 4 * (loop ** 2 - 1) / (a * b))) * a * b / 2)
+    expected = 180 - math.degrees(math.atan(crossing / f_p1) + math.atan(crossing / f_p2))
+    p = params(a0=a0, f_p1_hz=f_p1, f_p2_hz=f_p2, f_fb_hz=1e17)
+    assert math.isclose(model.phase_margin_deg(p), expected, abs_tol=1e-6)
+
+
+def test_unstable_loop_has_a_negative_margin():
+    # the fb pole and the second pole both at 1 MHz, crossing at 10 MHz
+    a0 = math.sqrt((1 + 1e10) * 101 ** 2) / 0.64
+    p = params(a0=a0, f_p1_hz=100.0, f_p2_hz=1e6, f_fb_hz=1e6)
+    expected = 180 - math.degrees(math.atan(1e5) + 2 * math.atan(10))
+    assert expected < -78
+    assert math.isclose(model.phase_margin_deg(p), expected, abs_tol=1e-6)
+
+
+# parameter records
+
+def test_record_is_read_with_its_grid():
+    p, grid = model.load(CASES / "model_good.json")
+    assert p.a0 == 2e5 and p.vos_v == -8e-5 and p.slew_up_v_per_s == 9.5e6
+    assert [(point["temp_c"], point["vdd_v"]) for point in grid] == [(-40, 3.0), (85, 3.6)]
+
+    hot = model.at_point(p, grid[1])
+    assert (hot.temp_c, hot.a0, hot.r_unit_ohm) == (85, 1.3e5, 9.9)
+    assert hot.f_p1_hz == p.f_p1_hz
+
+
+def good_record():
+    return json.loads((CASES / "model_good.json").read_text())
+
+
+def without(fields, name):
+    return {key: value for key, value in fields.items() if key != name}
+
+
+def set_param(name, value):
+    def change(record):
+        record["params"][name] = value
+    return change
+
+
+def drop_param(name):
+    def change(record):
+        record["params"] = without(record["params"], name)
+    return change
+
+
+def change_grid(record):
+    record["grid"][0] = without(record["grid"][0], "a0")
+
+
+# each variant is the good record with one fault, written by the test
+@pytest.mark.parametrize("change, says", [
+    (drop_param("a0"), "parameter a0 is missing"),
+    (set_param("gain_db", 106.0), "unknown parameters: gain_db"),
+    (set_param("a0", "200000"), "a0 is not a number"),
+    (set_param("vin_v", True), "vin_v is not a number"),
+    (set_param("vos_v", math.nan), "vos_v is not finite"),
+    (set_param("f_p1_hz", math.inf), "f_p1_hz is not finite"),
+    (set_param("a0", 2 * 10 ** 400), "a0 is not finite"),
+    (set_param("r_unit_ohm", 0.0), "r_unit_ohm must be positive"),
+    (set_param("r_source_ohm", -1000.0), "r_source_ohm must be positive"),
+    (set_param("r_unit_ohm", 130.0), "must stay positive"),
+    (set_param("r_bottom0_ohm", 12000.0), "must be below r_total_ohm"),
+    (change_grid, "parameter a0 is missing"),
+    (lambda record: record.update(grid={"temp_c": 27}), "'grid' is not a list"),
+    (lambda record: record.pop("grid"), "exactly 'params' and 'grid'"),
+    (lambda record: record.update(grid=[]), "'grid' is empty"),
+    (lambda record: record["grid"][1].update(vdd_v=0.0), "vdd_v must be positive"),
+])
+def test_refused_records(tmp_path, change, says):
+    record = good_record()
+    change(record)
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(model.ParamError, match=says):
+        model.load(path)
+
+
+def test_refused_files(tmp_path):
+    with pytest.raises(model.ParamError, match="not a readable record"):
+        model.load(CASES / "model_not_json.json")
+    truncated = tmp_path / "truncated.json"
+    truncated.write_text((CASES / "model_good.json").read_text()[:200])
+    with pytest.raises(model.ParamError, match="not a readable record"):
+        model.load(truncated)
+    with pytest.raises(model.ParamError, match="cannot read"):
+        model.load(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("record", [None, [], "params"])
+def test_record_that_is_not_a_mapping(record):
+    with pytest.raises(model.ParamError, match="not a mapping"):
+        model.from_dict(record)
