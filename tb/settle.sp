@@ -6,7 +6,7 @@ settling after a 200 mV input step, rising and falling, code 32
 VSUP vsup 0 DC {vdd}
 VREF vsrc 0 PWL(0 1.0 1u 1.0 1.001u 1.2 3u 1.2 3.001u 1.0)
 XB vsup vsrc vout vfar fx_bench code=32
-.save v(vout)
+.save v(vout) v(vsrc)
 * klu, because sparse 1.3 factors the extracted core six times slower at ss_cold
 .option klu
 
