@@ -458,12 +458,13 @@ Benches
 -------
 
 The benches are ngspice decks in tb/, run by signoff at each corner with the corner's models,
-temperature and ``vdd``. The trim bench is a command, ``python3 -m refbuf.trim_bench``. signoff gives
-it the corner's model lines, the cells and a folder of its own ($SIGNOFF_HEADER, $SIGNOFF_NETLIST,
-$SIGNOFF_DIR), and refbuf/spice.py builds each deck from them, the levels above the leaf cells, the
-fixtures and a body. A simulation that exits non-zero or prints an error line stops the command with
-a non-zero exit, and so does a procedure that refuses the part or a second deck that does not
-reproduce the first deck's reading, so signoff voids the run.
+temperature and ``vdd``. The trim and model benches are commands, ``python3 -m refbuf.trim_bench``
+and ``python3 -m refbuf.model_bench``. signoff gives each the corner's model lines, the cells and a
+folder of its own ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR), and refbuf/spice.py builds each
+deck from them, the levels above the leaf cells, the fixtures and a body. A simulation that exits
+non-zero or prints an error line stops the command with a non-zero exit, and so does a procedure
+that refuses the part or a second deck that does not reproduce the first deck's reading, so signoff
+voids the run.
 
 .. list-table::
    :header-rows: 1
@@ -505,6 +506,9 @@ reproduce the first deck's reading, so signoff voids the run.
    * - trim
      - Codes 0 and 63 at 27 C and 3.3 V, the product procedure on those readings, then the chosen code and code 32 over 3.0, 3.3 and 3.6 V and -40, 27 and 85 C.
      - code, predicted_error_mv, err_trimmed_mv, err_untrimmed_mv, err_trim_point_mv.
+   * - model
+     - The core alone, fb_trim alone and the whole buffer at codes 0, 1, 2, 4, 8, 16, 32 and 63 (see Model).
+     - max_err_mv, err_c0_mv to err_c63_mv, model_vout_c32_v, model_pm_deg, model_psrr_10k_db, model_psrr_1m_db, model_vn_uvrms, model_t_settle_ns.
 
 The loop bench's formula gives the return ratio T, with x the string's side of the probe, y the
 amplifier's input and i(Vi) the current from x through Vi into y. T is positive and real at DC for
@@ -528,6 +532,104 @@ second deck, and the reading must agree within 2 uV, so that both decks are show
 part. It runs lone operating points rather than a DC sweep of temperature, because under the
 mismatch models every step of such a sweep fell back on gmin stepping. The noise bench runs without
 KLU, which breaks .noise.
+
+Model
+-----
+
+refbuf/model.py is the Python model of the whole buffer. Each figure is one function of a small
+parameter record, and every field of that record comes from simulations of the blocks alone at the
+run's corner. The model bench (``python3 -m refbuf.model_bench``, a command bench of
+signoff/refbuf.toml) runs those simulations, writes the record as model_params.json in its run
+folder, reads it back through ``model.load`` and then compares the model with the whole buffer.
+
+The DC transfer is the ratio law with finite loop gain,
+
+    R_b(k) = R_b0 - k R_u,   beta(k) = R_b(k)/R_tot,
+    VOUT(k) = (VIN + V_os) / beta(k) / (1 + 1/(A0 beta(k))).
+
+The core is A(f) = A0/((1 + jf/f_p1)(1 + jf/f_p2)) and the feedback is beta(f) = beta(k)/(1 + jf/f_fb),
+so the loop gain is T(f) = A(f) beta(f). AVDD reaches VOUT by two paths, the core's own coupling
+referred to its input (s0) and the string's coupling onto fb (x_fb = j 2 pi f tau/(1 + jf/f_fb)),
+and the loop suppresses both:
+
+    VOUT/AVDD = A(f) (s0 - x_fb(f)) / (1 + T(f)).
+
+The output noise density is the input's density times abs(A/(1 + T)). The input density holds the
+core's own noise, e_w^2 (1 + f_c/f), and the thermal noise of the source resistor and of the
+resistance at fb (the string's two parts in parallel and the tree's path). The rms figure integrates
+it from 100 Hz to 10 MHz. Settling is a slew at the slower of the two rates down to the step at
+which the linear response's slope equals the slew rate, SR/(2 pi A0 f_p1 beta), followed by the
+step response of the three closed-loop poles to 1 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Field
+     - Meaning
+     - Simulation
+   * - r_total_ohm, r_bottom0_ohm, r_unit_ohm
+     - R_tot, R_b0 and R_u
+     - fb_trim alone with VOUT held at 1.5 V, operating points at codes 0 and 63
+   * - r_tree_ohm, f_fb_hz
+     - the tree's path resistance and the fb pole at code 32
+     - the same deck, 1 A of AC into fb, and v(fb)/v(vout) with the core's input capacitance on fb
+   * - fb_supply_tau_s
+     - tau of the string's AVDD coupling onto fb
+     - the same deck, AC on the supply at 10 kHz
+   * - a0, f_p1_hz, f_p2_hz
+     - A0, the dominant pole and the second pole that gives the core's phase where abs(A) beta(32) = 1
+     - the core with fb_trim and the line as its load, the loop open above a few nanohertz
+   * - vos_v
+     - input-referred offset, vout/A0 - (v(inp) - v(inn))
+     - the same deck, operating point
+   * - supply_coupling
+     - s0, VOUT/AVDD of the open loop over A0
+     - the same deck, AC on the supply at 0.1 Hz
+   * - en_white_v_rthz, f_corner_hz
+     - the core's input-referred noise at 1 MHz and its 1/f corner from the density at 1 kHz
+     - the same deck, .noise with the source resistor's own noise taken off
+   * - slew_up_v_per_s, slew_down_v_per_s
+     - the output's mean slope from 1.55 to 1.75 V and back
+     - the same deck, 200 mV input steps in open loop (KLU)
+   * - r_source_ohm
+     - the bench's 1 kOhm rppd source resistor
+     - an operating point at 10 mV
+
+The record also holds a grid of the DC fields (vos_v, a0 and the three string resistances) over
+3.0, 3.3 and 3.6 V and -40, 27 and 85 C at the run's process, for the yield run.
+
+The model bench evaluates the model at codes 0, 1, 2, 4, 8, 16, 32 and 63, where every pair of bits
+differs somewhere, and simulates the whole buffer at the same codes with the trim bench's
+operating-point deck. max_err_mv is the worst difference, held to the specification's 0.5 mV at tt
+by the row model_match. The string's values come from codes 0 and 63 alone, so a tree that routes a
+bit to the wrong level moves codes 1 and 2 by a whole step (about 1.4 mV at VOUT) while the model
+does not follow. The planted fault tree_bits_swapped does exactly that.
+
+At tt the model agrees with the whole buffer within 0.0004 mV at every one of the eight codes, and
+within 0.0012 mV at the other corners (model bench, extracted core, ``make plots`` run of
+2026-12-25). Its other figures are printed beside the transistors' and gate nothing.
+
+======================== ============ ===== ==========================
+Figure at tt             Transistors  Model Transistor bench
+======================== ============ ===== ==========================
+PSRR at 10 kHz (dB)      76.8         77.3  psrr
+PSRR at 1 MHz (dB)       38.2         38.7  psrr
+noise, 100 Hz-10 MHz     85.3         86.2  noise
+(uVrms)
+settling to 1 mV (ns)    86.2         60.1  settle
+phase margin (deg)       69.9         71.2  loop
+======================== ============ ===== ==========================
+
+The model shows where AVDD enters. At 10 kHz the core's own coupling (abs(s0) = 4.7e-5, referred to
+its input) and the string's coupling onto fb (2 pi f tau = 7.8e-5) are of the same order. At 1 MHz
+the string's path is 7.8e-3 and sets the PSRR alone, and the model, which carries the core's
+coupling as a constant, still lands within 0.5 dB of the transistors. The tree's conducting devices
+have their gates at AVDD, because either the bit or its complement is high at every level, and
+their gate capacitance couples AVDD into the taps and the tree's nodes (tau = 1.24 ns through the
+resistance at fb at tt). The model's settling time is about 30 % short of the transistors'. Its
+core has two poles and no pole-zero doublet, while the transistors' step has a slower tail. The
+source of that tail was not traced.
 
 Layout
 ------

@@ -211,3 +211,18 @@ ss_cold (297 s against 50 s in the settle bench). The transient benches and the 
 ``option klu``, which gives the same figures (settling 86.657 ns at ss_cold with either solver) and
 ran the function bench at ss_cold in 3.2 minutes. The noise benches keep Sparse, because KLU breaks
 ``.noise``.
+
+Model bench's first core deck took four minutes
+-----------------------------------------------
+The first version of the model bench ran the core's operating points, AC sweeps, noise and DC grid
+in one Sparse deck without a starting guess, and every operating point fell back on dynamic gmin
+stepping. The deck took about four minutes at tt. It now starts from ``.nodeset`` values on vout,
+fb, inn and the input, runs everything but the noise with KLU, and runs the noise in a deck of its
+own with Sparse. The whole bench takes 1.8 minutes at tt.
+
+Settle bench voided at every corner
+-----------------------------------
+After the settle deck began to write its curve for the datasheet with ``wrdata step.txt v(vout)
+v(vsrc)``, ngspice stopped with "no such vector vsrc" and signoff voided the run at every corner.
+The deck saves only the vectors that ``.save`` names, and v(vsrc) was not among them. ``.save`` now
+names both.
