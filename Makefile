@@ -2,8 +2,12 @@ CONFIG  := signoff/refbuf.toml
 BENCHES := function startup supply loop psrr settle noise bias ratio margin trim
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
+YIELD_JOBS ?= 3
+PARTS   ?= 10000
+SEED    ?= 1
+READING_NOISE_UV ?= 0
 
-.PHONY: typical corners mismatch crossings trim test check netlists layout rules yield clean
+.PHONY: typical corners mismatch crossings plots trim test check netlists layout rules yield clean
 
 # every bench at tt in one run, then the results table
 typical:
@@ -22,6 +26,11 @@ mismatch:
 crossings:
 	signoff run tb/crossings.toml --only spec -j $(JOBS) --out build/crossings
 	@cat build/crossings/spec/table.md
+
+# datasheet curves at four corners
+plots:
+	signoff sim $(CONFIG) loop psrr noise settle trim model --corner tt,ss_cold,ff_hot,sf_hot --samples 0 -j 3 --out build/plots
+	$(PYTHON) doc/plots.py build/plots
 
 trim:
 	@test -n "$(MEAS)" || { echo "make trim: give the readings, MEAS=codes.csv" >&2; exit 2; }
@@ -47,8 +56,11 @@ check: netlists layout
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' ; done
 	$(PYTHON) layout/rules.py build/gds/refbuf_core.gds
 
+# model records at the four corners and at sixteen mismatch samples, then the virtual parts
 yield:
-	@echo "make yield: the model and its yield run are not built yet; see signoff/pending" >&2; exit 1
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot,sf_hot --samples 0 -j $(YIELD_JOBS) --out build/yield/corners
+	signoff sim $(CONFIG) model --corner tt --samples 16 -j $(YIELD_JOBS) --out build/yield/mismatch
+	$(PYTHON) -m refbuf.yield_ build/yield --parts $(PARTS) --seed $(SEED) --reading-noise-uv $(READING_NOISE_UV)
 
 clean:
 	rm -rf build

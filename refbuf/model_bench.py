@@ -2,6 +2,7 @@ import dataclasses
 import json
 import math
 import os
+import re
 import sys
 
 from refbuf import model, spice, trim_bench
@@ -277,6 +278,12 @@ def string_runs(cin):
     return string, dc, r_source
 
 
+def mismatch_sample():
+    """The run draws mismatch when its header loads a kit section named *_mismatch."""
+    header = spice.environment()[0].read_text()
+    return re.search(r"^\.lib\s+\S+\s+\w+_mismatch\s*$", header, re.M) is not None
+
+
 def main():
     folder = spice.environment()[2]
     temp, vdd = corner()
@@ -293,14 +300,20 @@ def main():
     # the record read back as every user of it reads it
     params, _ = model.load(folder / "model_params.json")
 
-    buffer = trim_bench.simulate("buffer", [(code, ((int(temp),), (vdd,))) for code in CODES])
-    errors = []
-    for code in CODES:
-        simulated = buffer[(code, int(temp), vdd)]
-        predicted = model.vout_v(params, code)
-        errors.append(abs(predicted - simulated))
-        print(f"err_c{code}_mv = {(predicted - simulated) * 1e3:.4f}")
-    print(f"max_err_mv = {max(errors) * 1e3:.4f}")
+    # the kit draws each device's mismatch as the netlist is read, so a deck with another netlist
+    # is another part, and the comparison holds only without mismatch
+    if mismatch_sample():
+        print("model bench: a mismatch sample, so the whole buffer is not compared; "
+              "the record serves the yield run", file=sys.stderr)
+    else:
+        buffer = trim_bench.simulate("buffer", [(code, ((int(temp),), (vdd,))) for code in CODES])
+        errors = []
+        for code in CODES:
+            simulated = buffer[(code, int(temp), vdd)]
+            predicted = model.vout_v(params, code)
+            errors.append(abs(predicted - simulated))
+            print(f"err_c{code}_mv = {(predicted - simulated) * 1e3:.4f}")
+        print(f"max_err_mv = {max(errors) * 1e3:.4f}")
 
     print(f"model_vout_c32_v = {model.vout_v(params, 32):.6f}")
     print(f"model_pm_deg = {model.phase_margin_deg(params):.2f}")
