@@ -34,7 +34,7 @@ column are from the schematic, in the whole sign-off run ``signoff run signoff/r
      - high
      - One law in procedure and tree, R_b(k) = R_b0 - k R_u, so that V63 > V0.
      - trim tests (synthetic part with a known code, readings in both orders), ratio bench (gain_c0 < gain_c32 < gain_c63), trim_error and trim_error_mismatch rows
-     - closed for the procedure and the tree, and the model's part is open with DR-5
+     - closed for the procedure, the tree and the model
    * - DR-3
      - Two readings fit any part. A stuck level, exchanged pins, V0 = V63 (a division by zero), a span far from 6 % or a target outside the span still got a code or a traceback.
      - medium
@@ -52,7 +52,7 @@ column are from the schematic, in the whole sign-off run ``signoff run signoff/r
      - medium
      - The model is compared at codes 0, 1, 2, 4, 8, 16, 32 and 63, where every pair of bits differs, and the planted fault exchanges trim0 and trim1 in the tree.
      - model bench, model_match row, planted fault tree_bits_swapped
-     - open, the model, its model bench and the planted tree fault are not built
+     - closed, model_match 0.0004 mV at tt, and tree_bits_swapped fails it with 1.31 mV
    * - DR-6
      - Phase margin was summed at typical only. At sf_hot (wcs capacitors, slow hot NMOS, wcs rppd) p2 near 24 MHz and the fb pole near 39 MHz give about 54 deg, and 46 deg at a GBW of 15 MHz.
      - high
