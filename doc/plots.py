@@ -172,41 +172,40 @@ def plot_trimmed(run, path):
     save(fig, path)
 
 
-def plot_psrr(run, path):
+def plot_against_model(run, path, bench, name, measured, modelled, ylabel, log_y):
+    """Transistor curves of a bench beside the model's at each corner that has a model record."""
     fig, (axis,) = figure()
+    draw = axis.loglog if log_y else axis.semilogx
     with_model = run.model_corners()
     for corner in run.corners:
-        freq, (psrr,) = read_columns(run.file("psrr", corner, "psrr_curve.txt"), 1)
-        axis.semilogx(freq, psrr, color=COLOURS[corner], label=corner)
+        freq, (values,) = read_columns(run.file(bench, corner, name), 1)
+        draw(freq, measured(corner, values), color=COLOURS[corner], label=corner)
         if corner in with_model:
             params = run.model_params(corner)
-            axis.semilogx(freq, [model.psrr_db(params, f) for f in freq], "--", color=COLOURS[corner])
+            draw(freq, [modelled(params, f) for f in freq], "--", color=COLOURS[corner])
     axis.set_xlabel("Frequency (Hz)")
-    axis.set_ylabel("PSRR from AVDD (dB)")
+    axis.set_ylabel(ylabel)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8, loc="lower left", title="solid: transistors, dashed: model",
                 title_fontsize=8)
     save(fig, path)
+
+
+def plot_psrr(run, path):
+    plot_against_model(run, path, "psrr", "psrr_curve.txt", lambda corner, psrr: psrr,
+                       model.psrr_db, "PSRR from AVDD (dB)", log_y=False)
+
+
+def noise_nv(corner, density):
+    if numpy.any(density <= 0):
+        raise PlotError(f"noise at {corner}: a density is not positive")
+    return density * 1e9
 
 
 def plot_noise(run, path):
-    fig, (axis,) = figure()
-    with_model = run.model_corners()
-    for corner in run.corners:
-        freq, (density,) = read_columns(run.file("noise", corner, "noise_density.txt"), 1)
-        if numpy.any(density <= 0):
-            raise PlotError(f"noise at {corner}: a density is not positive")
-        axis.loglog(freq, density * 1e9, color=COLOURS[corner], label=corner)
-        if corner in with_model:
-            params = run.model_params(corner)
-            axis.loglog(freq, [model.noise_density(params, f) * 1e9 for f in freq], "--",
-                        color=COLOURS[corner])
-    axis.set_xlabel("Frequency (Hz)")
-    axis.set_ylabel("Output noise (nV/rtHz)")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8, loc="lower left", title="solid: transistors, dashed: model",
-                title_fontsize=8)
-    save(fig, path)
+    plot_against_model(run, path, "noise", "noise_density.txt", noise_nv,
+                       lambda params, f: model.noise_density(params, f) * 1e9,
+                       "Output noise (nV/rtHz)", log_y=True)
 
 
 def plot_step(run, path):
