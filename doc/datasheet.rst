@@ -456,6 +456,7 @@ For them the procedure prints:
 
 The trim corrects the buffer's offset and the string's ratio at the VIN that the part sees while it
 is read. An error of the reference itself moves VOUT by 1.5 times that error.
+The two readings must carry less than about 300 uVrms of noise each (see Yield).
 
 A part or a file that the procedure cannot use is refused. It then prints a line that starts with
 "trim: refused:" on standard error and exits with code 2. ``make trim`` without MEAS also exits
@@ -582,12 +583,8 @@ section.
 Not met and not built
 ---------------------
 
-These parts of the specification are not done yet, and each stands in signoff/pending:
-
-- The yield run (``make yield``), which has given no figures for this datasheet yet.
-- The power-down with a defined wake-up time.
-- The sign-off of model_match. No recorded ``signoff run`` has judged it yet, and the plots run gives
-  0.0004 mV at tt.
+The power-down with a defined wake-up time, which the specification names as the next step, is not
+built and stands in signoff/pending.
 
 fb_trim has no layout, so every row of the whole buffer runs with fb_trim from its netlist and
 estimated wire loads, and signoff labels those rows "met on the schematic".

@@ -11,9 +11,8 @@ CODES = (0, 1, 2, 4, 8, 16, 32, 63)
 TEMPS = trim_bench.TEMPS
 SUPPLIES = trim_bench.SUPPLIES
 
-CORE = """
-VSUP vsup 0 DC {vdd} AC 0
-VREF vsrc 0 DC 1.0 AC 1
+# the core loaded by fb_trim and the line, the loop closed for dc only
+OPEN_LOOP = """
 XPKG vsup avdd fx_pkg
 XRS vsrc vin 0 fx_rs
 VIM vin vinp 0
@@ -23,11 +22,14 @@ XFB avdd 0 vout fb t5 t4 t3 t2 t1 t0 fb_trim
 XCW1 fb 0 cparasitic c=15f
 XCW2 vout 0 cparasitic c=50f
 XLINE vout vfar 0 fx_line
-
-* dc feedback only: the loop opens above a few nanohertz
 RDC fb inn 1g
 CDC inn 0 1
+"""
 
+CORE = """
+VSUP vsup 0 DC {vdd} AC 0
+VREF vsrc 0 DC 1.0 AC 1
+""" + OPEN_LOOP + """
 * a lone source resistor, whose noise is taken off the input-referred figure
 XRN 0 rn 0 fx_rs
 
@@ -97,16 +99,7 @@ echo "NOISE $&f2 $&n2"
 SLEW = """
 VSUP vsup 0 DC {vdd}
 VREF vsrc 0 PWL(0 1.0 100n 1.0 101n 1.2 600n 1.2 601n 0.8)
-XPKG vsup avdd fx_pkg
-XRS vsrc vin 0 fx_rs
-XTRIM vsup t5 t4 t3 t2 t1 t0 0 fx_trim code=32
-XCORE avdd 0 vin inn vout refbuf_core
-XFB avdd 0 vout fb t5 t4 t3 t2 t1 t0 fb_trim
-XCW1 fb 0 cparasitic c=15f
-XCW2 vout 0 cparasitic c=50f
-XLINE vout vfar 0 fx_line
-RDC fb inn 1g
-CDC inn 0 1
+""" + OPEN_LOOP + """
 .save v(vout)
 .option klu
 
