@@ -100,34 +100,26 @@ sf_hot  sf      3.0       85 C        wcs
 Electrical characteristics
 --------------------------
 
-Three runs made the figures of this section and of the plots.
+Two runs made the figures of this section and of the plots, both at commit a3f4cf8 on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 50 40
+   :widths: 12 88
 
    * - Run
      - Command
-     - Date and commit
-   * - CI
-     - ``.ci/run`` on a clean clone, which signs off signoff/refbuf.toml and signoff/refbuf_core.toml
-     - 2026-12-25, commit 707fe16
+   * - sign-off
+     - ``signoff run signoff/refbuf.toml --release`` (every row at tt, ss_cold, ff_hot and sf_hot and the fixed-seed mismatch samples, SIGNOFF PASS), and ``signoff run signoff/refbuf_core.toml --release`` for the drawn core
    * - plots
-     - ``make plots``, which is ``signoff sim`` of the loop, psrr, noise, settle, trim and model benches at tt, ss_cold, ff_hot and sf_hot without mismatch
-     - 2026-12-25, commit 8319310
-   * - settle
-     - ``signoff sim`` of the settle bench alone at the same four corners, with a copy of tb/settle.sp that saves v(vsrc) beside v(vout) for its curve
-     - 2026-12-25, commit caaea9c
+     - ``make plots``, which is ``signoff sim`` of the loop, psrr, noise, settle, trim and model benches at tt, ss_cold, ff_hot and sf_hot without mismatch, then doc/plots.py
 
-In all three runs refbuf_core is simulated from its extracted layout (Magic, capacitance only), and
+In both runs refbuf_core is simulated from its extracted layout (Magic, capacitance only), and
 fb_trim from its netlist with estimated wire loads, because fb_trim is not drawn. "Extracted" in the
 source column means this pair. The bias bench runs ztc_bias alone from its netlist, and the ratio
 bench fb_trim alone, which the column calls "schematic". Typical figures are at tt. Minimum and
 maximum are over the four corners, or over the fixed-seed mismatch samples at tt where the
-parameter names them, with the corner or sample given beside each. The plots and settle runs
-repeated every figure that they share with the CI run to the printed digits. Commit caaea9c landed
-while the plots run was going, and the model bench at sf_hot ran on its refbuf/model.py, which
-changes the model's phase-margin formula but none of the figures given here.
+parameter names them, with the corner or sample given beside each. The plots run repeated every
+figure that it shares with the sign-off run to the printed digits.
 
 .. list-table::
    :header-rows: 1
@@ -146,56 +138,56 @@ changes the model's phase-margin formula but none of the figures given here.
      - 0.349 (ff_hot)
      - mV
      - max 3
-     - CI, extracted
+     - sign-off, extracted
    * - VOUT error after trim, 16 mismatch samples
      - 0.081 (sample 1)
      -
      - 0.748 (sample 5)
      - mV
      - max 3
-     - CI, extracted
+     - sign-off, extracted
    * - VOUT error at code 32 over supply and temperature, 16 mismatch samples
      - 0.081 (sample 1)
      -
      - 4.44 (sample 9)
      - mV
      -
-     - CI, extracted
+     - sign-off, extracted
    * - abs(VOUT - 1.500 V) at code 32 from power-up, AVDD aggressor on
      - 0.075 (ss_cold)
      - 0.122
      - 0.349 (ff_hot)
      - mV
      - max 40
-     - CI, extracted
+     - sign-off, extracted
    * - VOUT at code 0
      - 1.45654 (ff_hot)
      - 1.45675
      - 1.45680 (ss_cold)
      - V
      -
-     - CI, extracted
+     - sign-off, extracted
    * - VOUT at code 63
      - 1.54393 (ff_hot)
      - 1.54416
      - 1.54421 (ss_cold)
      - V
      -
-     - CI, extracted
+     - sign-off, extracted
    * - Gain at code 32, fb_trim alone
      - 1.500005 (ff_hot)
      - 1.500006
      - 1.500007 (sf_hot)
      - V/V
      -
-     - CI, schematic
+     - sign-off, schematic
    * - Trim span, VOUT(63)/VOUT(0) - 1
      - 5.99995 (ff_hot)
      - 6.0001
      - 6.0006 (sf_hot)
      - %
      -
-     - CI, schematic
+     - sign-off, schematic
    * - Trim step at VOUT, code 0 to 1 and code 62 to 63
      - 1.310
      -
@@ -209,168 +201,168 @@ changes the model's phase-margin formula but none of the figures given here.
      - 0.0025 (ff_hot)
      - mV
      - max 0.15
-     - CI, schematic
+     - sign-off, schematic
    * - Open-loop DC gain
      - 98.4 (ff_hot)
      - 106.6
      - 108.9 (ss_cold)
      - dB
      - min 70
-     - CI, extracted
+     - sign-off, extracted
    * - Phase margin at gain 1.5 with the 10 pF line
      - 68.4 (ff_hot)
      - 69.9
      - 71.2 (sf_hot)
      - deg
      - min 55
-     - CI, extracted
+     - sign-off, extracted
    * - Gain margin
      - 19.9 (ff_hot)
      - 21.7
      - 22.7 (ss_cold)
      - dB
      -
-     - CI, extracted
+     - sign-off, extracted
    * - Loop crossover frequency
      - 6.10 (sf_hot)
      - 7.90
      - 8.08 (ss_cold)
      - MHz
      -
-     - CI, extracted
+     - sign-off, extracted
    * - GBW
      - 8.85 (sf_hot)
      - 11.44
      - 11.71 (ss_cold)
      - MHz
      -
-     - CI, extracted
+     - sign-off, extracted
    * - Pole of the feedback network
      - 34.0 (sf_hot)
      - 37.9
      - 41.6 (ff_hot)
      - MHz
      - min 60, missed
-     - CI, schematic
+     - sign-off, schematic
    * - PSRR from AVDD at 10 kHz
      - 69.4 (ff_hot)
      - 76.8
      - 77.2 (ss_cold)
      - dB
      - min 55
-     - CI, extracted
+     - sign-off, extracted
    * - PSRR from AVDD at 10 kHz, 8 mismatch samples
      - 76.54 (sample 7)
      -
      - 76.86 (sample 4)
      - dB
      - min 55
-     - CI, extracted
+     - sign-off, extracted
    * - PSRR from AVDD at 1 MHz
      - 37.6 (sf_hot)
      - 38.2
      - 38.5 (ff_hot)
      - dB
      - min 30
-     - CI, extracted
+     - sign-off, extracted
    * - Ripple at the VOUT pin, AVDD aggressor on
      - 1.15 (sf_hot)
      - 1.49
      - 1.72 (ff_hot)
      - mVpp
      -
-     - CI, extracted
+     - sign-off, extracted
    * - Ripple at the far end of the line, AVDD aggressor on
      - 0.28 (sf_hot)
      - 0.55
      - 0.63 (ff_hot)
      - mVpp
      -
-     - CI, extracted
+     - sign-off, extracted
    * - Settling to 1 mV after a 200 mV input step with 1 ns edges
      - 84.3 (ff_hot)
      - 86.2
      - 108.5 (sf_hot)
      - ns
      - max 300
-     - CI, extracted
+     - sign-off, extracted
    * - Steepest slope of VOUT on the 300 mV output step, rising
      - 7.26 (sf_hot)
      - 9.13
      - 9.69 (ff_hot)
      - V/us
      -
-     - CI, extracted
+     - sign-off, extracted
    * - Steepest slope of VOUT on the 300 mV output step, falling
      - 7.96 (sf_hot)
      - 9.96
      - 10.69 (ff_hot)
      - V/us
      -
-     - CI, extracted
+     - sign-off, extracted
    * - Start-up from AVDD at 2.9 V to VOUT within 1 mV, 2 us ramp
      - 0.99 (ff_hot)
      - 1.11
      - 1.23 (ss_cold)
      - us
      - max 20
-     - CI, extracted
+     - sign-off, extracted
    * - Start-up as above, 200 us ramp
      - 0
      - 0
      - 0
      - us
      - max 20
-     - CI, extracted
+     - sign-off, extracted
    * - Output noise, 100 Hz to 10 MHz
      - 72.1 (ss_cold)
      - 85.3
      - 98.1 (sf_hot)
      - uVrms
      - max 150
-     - CI, extracted
+     - sign-off, extracted
    * - Output noise density at 1 kHz
      - 183 (ss_cold)
      - 210
      - 232 (sf_hot)
      - nV/rtHz
      -
-     - CI, extracted
+     - sign-off, extracted
    * - Output noise density at 100 kHz
      - 26.9 (ss_cold)
      - 31.6
      - 37.5 (sf_hot)
      - nV/rtHz
      -
-     - CI, extracted
+     - sign-off, extracted
    * - Supply current at 3.3 V and 27 C, from a transient
      -
      - 0.534
      -
      - mA
      - max 1.1
-     - CI, extracted
+     - sign-off, extracted
    * - Supply current at each corner's supply, operating point
      - 0.494 (sf_hot)
      - 0.534
      - 0.557 (ff_hot)
      - mA
      -
-     - CI, extracted
+     - sign-off, extracted
    * - Bias unit current of ztc_bias
      - 9.57 (sf_hot)
      - 10.32
      - 10.75 (ff_hot)
      - uA
      -
-     - CI, schematic
+     - sign-off, schematic
    * - Spread of the bias unit current over -40, 27 and 85 C
      - 0.17 (tt)
      -
      - 0.82 (sf_hot)
      - %
      - max 6
-     - CI, schematic
+     - sign-off, schematic
 
 The limits are the specification's, except the drift of the string's ratio, the pole of the feedback
 network and the spread of the bias current, which are the project's own stretch rows. PSRR at 1 MHz
@@ -422,9 +414,10 @@ output step as a slew at the slower of the two measured rates followed by the li
      - 71.2 deg
      -
 
-The transistors' settling time at tt is from the CI run, because the plots run voided its settle
-bench (see the runs table). At the other corners the worst difference in VOUT is 0.0012 mV
-(ss_cold), but the specification compares the model with the transistors at tt only.
+At the other corners the worst difference in VOUT is 0.0012 mV (ss_cold), but the specification
+compares the model with the transistors at tt only, and only there is it a row (model_match). The
+model's settling time is about 30 % short, because its core has two poles and no pole-zero doublet
+while the transistors' step has a slower tail.
 
 Trim procedure
 --------------
@@ -521,9 +514,10 @@ whose bounding box runs from (-2.0, -7.0) to (241.7, 101.6) um.
      - (232.8, 101.1)
      - 1 um Metal4, the top track
 
-In the CI run the core passes the kit's KLayout DRC deck, Magic and netgen LVS (152 devices, 5
-ports) and the extraction (SIGNOFF PASS for signoff/refbuf_core.toml), and the project's own
-measure of LU.b and the wide-metal spacing finds no violation (``make rules``).
+In the sign-off run the core passes the kit's KLayout DRC deck, Magic and netgen LVS (152 devices, 5
+ports) and the extraction (``signoff run signoff/refbuf_core.toml --release``), and the project's
+own measure of LU.b and the wide-metal spacing finds no violation (``make rules`` at the same
+commit).
 
 .. figure:: plots/refbuf_core.png
    :width: 100 %
@@ -559,7 +553,7 @@ caption names other codes.
    :width: 100 %
 
    VOUT and the source on the 200 mV input steps, the rising edge at 1 us on the left and the
-   falling edge at 3 us on the right. Settle bench, extracted, settle run.
+   falling edge at 3 us on the right. Settle bench, extracted, plots run.
 
 .. figure:: plots/loop_gain.png
    :width: 100 %
@@ -577,8 +571,50 @@ caption names other codes.
 Yield
 -----
 
-The figures of the yield run (``make yield``, the model across many virtual parts) go in this
-section.
+``make yield`` runs the model across 10,000 virtual parts at each corner. The model bench gives the
+parameter records at tt, ss_cold, ff_hot and sf_hot, and at 16 fixed-seed mismatch samples at tt.
+The spreads of the core's offset and of the string's two ratios (R_b0/R_tot and R_u/R_tot) are
+taken over the samples at each point of the supply and temperature grid and drawn for each part
+with a fixed seed. Each part is read at codes 0 and 63 at 27 C and 3.3 V, trimmed by refbuf/trim.py
+and evaluated over 3.0, 3.3 and 3.6 V and -40, 27 and 85 C. A part passes when its worst abs(VOUT -
+1.500 V) is within the specification's 3 mV. The figures below are from the model, ``make yield``
+with seed 1 and no reading noise, run at commit b6a2f14 on 2026-12-25 (995 s with three model bench
+runs at a time).
+
+======= ======= ======= ======== ========= ========== ==============
+corner  parts   refused yield    mean (mV) sigma (mV) worst (mV)
+======= ======= ======= ======== ========= ========== ==============
+tt      10000   0       100.00 % 0.4368    0.2044     0.9640
+ss_cold 10000   0       100.00 % 0.4217    0.2031     0.9074
+ff_hot  10000   0       100.00 % 0.4840    0.2114     1.0821
+sf_hot  10000   0       100.00 % 0.4294    0.2035     0.9368
+all     40000   0       100.00 % 0.4430    0.2070     1.0821
+======= ======= ======= ======== ========= ========== ==============
+
+The samples give a spread (one sigma) of 1.01 mV in the offset, 357 ppm in R_b0/R_tot and 0.48 ppm
+in R_u/R_tot at 27 C and 3.3 V. Untrimmed, the worst error at code 32 reaches 7.0 mV.
+
+The tester's reading noise is a parameter of the run (``make yield READING_NOISE_UV=N``). It moves
+the chosen code, and beyond a few hundred microvolts it pushes the measured span outside the
+procedure's 6.0 % +- 0.15 %, so that good parts are refused. Runs of ``python3 -m refbuf.yield_ build/yield
+--reading-noise-uv N`` on the same records give these figures over all four corners:
+
+================= ======== ========== ============================
+reading noise     yield    worst (mV) refused
+================= ======== ========== ============================
+0                 100.00 % 1.082      none
+100 uVrms         100.00 % 1.121      none
+300 uVrms         100.00 % 1.767      none
+500 uVrms         99.70 %  2.113      0.30 %, span outside tolerance
+1 mVrms           86.37 %  3.497      13.6 %, span outside tolerance
+================= ======== ========== ============================
+
+The readings at codes 0 and 63 must therefore be taken with less than about 300 uVrms of noise, by
+averaging where the tester needs it.
+
+Over the mismatch samples the span averages 5.961 % against 6.000 % without mismatch. The run draws
+each part about the samples' own mean, so this shift of the mean is left out. It uses 0.04 % of the
+span's 0.15 % tolerance.
 
 Not met and not built
 ---------------------
@@ -608,7 +644,7 @@ block budgets of its architecture, with the rows that they serve still met:
    * - GBW spread against tt
      - +-15 %
      - -23 % (sf_hot)
-     - loop bench, extracted, CI run
+     - loop bench, extracted, sign-off run
    * - gm of the input device
      - 0.25 mS
      - 0.245 mS (sf_hot)
@@ -628,6 +664,6 @@ block budgets of its architecture, with the rows that they serve still met:
    * - Slew rate up, by the steepest slope of VOUT
      - 20 V/us
      - 7.26 V/us (sf_hot)
-     - settle bench, extracted, CI run
+     - settle bench, extracted, sign-off run
 
 Their analysis is in doc/circuit.rst.
