@@ -607,8 +607,8 @@ bit to the wrong level moves codes 1 and 2 by a whole step (about 1.4 mV at VOUT
 does not follow. The planted fault tree_bits_swapped does exactly that.
 
 At tt the model agrees with the whole buffer within 0.0004 mV at every one of the eight codes, and
-within 0.0012 mV at the other corners (model bench, extracted core, ``make plots`` run of
-2026-12-25). Its other figures are printed beside the transistors' and gate nothing.
+within 0.0012 mV at the other corners (model bench, extracted core, ``make plots`` at commit
+a3f4cf8). Its other figures are printed beside the transistors' and gate nothing.
 
 ======================== ============ ===== ==========================
 Figure at tt             Transistors  Model Transistor bench
