@@ -226,3 +226,19 @@ After the settle deck began to write its curve for the datasheet with ``wrdata s
 v(vsrc)``, ngspice stopped with "no such vector vsrc" and signoff voided the run at every corner.
 The deck saves only the vectors that ``.save`` names, and v(vsrc) was not among them. ``.save`` now
 names both.
+
+Phase margin of an unstable loop read as wide
+---------------------------------------------
+The model's first phase margin took the phase of T(f) at the crossover. A loop with three poles
+whose lag passes 180 deg wrapped past -180 deg, so a loop with -78.6 deg of margin read +281.4 deg.
+The margin is now 180 deg less the sum of the three poles' lags at the crossover, which agrees with
+the phase of T wherever the loop is stable (71.17 deg at tt either way). A test with an unstable
+three-pole loop covers it.
+
+Model bench compared two different parts at a mismatch sample
+-------------------------------------------------------------
+At the mismatch samples of ``make yield`` the model bench printed max_err_mv from 0.09 to 6.14 mV,
+while it agreed within 0.4 uV without mismatch. The kit draws each device's mismatch as a netlist is
+read, so the core deck, the string deck and the whole buffer's deck of one sample hold different
+draws. The bench now compares the whole buffer only when the run's models carry no mismatch, and at
+a sample it writes the parameter record for the yield run alone.

@@ -46,6 +46,12 @@ def microns(w):
     return f"{w:.4f}".rstrip("0").rstrip(".") + "u"
 
 
+def chain(name, nodes, width):
+    """rppd units in series through nodes, all of one width."""
+    for i in range(len(nodes) - 1):
+        emit(f"X{name}{i} {nodes[i]} {nodes[i+1]} avss rppd w={microns(width)} l={L}u")
+
+
 step = SPAN / (63 + 31 * SPAN)
 R_B32 = 2.0 / 3.0 * R_TOTAL
 R_U = step * R_B32
@@ -67,20 +73,15 @@ for bit in range(6):
 
 emit("")
 emit("* string top, vout to tap0")
-nodes = ["vout"] + [f"st{i}" for i in range(1, N_TOP)] + ["tap0"]
-for i in range(N_TOP):
-    emit(f"XRT{i} {nodes[i]} {nodes[i+1]} avss rppd w={microns(W_TOP)} l={L}u")
+chain("RT", ["vout"] + [f"st{i}" for i in range(1, N_TOP)] + ["tap0"], W_TOP)
 
 emit("")
 emit("* trim segments")
-for k in range(63):
-    emit(f"XRS{k} tap{k} tap{k+1} avss rppd w={microns(W_SEGMENT)} l={L}u")
+chain("RS", [f"tap{k}" for k in range(64)], W_SEGMENT)
 
 emit("")
 emit("* string bottom, tap63 to avss")
-nodes = ["tap63"] + [f"sb{i}" for i in range(1, N_BOTTOM)] + ["avss"]
-for i in range(N_BOTTOM):
-    emit(f"XRB{i} {nodes[i]} {nodes[i+1]} avss rppd w={microns(W_BOTTOM)} l={L}u")
+chain("RB", ["tap63"] + [f"sb{i}" for i in range(1, N_BOTTOM)] + ["avss"], W_BOTTOM)
 
 emit("")
 emit("* tap wire loads")

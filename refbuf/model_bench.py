@@ -161,12 +161,8 @@ echo "TAU $&x"
 
 
 def points_lines(grid, body):
-    """Control lines running body at each (temp, supply) of grid, restoring nothing."""
-    lines = []
-    for temp, supply in grid:
-        lines += [f"option temp={temp}", f"alter vsup dc={supply}"] + [line.format(t=temp, v=supply)
-                                                                        for line in body]
-    return "\n".join(lines)
+    """Control lines of body at each (temp, supply) of grid, restoring nothing."""
+    return "\n".join(line.format(t=temp, v=supply) for temp, supply in grid for line in body)
 
 
 def corner():
@@ -182,8 +178,9 @@ def one(rows, tag):
 def core_runs():
     """The core alone: offset, gain and poles, supply coupling, noise, input capacitance, dc grid."""
     grid = [(t, v) for t in TEMPS for v in SUPPLIES]
-    body = ["op", "let vo = v(vout)", "let vd = v(vinp) - v(inn)", 'echo "GRIDOP {t} {v} $&vo $&vd"',
-            "ac lin 1 0.1 0.1", "let a = abs(v(vout)/(v(vinp) - v(inn)))", 'echo "GRIDA {t} {v} $&a"']
+    body = ["option temp={t}", "alter vsup dc={v}", "op", "let vo = v(vout)",
+            "let vd = v(vinp) - v(inn)", 'echo "GRIDOP {t} {v} $&vo $&vd"', "ac lin 1 0.1 0.1",
+            "let a = abs(v(vout)/(v(vinp) - v(inn)))", 'echo "GRIDA {t} {v} $&a"']
     control = CORE_CONTROL.replace("{grid}", points_lines(grid, body))
     out = spice.run("core", spice.deck("model bench: the core alone", CORE + ".option klu\n" + control))
     noise = spice.points(spice.run("core_noise", spice.deck("model bench: the core's noise",

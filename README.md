@@ -78,7 +78,7 @@ specification asks. The yield figure comes from the model alone (`make yield`, b
 | function_typ | <= 40 mV | 0.122 (tt) | 0.122 | 0.122 (tt) | met |
 | function | <= 40 mV | 0.349 (ff_hot) | 0.122 | 0.349 (ff_hot) | met |
 | startup, 2 us and 200 us ramps | <= 20 us | 1.18 (ss_cold, 2 us) | 1.11 (2 us) | 1.23 (ss_cold, 2 us) | met |
-| model_match | <= 0.5 mV | | 0.0004 | 0.0004 (tt) | met |
+| model_match (model against extracted) | <= 0.5 mV | | 0.0004 | 0.0004 (tt) | met |
 | psrr_1m (stretch) | >= 30 dB | 38.0 (sf_hot) | 38.2 | 37.6 (sf_hot) | met |
 | untrimmed_error (printed) | | 0.349 (ff_hot) | 0.230 | 0.349 (ff_hot) | printed |
 | core_dc_gain (core alone) | >= 70 dB | 98.4 (ff_hot) | 106.6 | 98.4 (ff_hot) | met |
