@@ -145,8 +145,8 @@ fb_trim has no layout, so the whole-buffer rows run on its netlist with estimate
 
 While designing, `signoff sim signoff/refbuf.toml BENCH --corner tt` prints one bench at one corner.
 
-A whole `.ci/run` on a clean clone of commit 349ad9e beside a copy of the shared folder, with an empty
-HOME, took 458 s (7.6 minutes) on 8 cores on 2026-12-25. Both configurations ended SIGNOFF PASS, and
+A whole `.ci/run` on a clean clone of commit cd0507e beside a copy of the shared folder, with an empty
+HOME, took 542 s (9.0 minutes) on 8 cores on 2026-12-25. Both configurations ended SIGNOFF PASS, and
 164 tests passed. On 2 cores expect about four times as long.
 
 ## Tools it needs
