@@ -1,19 +1,43 @@
 .subckt fb_trim avdd avss vout fb trim5 trim4 trim3 trim2 trim1 trim0
 * written by ip/gen_fb_trim.py, edit the generator
 
-* trim bit complements
-XMIP0 trim0_b trim0 avdd avdd sg13_hv_pmos w=0.5u l=0.5u
-XMIN0 trim0_b trim0 avss avss sg13_hv_nmos w=0.5u l=0.5u
-XMIP1 trim1_b trim1 avdd avdd sg13_hv_pmos w=0.5u l=0.5u
-XMIN1 trim1_b trim1 avss avss sg13_hv_nmos w=0.5u l=0.5u
-XMIP2 trim2_b trim2 avdd avdd sg13_hv_pmos w=0.5u l=0.5u
-XMIN2 trim2_b trim2 avss avss sg13_hv_nmos w=0.5u l=0.5u
-XMIP3 trim3_b trim3 avdd avdd sg13_hv_pmos w=0.5u l=0.5u
-XMIN3 trim3_b trim3 avss avss sg13_hv_nmos w=0.5u l=0.5u
-XMIP4 trim4_b trim4 avdd avdd sg13_hv_pmos w=0.5u l=0.5u
-XMIN4 trim4_b trim4 avss avss sg13_hv_nmos w=0.5u l=0.5u
-XMIP5 trim5_b trim5 avdd avdd sg13_hv_pmos w=0.5u l=0.5u
-XMIN5 trim5_b trim5 avss avss sg13_hv_nmos w=0.5u l=0.5u
+* quiet gate rail, two rc sections
+* no dc flows into vq, so the long devices and the cmims only filter avdd; the second section
+* at ten times the impedance keeps the two poles apart and the power-up tail short
+XMQ1 vq1 avss avdd avdd sg13_hv_pmos w=0.5u l=10.0u
+XCQ1 vq1 avss cap_cmim w=40.0u l=40.0u
+XMQ2_0 vq1_1 avss vq1 avdd sg13_hv_pmos w=0.3u l=15.0u
+XMQ2_1 vq avss vq1_1 avdd sg13_hv_pmos w=0.3u l=15.0u
+XCQ2 vq avss cap_cmim w=13.0u l=13.0u
+* diodes lift both nodes to a threshold below avdd at power-up, then sit at zero bias
+XMQD1 vq1 vq1 avdd avdd sg13_hv_pmos w=0.5u l=0.5u
+XMQD2 vq vq avdd avdd sg13_hv_pmos w=0.5u l=0.5u
+
+* gate drivers, both polarities from vq
+XMIP0 sel0_b trim0 vq vq sg13_hv_pmos w=0.5u l=0.5u
+XMIN0 sel0_b trim0 avss avss sg13_hv_nmos w=0.5u l=0.5u
+XMBP0 sel0 sel0_b vq vq sg13_hv_pmos w=0.5u l=0.5u
+XMBN0 sel0 sel0_b avss avss sg13_hv_nmos w=0.5u l=0.5u
+XMIP1 sel1_b trim1 vq vq sg13_hv_pmos w=0.5u l=0.5u
+XMIN1 sel1_b trim1 avss avss sg13_hv_nmos w=0.5u l=0.5u
+XMBP1 sel1 sel1_b vq vq sg13_hv_pmos w=0.5u l=0.5u
+XMBN1 sel1 sel1_b avss avss sg13_hv_nmos w=0.5u l=0.5u
+XMIP2 sel2_b trim2 vq vq sg13_hv_pmos w=0.5u l=0.5u
+XMIN2 sel2_b trim2 avss avss sg13_hv_nmos w=0.5u l=0.5u
+XMBP2 sel2 sel2_b vq vq sg13_hv_pmos w=0.5u l=0.5u
+XMBN2 sel2 sel2_b avss avss sg13_hv_nmos w=0.5u l=0.5u
+XMIP3 sel3_b trim3 vq vq sg13_hv_pmos w=0.5u l=0.5u
+XMIN3 sel3_b trim3 avss avss sg13_hv_nmos w=0.5u l=0.5u
+XMBP3 sel3 sel3_b vq vq sg13_hv_pmos w=0.5u l=0.5u
+XMBN3 sel3 sel3_b avss avss sg13_hv_nmos w=0.5u l=0.5u
+XMIP4 sel4_b trim4 vq vq sg13_hv_pmos w=0.5u l=0.5u
+XMIN4 sel4_b trim4 avss avss sg13_hv_nmos w=0.5u l=0.5u
+XMBP4 sel4 sel4_b vq vq sg13_hv_pmos w=0.5u l=0.5u
+XMBN4 sel4 sel4_b avss avss sg13_hv_nmos w=0.5u l=0.5u
+XMIP5 sel5_b trim5 vq vq sg13_hv_pmos w=0.5u l=0.5u
+XMIN5 sel5_b trim5 avss avss sg13_hv_nmos w=0.5u l=0.5u
+XMBP5 sel5 sel5_b vq vq sg13_hv_pmos w=0.5u l=0.5u
+XMBN5 sel5 sel5_b avss avss sg13_hv_nmos w=0.5u l=0.5u
 
 * string top, vout to tap0
 XRT0 vout st1 avss rppd w=3.9927u l=0.5u
@@ -363,70 +387,70 @@ XCT62 tap62 avss cparasitic c=3.0f
 XCT63 tap63 avss cparasitic c=3.0f
 
 * tree level 1, trim0
-XM1_0 n1_0 trim0_b tap0 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_1 n1_0 trim0 tap1 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_2 n1_1 trim0_b tap2 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_3 n1_1 trim0 tap3 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_4 n1_2 trim0_b tap4 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_5 n1_2 trim0 tap5 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_6 n1_3 trim0_b tap6 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_7 n1_3 trim0 tap7 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_8 n1_4 trim0_b tap8 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_9 n1_4 trim0 tap9 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_10 n1_5 trim0_b tap10 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_11 n1_5 trim0 tap11 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_12 n1_6 trim0_b tap12 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_13 n1_6 trim0 tap13 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_14 n1_7 trim0_b tap14 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_15 n1_7 trim0 tap15 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_16 n1_8 trim0_b tap16 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_17 n1_8 trim0 tap17 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_18 n1_9 trim0_b tap18 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_19 n1_9 trim0 tap19 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_20 n1_10 trim0_b tap20 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_21 n1_10 trim0 tap21 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_22 n1_11 trim0_b tap22 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_23 n1_11 trim0 tap23 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_24 n1_12 trim0_b tap24 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_25 n1_12 trim0 tap25 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_26 n1_13 trim0_b tap26 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_27 n1_13 trim0 tap27 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_28 n1_14 trim0_b tap28 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_29 n1_14 trim0 tap29 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_30 n1_15 trim0_b tap30 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_31 n1_15 trim0 tap31 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_32 n1_16 trim0_b tap32 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_33 n1_16 trim0 tap33 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_34 n1_17 trim0_b tap34 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_35 n1_17 trim0 tap35 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_36 n1_18 trim0_b tap36 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_37 n1_18 trim0 tap37 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_38 n1_19 trim0_b tap38 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_39 n1_19 trim0 tap39 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_40 n1_20 trim0_b tap40 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_41 n1_20 trim0 tap41 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_42 n1_21 trim0_b tap42 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_43 n1_21 trim0 tap43 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_44 n1_22 trim0_b tap44 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_45 n1_22 trim0 tap45 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_46 n1_23 trim0_b tap46 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_47 n1_23 trim0 tap47 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_48 n1_24 trim0_b tap48 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_49 n1_24 trim0 tap49 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_50 n1_25 trim0_b tap50 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_51 n1_25 trim0 tap51 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_52 n1_26 trim0_b tap52 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_53 n1_26 trim0 tap53 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_54 n1_27 trim0_b tap54 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_55 n1_27 trim0 tap55 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_56 n1_28 trim0_b tap56 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_57 n1_28 trim0 tap57 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_58 n1_29 trim0_b tap58 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_59 n1_29 trim0 tap59 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_60 n1_30 trim0_b tap60 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_61 n1_30 trim0 tap61 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_62 n1_31 trim0_b tap62 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XM1_63 n1_31 trim0 tap63 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_0 n1_0 sel0_b tap0 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_1 n1_0 sel0 tap1 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_2 n1_1 sel0_b tap2 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_3 n1_1 sel0 tap3 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_4 n1_2 sel0_b tap4 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_5 n1_2 sel0 tap5 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_6 n1_3 sel0_b tap6 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_7 n1_3 sel0 tap7 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_8 n1_4 sel0_b tap8 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_9 n1_4 sel0 tap9 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_10 n1_5 sel0_b tap10 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_11 n1_5 sel0 tap11 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_12 n1_6 sel0_b tap12 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_13 n1_6 sel0 tap13 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_14 n1_7 sel0_b tap14 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_15 n1_7 sel0 tap15 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_16 n1_8 sel0_b tap16 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_17 n1_8 sel0 tap17 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_18 n1_9 sel0_b tap18 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_19 n1_9 sel0 tap19 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_20 n1_10 sel0_b tap20 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_21 n1_10 sel0 tap21 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_22 n1_11 sel0_b tap22 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_23 n1_11 sel0 tap23 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_24 n1_12 sel0_b tap24 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_25 n1_12 sel0 tap25 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_26 n1_13 sel0_b tap26 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_27 n1_13 sel0 tap27 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_28 n1_14 sel0_b tap28 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_29 n1_14 sel0 tap29 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_30 n1_15 sel0_b tap30 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_31 n1_15 sel0 tap31 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_32 n1_16 sel0_b tap32 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_33 n1_16 sel0 tap33 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_34 n1_17 sel0_b tap34 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_35 n1_17 sel0 tap35 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_36 n1_18 sel0_b tap36 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_37 n1_18 sel0 tap37 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_38 n1_19 sel0_b tap38 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_39 n1_19 sel0 tap39 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_40 n1_20 sel0_b tap40 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_41 n1_20 sel0 tap41 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_42 n1_21 sel0_b tap42 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_43 n1_21 sel0 tap43 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_44 n1_22 sel0_b tap44 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_45 n1_22 sel0 tap45 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_46 n1_23 sel0_b tap46 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_47 n1_23 sel0 tap47 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_48 n1_24 sel0_b tap48 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_49 n1_24 sel0 tap49 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_50 n1_25 sel0_b tap50 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_51 n1_25 sel0 tap51 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_52 n1_26 sel0_b tap52 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_53 n1_26 sel0 tap53 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_54 n1_27 sel0_b tap54 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_55 n1_27 sel0 tap55 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_56 n1_28 sel0_b tap56 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_57 n1_28 sel0 tap57 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_58 n1_29 sel0_b tap58 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_59 n1_29 sel0 tap59 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_60 n1_30 sel0_b tap60 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_61 n1_30 sel0 tap61 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_62 n1_31 sel0_b tap62 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
+XM1_63 n1_31 sel0 tap63 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
 XCn1_0 n1_0 avss cparasitic c=1.5f
 XCn1_1 n1_1 avss cparasitic c=1.5f
 XCn1_2 n1_2 avss cparasitic c=1.5f
@@ -461,38 +485,38 @@ XCn1_30 n1_30 avss cparasitic c=1.5f
 XCn1_31 n1_31 avss cparasitic c=1.5f
 
 * tree level 2, trim1
-XM2_0 n2_0 trim1_b n1_0 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_1 n2_0 trim1 n1_1 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_2 n2_1 trim1_b n1_2 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_3 n2_1 trim1 n1_3 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_4 n2_2 trim1_b n1_4 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_5 n2_2 trim1 n1_5 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_6 n2_3 trim1_b n1_6 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_7 n2_3 trim1 n1_7 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_8 n2_4 trim1_b n1_8 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_9 n2_4 trim1 n1_9 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_10 n2_5 trim1_b n1_10 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_11 n2_5 trim1 n1_11 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_12 n2_6 trim1_b n1_12 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_13 n2_6 trim1 n1_13 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_14 n2_7 trim1_b n1_14 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_15 n2_7 trim1 n1_15 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_16 n2_8 trim1_b n1_16 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_17 n2_8 trim1 n1_17 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_18 n2_9 trim1_b n1_18 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_19 n2_9 trim1 n1_19 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_20 n2_10 trim1_b n1_20 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_21 n2_10 trim1 n1_21 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_22 n2_11 trim1_b n1_22 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_23 n2_11 trim1 n1_23 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_24 n2_12 trim1_b n1_24 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_25 n2_12 trim1 n1_25 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_26 n2_13 trim1_b n1_26 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_27 n2_13 trim1 n1_27 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_28 n2_14 trim1_b n1_28 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_29 n2_14 trim1 n1_29 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_30 n2_15 trim1_b n1_30 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XM2_31 n2_15 trim1 n1_31 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_0 n2_0 sel1_b n1_0 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_1 n2_0 sel1 n1_1 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_2 n2_1 sel1_b n1_2 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_3 n2_1 sel1 n1_3 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_4 n2_2 sel1_b n1_4 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_5 n2_2 sel1 n1_5 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_6 n2_3 sel1_b n1_6 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_7 n2_3 sel1 n1_7 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_8 n2_4 sel1_b n1_8 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_9 n2_4 sel1 n1_9 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_10 n2_5 sel1_b n1_10 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_11 n2_5 sel1 n1_11 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_12 n2_6 sel1_b n1_12 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_13 n2_6 sel1 n1_13 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_14 n2_7 sel1_b n1_14 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_15 n2_7 sel1 n1_15 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_16 n2_8 sel1_b n1_16 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_17 n2_8 sel1 n1_17 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_18 n2_9 sel1_b n1_18 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_19 n2_9 sel1 n1_19 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_20 n2_10 sel1_b n1_20 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_21 n2_10 sel1 n1_21 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_22 n2_11 sel1_b n1_22 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_23 n2_11 sel1 n1_23 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_24 n2_12 sel1_b n1_24 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_25 n2_12 sel1 n1_25 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_26 n2_13 sel1_b n1_26 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_27 n2_13 sel1 n1_27 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_28 n2_14 sel1_b n1_28 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_29 n2_14 sel1 n1_29 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_30 n2_15 sel1_b n1_30 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
+XM2_31 n2_15 sel1 n1_31 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
 XCn2_0 n2_0 avss cparasitic c=1.5f
 XCn2_1 n2_1 avss cparasitic c=1.5f
 XCn2_2 n2_2 avss cparasitic c=1.5f
@@ -511,22 +535,22 @@ XCn2_14 n2_14 avss cparasitic c=1.5f
 XCn2_15 n2_15 avss cparasitic c=1.5f
 
 * tree level 3, trim2
-XM3_0 n3_0 trim2_b n2_0 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
-XM3_1 n3_0 trim2 n2_1 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
-XM3_2 n3_1 trim2_b n2_2 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
-XM3_3 n3_1 trim2 n2_3 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
-XM3_4 n3_2 trim2_b n2_4 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
-XM3_5 n3_2 trim2 n2_5 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
-XM3_6 n3_3 trim2_b n2_6 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
-XM3_7 n3_3 trim2 n2_7 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
-XM3_8 n3_4 trim2_b n2_8 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
-XM3_9 n3_4 trim2 n2_9 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
-XM3_10 n3_5 trim2_b n2_10 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
-XM3_11 n3_5 trim2 n2_11 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
-XM3_12 n3_6 trim2_b n2_12 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
-XM3_13 n3_6 trim2 n2_13 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
-XM3_14 n3_7 trim2_b n2_14 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
-XM3_15 n3_7 trim2 n2_15 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
+XM3_0 n3_0 sel2_b n2_0 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
+XM3_1 n3_0 sel2 n2_1 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
+XM3_2 n3_1 sel2_b n2_2 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
+XM3_3 n3_1 sel2 n2_3 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
+XM3_4 n3_2 sel2_b n2_4 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
+XM3_5 n3_2 sel2 n2_5 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
+XM3_6 n3_3 sel2_b n2_6 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
+XM3_7 n3_3 sel2 n2_7 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
+XM3_8 n3_4 sel2_b n2_8 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
+XM3_9 n3_4 sel2 n2_9 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
+XM3_10 n3_5 sel2_b n2_10 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
+XM3_11 n3_5 sel2 n2_11 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
+XM3_12 n3_6 sel2_b n2_12 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
+XM3_13 n3_6 sel2 n2_13 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
+XM3_14 n3_7 sel2_b n2_14 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
+XM3_15 n3_7 sel2 n2_15 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
 XCn3_0 n3_0 avss cparasitic c=2.0f
 XCn3_1 n3_1 avss cparasitic c=2.0f
 XCn3_2 n3_2 avss cparasitic c=2.0f
@@ -537,29 +561,29 @@ XCn3_6 n3_6 avss cparasitic c=2.0f
 XCn3_7 n3_7 avss cparasitic c=2.0f
 
 * tree level 4, trim3
-XM4_0 n4_0 trim3_b n3_0 avss sg13_hv_nmos w=5.3u l=0.45u ng=2
-XM4_1 n4_0 trim3 n3_1 avss sg13_hv_nmos w=5.3u l=0.45u ng=2
-XM4_2 n4_1 trim3_b n3_2 avss sg13_hv_nmos w=5.3u l=0.45u ng=2
-XM4_3 n4_1 trim3 n3_3 avss sg13_hv_nmos w=5.3u l=0.45u ng=2
-XM4_4 n4_2 trim3_b n3_4 avss sg13_hv_nmos w=5.3u l=0.45u ng=2
-XM4_5 n4_2 trim3 n3_5 avss sg13_hv_nmos w=5.3u l=0.45u ng=2
-XM4_6 n4_3 trim3_b n3_6 avss sg13_hv_nmos w=5.3u l=0.45u ng=2
-XM4_7 n4_3 trim3 n3_7 avss sg13_hv_nmos w=5.3u l=0.45u ng=2
+XM4_0 n4_0 sel3_b n3_0 avss sg13_hv_nmos w=5.3u l=0.45u ng=2
+XM4_1 n4_0 sel3 n3_1 avss sg13_hv_nmos w=5.3u l=0.45u ng=2
+XM4_2 n4_1 sel3_b n3_2 avss sg13_hv_nmos w=5.3u l=0.45u ng=2
+XM4_3 n4_1 sel3 n3_3 avss sg13_hv_nmos w=5.3u l=0.45u ng=2
+XM4_4 n4_2 sel3_b n3_4 avss sg13_hv_nmos w=5.3u l=0.45u ng=2
+XM4_5 n4_2 sel3 n3_5 avss sg13_hv_nmos w=5.3u l=0.45u ng=2
+XM4_6 n4_3 sel3_b n3_6 avss sg13_hv_nmos w=5.3u l=0.45u ng=2
+XM4_7 n4_3 sel3 n3_7 avss sg13_hv_nmos w=5.3u l=0.45u ng=2
 XCn4_0 n4_0 avss cparasitic c=3.5f
 XCn4_1 n4_1 avss cparasitic c=3.5f
 XCn4_2 n4_2 avss cparasitic c=3.5f
 XCn4_3 n4_3 avss cparasitic c=3.5f
 
 * tree level 5, trim4
-XM5_0 n5_0 trim4_b n4_0 avss sg13_hv_nmos w=6.0u l=0.45u ng=2
-XM5_1 n5_0 trim4 n4_1 avss sg13_hv_nmos w=6.0u l=0.45u ng=2
-XM5_2 n5_1 trim4_b n4_2 avss sg13_hv_nmos w=6.0u l=0.45u ng=2
-XM5_3 n5_1 trim4 n4_3 avss sg13_hv_nmos w=6.0u l=0.45u ng=2
+XM5_0 n5_0 sel4_b n4_0 avss sg13_hv_nmos w=6.0u l=0.45u ng=2
+XM5_1 n5_0 sel4 n4_1 avss sg13_hv_nmos w=6.0u l=0.45u ng=2
+XM5_2 n5_1 sel4_b n4_2 avss sg13_hv_nmos w=6.0u l=0.45u ng=2
+XM5_3 n5_1 sel4 n4_3 avss sg13_hv_nmos w=6.0u l=0.45u ng=2
 XCn5_0 n5_0 avss cparasitic c=6.0f
 XCn5_1 n5_1 avss cparasitic c=6.0f
 
 * tree level 6, trim5
-XM6_0 fb trim5_b n5_0 avss sg13_hv_nmos w=8.4u l=0.45u ng=2
-XM6_1 fb trim5 n5_1 avss sg13_hv_nmos w=8.4u l=0.45u ng=2
+XM6_0 fb sel5_b n5_0 avss sg13_hv_nmos w=8.4u l=0.45u ng=2
+XM6_1 fb sel5 n5_1 avss sg13_hv_nmos w=8.4u l=0.45u ng=2
 XCfb fb avss cparasitic c=10.0f
 .ends fb_trim

@@ -27,6 +27,10 @@ TREE_W = [2.0, 2.9, 4.0, 5.3, 6.0, 8.4]
 TREE_NG = [1, 1, 2, 2, 2, 2]
 TREE_L = 0.45
 
+# gate rail filter, um
+Q1_W, Q1_L, Q1_C = 0.5, 10.0, 40.0
+Q2_W, Q2_L, Q2_N, Q2_C = 0.3, 15.0, 2, 13.0
+
 # estimated wire loads, fF
 C_TAP = 3.0
 C_NODE = [1.5, 1.5, 2.0, 3.5, 6.0]
@@ -66,10 +70,26 @@ lines = [".subckt fb_trim avdd avss vout fb trim5 trim4 trim3 trim2 trim1 trim0"
 emit = lines.append
 
 emit("")
-emit("* trim bit complements")
+emit("* quiet gate rail, two rc sections")
+emit("* no dc flows into vq, so the long devices and the cmims only filter avdd; the second section")
+emit("* at ten times the impedance keeps the two poles apart and the power-up tail short")
+emit(f"XMQ1 vq1 avss avdd avdd sg13_hv_pmos w={Q1_W}u l={Q1_L}u")
+emit(f"XCQ1 vq1 avss cap_cmim w={Q1_C}u l={Q1_C}u")
+nodes = ["vq1"] + [f"vq1_{i}" for i in range(1, Q2_N)] + ["vq"]
+for i in range(Q2_N):
+    emit(f"XMQ2_{i} {nodes[i+1]} avss {nodes[i]} avdd sg13_hv_pmos w={Q2_W}u l={Q2_L}u")
+emit(f"XCQ2 vq avss cap_cmim w={Q2_C}u l={Q2_C}u")
+emit("* diodes lift both nodes to a threshold below avdd at power-up, then sit at zero bias")
+emit("XMQD1 vq1 vq1 avdd avdd sg13_hv_pmos w=0.5u l=0.5u")
+emit("XMQD2 vq vq avdd avdd sg13_hv_pmos w=0.5u l=0.5u")
+
+emit("")
+emit("* gate drivers, both polarities from vq")
 for bit in range(6):
-    emit(f"XMIP{bit} trim{bit}_b trim{bit} avdd avdd sg13_hv_pmos w=0.5u l=0.5u")
-    emit(f"XMIN{bit} trim{bit}_b trim{bit} avss avss sg13_hv_nmos w=0.5u l=0.5u")
+    emit(f"XMIP{bit} sel{bit}_b trim{bit} vq vq sg13_hv_pmos w=0.5u l=0.5u")
+    emit(f"XMIN{bit} sel{bit}_b trim{bit} avss avss sg13_hv_nmos w=0.5u l=0.5u")
+    emit(f"XMBP{bit} sel{bit} sel{bit}_b vq vq sg13_hv_pmos w=0.5u l=0.5u")
+    emit(f"XMBN{bit} sel{bit} sel{bit}_b avss avss sg13_hv_nmos w=0.5u l=0.5u")
 
 emit("")
 emit("* string top, vout to tap0")
@@ -96,8 +116,8 @@ for level in range(1, 7):
     emit("")
     emit(f"* tree level {level}, trim{bit}")
     for m, node in enumerate(above):
-        emit(f"XM{level}_{2*m} {node} trim{bit}_b {below[2*m]} avss sg13_hv_nmos w={w}u l={TREE_L}u ng={ng}")
-        emit(f"XM{level}_{2*m+1} {node} trim{bit} {below[2*m+1]} avss sg13_hv_nmos w={w}u l={TREE_L}u ng={ng}")
+        emit(f"XM{level}_{2*m} {node} sel{bit}_b {below[2*m]} avss sg13_hv_nmos w={w}u l={TREE_L}u ng={ng}")
+        emit(f"XM{level}_{2*m+1} {node} sel{bit} {below[2*m+1]} avss sg13_hv_nmos w={w}u l={TREE_L}u ng={ng}")
     if level < 6:
         for node in above:
             emit(f"XC{node} {node} avss cparasitic c={C_NODE[bit]}f")

@@ -11,8 +11,10 @@ XB vsup vsrc vout vfar fx_bench code=32
 VDDREF vddref 0 DC {vdd}
 RDDREF vddref 0 1meg
 
-* internal step at most ramp/100 or 200 ns
-.tran 10n {ramp + 25u} 0 {min(ramp/100, 200n)}
+* internal step at most ramp/100 or 20 ns
+* at ss_cold the 200 us ramp stopped on 'timestep too small' where VOUT enters regulation at
+* avdd = 1.87 V with a 100 ns or 50 ns step; 20 ns runs through
+.tran 5n {ramp + 25u} 0 {min(ramp/100, 20n)}
 .save v(vout) v(xb.avdd) v(xb.xdut.xcore.vbn) i(v.xb.vipin) v(vddref)
 * klu, because sparse 1.3 factors the extracted core six times slower at ss_cold
 .option klu
