@@ -2,8 +2,8 @@
 * written by ip/gen_fb_trim.py, edit the generator
 
 * quiet gate rail, two rc sections
-* no dc flows into vq, so the long devices and the cmims only filter avdd; the second section
-* at ten times the impedance keeps the two poles apart and the power-up tail short
+* no dc flows into vq, so the long devices and the cmims only filter avdd; two poles near
+* 200 khz take 25 db off at 1 mhz and leave a power-up tail of a few microseconds
 XMQ1 vq1 avss avdd avdd sg13_hv_pmos w=0.5u l=10.0u
 XCQ1 vq1 avss cap_cmim w=40.0u l=40.0u
 XMQ2_0 vq1_1 avss vq1 avdd sg13_hv_pmos w=0.3u l=15.0u

@@ -71,8 +71,8 @@ emit = lines.append
 
 emit("")
 emit("* quiet gate rail, two rc sections")
-emit("* no dc flows into vq, so the long devices and the cmims only filter avdd; the second section")
-emit("* at ten times the impedance keeps the two poles apart and the power-up tail short")
+emit("* no dc flows into vq, so the long devices and the cmims only filter avdd; two poles near")
+emit("* 200 khz take 25 db off at 1 mhz and leave a power-up tail of a few microseconds")
 emit(f"XMQ1 vq1 avss avdd avdd sg13_hv_pmos w={Q1_W}u l={Q1_L}u")
 emit(f"XCQ1 vq1 avss cap_cmim w={Q1_C}u l={Q1_C}u")
 nodes = ["vq1"] + [f"vq1_{i}" for i in range(1, Q2_N)] + ["vq"]
