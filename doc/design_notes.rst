@@ -242,3 +242,17 @@ while it agreed within 0.4 uV without mismatch. The kit draws each device's mism
 read, so the core deck, the string deck and the whole buffer's deck of one sample hold different
 draws. The bench now compares the whole buffer only when the run's models carry no mismatch, and at
 a sample it writes the parameter record for the yield run alone.
+
+ZTC bias current shifted by the core mirror's finger split
+----------------------------------------------------------
+When XP1 and XP2 were split into 2u fingers to interleave them with dummies, the bias bench gave
+10.09 uA at tt against 10.32 uA, and the unit current's span over -40 to 85 C rose from 0.17 % to
+1.09 %. XP3, which copies nc onto the vbn and vbp lines, was still one 4u finger. The narrow-width
+shift of a 2u finger differs from a 4u one and moves with temperature, so the copy no longer
+matched. XP3 is now drawn in 2u fingers as well (ng=2), which gives 10.32 uA and a span of 0.16 %.
+
+nsb shorted to avss by a pad (fc_stage layout)
+----------------------------------------------
+LVS merged the sinks' gate line nsb with avss after XMB7's gate strap was moved below the device, so
+that the dummy above it stays clear of the shared strap. The avss pad at x = 78 um overlapped the new
+strap. The pad now sits under the right-hand dummy of the lower row.

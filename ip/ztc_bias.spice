@@ -35,8 +35,8 @@ XRB6 nb5 nb6 avss ztc_bias_rbar
 XRB7 nb6 avss avss ztc_bias_rbar
 
 * core mirror
-XP1 nc nc avdd avdd sg13_hv_pmos w=4u l=2u
-XP2 na nc avdd avdd sg13_hv_pmos w=4u l=2u
+XP1 nc nc avdd avdd sg13_hv_pmos w=4u l=2u ng=2
+XP2 na nc avdd avdd sg13_hv_pmos w=4u l=2u ng=2
 
 * vcp cascode bias
 * gated from nx, not vbn, so this branch has no zero-current state of its own
@@ -46,7 +46,8 @@ XP5A n5 n5 avdd avdd sg13_hv_pmos w=8u l=2u
 XP5B vcp vcp n5 n5 sg13_hv_pmos w=2u l=2u
 
 * vbn line
-XP3  n3 nc avdd avdd sg13_hv_pmos w=4u l=2u
+* 2u fingers like XP1, whose narrow-width shift moves with temperature
+XP3  n3 nc avdd avdd sg13_hv_pmos w=4u l=2u ng=2
 XP3C vbn vcp n3 avdd sg13_hv_pmos w=4u l=2u
 XN3  vbn vbn avss avss sg13_hv_nmos w=2u l=2u
 

@@ -6,7 +6,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit
 from kit import mos, pad, rect, ring, tap, via
 
-WIDTH, HEIGHT = 83.2, 63.2
+# the sinks' left dummies lie left of the origin
+LEFT, WIDTH, HEIGHT = -9.28, 92.5, 63.2
+NSB_Y = 14.0
 TRACK = 0.36
 TRUNKS = {"fa": 36.97, "fb2": 37.67}
 
@@ -24,15 +26,17 @@ def m2(cell, x1, x2, y, width=TRACK):
 
 
 def sinks(cell):
-    """Folding sinks XM3 (a) / XM4 (b), two rows facing a shared nsb strap, XMB7 at the end."""
+    """Folding sinks XM3 (a) / XM4 (b), two rows facing a shared nsb strap, XMB7 at the end of the
+    lower row, one dummy finger at each end of both rows."""
     x_rows = [1.5, 19.16, 38.42, 56.08]
     low, high = 1.6, 14.4
+    x_xmb7 = 73.74
 
     # substrate ties, open at the tail trunks
-    tap(cell, "p", 0.3, 0.4, 82.7, 1.0, pcell=False)
-    tap(cell, "p", 0.3, 1.0, 0.9, 27.0, pcell=False)
-    tap(cell, "p", 0.3, 27.0, 36.45, 27.6, pcell=False)
-    tap(cell, "p", 38.3, 27.0, 74.0, 27.6, pcell=False)
+    tap(cell, "p", LEFT + 0.3, 0.4, WIDTH - 0.5, 1.0, pcell=False)
+    tap(cell, "p", LEFT + 0.3, 1.0, LEFT + 0.9, 27.0, pcell=False)
+    tap(cell, "p", LEFT + 0.3, 27.0, 36.45, 27.6, pcell=False)
+    tap(cell, "p", 38.3, 27.0, x_xmb7 + 8.96, 27.6, pcell=False)
     v1(cell, 36.1, 27.3)
     v1(cell, 38.65, 27.3)
     m2(cell, 35.9, 38.85, 27.3)
@@ -49,15 +53,27 @@ def sinks(cell):
             for source in (strips[0], strips[2]):
                 m1(cell, source, *((1.0, low) if row == 0 else (high + 12, 27.0)), 0.16)
 
-    # xmb7 diode, drain up into the strap
-    strips, _, bar_y = mos(cell, "nmosHV", 73.74, low, 12, 8, gate="top", bar=0.4)
+    # end dummies, gates strapped on the tie side and shorted to the tie with their strips
+    for x in (LEFT + 1.5, x_xmb7 + 9.28):
+        strips, _, _ = mos(cell, "nmosHV", x, low, 12, 8, gate="bottom", bar=0.3)
+        rect(cell, "Metal1", strips[0] - 0.08, 1.0, strips[1] + 0.08, low)
+    for x in (LEFT + 1.5, x_xmb7):
+        strips, _, _ = mos(cell, "nmosHV", x, high, 12, 8, gate="top", bar=0.3)
+        rect(cell, "Metal1", strips[0] - 0.08, high + 12, strips[1] + 0.08, 27.0)
+
+    # xmb7 diode, its gate strapped below so that the dummy above stays clear of it, drain up
+    # into the nsb strap
+    strips, gates, bar_y = mos(cell, "nmosHV", x_xmb7, low, 12, 8, gate="bottom", bar=0.22,
+                               metal="contacts")
     m1(cell, strips[0], 1.0, low, 0.16)
-    m1(cell, strips[1], low + 12, bar_y + 0.15, 0.16)
+    rect(cell, "Metal1", gates[0] - 0.18, bar_y - 0.15, strips[1] + 0.08, bar_y + 0.15)
+    m1(cell, strips[1], bar_y, low, 0.16)
+    m1(cell, strips[1], low + 12, NSB_Y + 0.15, 0.16)
 
     # nsb strap: poly under the tail trunks, metal1 elsewhere
-    rect(cell, "GatPoly", 1.84, low + 12.18, 82.08, high - 0.18)
-    rect(cell, "Metal1", 1.84, 13.85, 35.88, 14.15)
-    rect(cell, "Metal1", 38.76, 13.85, 82.35, 14.15)
+    rect(cell, "GatPoly", 1.84, low + 12.18, 72.8, high - 0.18)
+    rect(cell, "Metal1", 1.84, NSB_Y - 0.15, 35.88, NSB_Y + 0.15)
+    rect(cell, "Metal1", 38.76, NSB_Y - 0.15, strips[1] + 0.08, NSB_Y + 0.15)
 
     # drain tracks, each crossing the trunk of its net
     for (name, row), y in tracks.items():
@@ -65,7 +81,7 @@ def sinks(cell):
         xs = drains[name, row] + [trunk]
         m2(cell, min(xs) - 0.15, max(xs) + 0.15, y)
         v1(cell, trunk, y)
-    return strips[1], bar_y, tracks
+    return strips[1], NSB_Y, tracks
 
 
 def pair(cell, px, py):
@@ -173,43 +189,54 @@ def cascodes(cell, y1):
 
 
 def mirror(cell, y1):
-    """PMOS cascode mirror: XM7 (a) / XM8 (b) over XM9 (a) / XM10 (b), a b a b, and XMB4."""
-    ring(cell, "n", 7.8, y1 - 3.8, 19.35, y1 + 10.9, 0.6, pcell=False)
-    rect(cell, "NWell", 7.18, y1 - 4.42, 19.97, y1 + 11.52)
-    rect(cell, "pSD", 8.82, y1 + 4.9, 17.7, y1 + 9.7)
+    """PMOS cascode mirror: XM7 (a) / XM8 (b) over XM9 (a) / XM10 (b), d a b b a d, and XMB4."""
+    x0 = 4.44
+    ring(cell, "n", x0 - 1.2, y1 - 3.8, 19.35, y1 + 10.9, 0.6, pcell=False)
+    rect(cell, "NWell", x0 - 1.82, y1 - 4.42, 19.97, y1 + 11.52)
+    rect(cell, "pSD", x0 - 0.18, y1 + 4.9, 17.7, y1 + 9.7)
     out, nm, supply = y1 + 3.0, y1 + 4.1, y1 + 7.3
     ends = {"a": [], "b": []}
     links = {"a": [], "b": []}
-    for index, name in enumerate("abab"):
-        x = 9.0 + 2.28 * index
+    sources = []
+    for index, name in enumerate("dabbad"):
+        x = x0 + 2.28 * index
         top, _, _ = mos(cell, "pmosHV", x, y1 + 5.3, 4, 1)
         cascode, _, bar_y = mos(cell, "pmosHV", x + 0.5, y1 + 0.5, 4, 0.5, gate="bottom", bar=0.4)
         m1(cell, top[1], y1 + 4.5, y1 + 5.3, 0.16)
+        if name == "d":
+            # gates and strips of both dummies up to the well ring
+            rect(cell, "Metal1", top[0] - 0.08, y1 + 9.3, top[1] + 0.08, y1 + 10.3)
+            rect(cell, "Metal1", cascode[0] - 0.08, bar_y - 0.15, cascode[1] + 0.08, y1 + 0.6)
+            continue
         v1(cell, top[0], supply)
+        sources.append(top[0])
         v1(cell, cascode[0], out if name == "a" else nm)
         ends[name].append(cascode[0])
         links[name].append(top[1])
-    m2(cell, 7.95, top[0] + 0.15, supply)
-    v1(cell, 8.1, supply)
+    m2(cell, x0 - 1.05, max(sources) + 0.15, supply)
+    v1(cell, x0 - 0.9, supply)
 
     # pa and pb: the two halves of each stack share one node
     for name, y in (("a", y1 + 4.65), ("b", y1 + 5.15)):
         for x in links[name]:
             v1(cell, x, y)
-        m2(cell, links[name][0] - 0.15, links[name][-1] + 0.15, y, 0.2)
+        m2(cell, min(links[name]) - 0.15, max(links[name]) + 0.15, y, 0.2)
 
-    # nm: gates of the top row to the cascode drains
-    rect(cell, "Metal1", 9.34, y1 + 9.53, 18.1, y1 + 9.83)
-    m1(cell, 18.0, nm, y1 + 9.83)
-    v1(cell, 18.0, nm)
+    # nm: gates of the top row to the cascode drains, down between the last pair and its dummy
+    nm_x = max(links["a"]) + 0.45
+    rect(cell, "Metal1", x0 + 2.62, y1 + 9.53, nm_x + 0.1, y1 + 9.83)
+    m1(cell, nm_x, nm, y1 + 9.83)
+    v1(cell, nm_x, nm)
 
     # xmb4 diode under the cascodes, sharing their vcp strap
-    strips, _, _ = mos(cell, "pmosHV", 9.5, y1 - 2.3, 2, 4, bar=0.4)
+    strips, _, _ = mos(cell, "pmosHV", x0 + 2.78, y1 - 2.3, 2, 4, bar=0.4)
     m1(cell, strips[1], y1 - 0.3, bar_y + 0.15, 0.16)
     m1(cell, strips[0], y1 - 3.2, y1 - 2.3, 0.16)
-    rect(cell, "Metal1", 9.84, bar_y - 0.15, 17.3, bar_y + 0.15)
-    v1(cell, 17.15, bar_y)
-    return {"out": min(ends["a"]), "nm": min(ends["b"]), "vcp": bar_y, "avdd": (8.1, y1 + 10.6)}
+    vcp_x = nm_x - 0.24
+    rect(cell, "Metal1", x0 + 3.12, bar_y - 0.15, vcp_x + 0.15, bar_y + 0.15)
+    v1(cell, vcp_x, bar_y)
+    return {"out": min(ends["a"]), "nm": min(ends["b"]), "vcp": (vcp_x, bar_y),
+            "avdd": (8.1, y1 + 10.6)}
 
 
 def tail(cell, y1, ntail):
@@ -243,7 +270,7 @@ def draw(layout, labels=True):
     ports = {}
 
     # one thick-oxide layer over the block, so the PCells' own leave no gaps
-    rect(cell, "ThickGateOx", 0, 0, WIDTH, HEIGHT)
+    rect(cell, "ThickGateOx", LEFT, 0, WIDTH, HEIGHT)
 
     nsb_x, nsb_y, sink_tracks = sinks(cell)
     y_pair = 29.2
@@ -265,9 +292,10 @@ def draw(layout, labels=True):
     m2(cell, m["nm"] - 0.15, c["nm"][1] + 0.15, c["nm"][0])
 
     # vcp: mirror strap to xmb3
-    v1(cell, 20.6, m["vcp"])
-    m2(cell, 17.0, 20.75, m["vcp"])
-    m1(cell, 20.6, m["vcp"], c["vcp"][0])
+    vcp_x, vcp_y = m["vcp"]
+    v1(cell, 20.6, vcp_y)
+    m2(cell, vcp_x - 0.15, 20.75, vcp_y)
+    m1(cell, 20.6, vcp_y, c["vcp"][0])
     v1(cell, 20.6, c["vcp"][0])
     m2(cell, 20.45, c["vcp"][1] + 0.15, c["vcp"][0])
 
@@ -292,7 +320,7 @@ def draw(layout, labels=True):
     ports["avdd"] = [pad(cell, m["avdd"][0], top_avdd, "Metal2"),
                      pad(cell, 50.0, top_avdd, "Metal2"), pad(cell, 74.0, top_avdd, "Metal2")]
     ports["avss"] = [pad(cell, 12.0, 0.7, "Metal1"), pad(cell, 45.0, 0.7, "Metal1"),
-                     pad(cell, 78.0, 0.7, "Metal1")]
+                     pad(cell, 87.4, 0.7, "Metal1")]
     ports["inp"] = pad(cell, *p["inp"], "Metal2")
     ports["inn"] = pad(cell, *p["inn"], "Metal2")
     ports["out"] = pad(cell, 20.6, c["out"][0], "Metal2")

@@ -10,7 +10,7 @@ NMOS_TOP = 10.5
 PMOS_BOTTOM = 16.5
 # channel tracks from the top; where a pmos and an nmos pin share an x, the pmos net is higher
 TRACKS = ["vbn", "vbp", "vcp", "nc", "na", "ns", "nx"]
-RING = (31.6, 0.5, 42.7, 24.3)
+RING = (31.6, 0.5, 54.1, 24.3)
 SEGMENT_PITCH = 0.9
 SEGMENTS = 56
 EXTBLOCK = (111, 0)
@@ -48,10 +48,10 @@ def draw(layout, labels=True):
     xp5b, gate_5b, bar = pmos(2.0, 2)
     xp5a, gates_5a, _ = pmos(7.8, 8, ng=2)
     xp3c, gate_3c, _ = pmos(13.9, 4)
-    xp3, gate_3, _ = pmos(17.5, 4)
-    xp4, gate_4, _ = pmos(21.1, 4)
-    xp2, gate_2, _ = pmos(34.0, 4)
-    xp1, gate_1, _ = pmos(37.6, 4)
+    xp3, gate_3, _ = pmos(17.5, 4, ng=2)
+    xp4, gate_4, _ = pmos(24.0, 4)
+    # core mirror, two fingers each in one orientation as d a b b a d (a XP1, b XP2)
+    mirror = [pmos(34.0 + 3.0 * k, 2) for k in range(6)]
 
     link(xp5b[0], gate_5b[0], bar)
     stub(xp5b[0], PMOS_BOTTOM, "vcp")
@@ -62,9 +62,21 @@ def draw(layout, labels=True):
     stub(gate_3[0], bar, "nc")
     link(gate_4[0], xp4[1], bar)
     stub(xp4[1], PMOS_BOTTOM, "vbp")
-    stub(gate_2[0], bar, "nc")
-    link(xp1[0], gate_1[0], bar)
-    stub(xp1[0], PMOS_BOTTOM, "nc")
+
+    # xp3's outer drains joined on metal2
+    for drain in (xp3[0], xp3[2]):
+        via(cell, drain, PMOS_BOTTOM + 1, "Metal1", "Metal2")
+    rect(cell, "Metal2", xp3[0] - 0.15, PMOS_BOTTOM + 0.85, xp3[2] + 0.15, PMOS_BOTTOM + 1.15)
+
+    # core mirror: dummies shorted to avdd, the four fingers on one nc strap
+    for (strips, _, _), name in zip(mirror, "dabbad"):
+        if name == "d":
+            rect(cell, "Metal1", strips[0] - 0.08, bar - 0.15, strips[1] + 0.08, PMOS_BOTTOM)
+        else:
+            stub(strips[1], PMOS_BOTTOM, "nc" if name == "a" else "na")
+    first, last = mirror[1][1][0], mirror[4][1][0]
+    rect(cell, "GatPoly", first - 1.0, bar - 0.2, last + 1.0, bar + 0.2)
+    stub(first, bar, "nc")
 
     # nmos row, tops aligned, gates to the channel above
     xs3, gate_s3, bar = nmos(11.18, 1, 1)
@@ -93,10 +105,9 @@ def draw(layout, labels=True):
     stub(gate_m2[0], bar, "na")
     stub(xm2[1], NMOS_TOP, "nc")
 
-    # drains shared across the channel: na in the core, avdd to XS3
-    rect(cell, "Metal1", xm1[1] - 0.1, NMOS_TOP, xm1[1] + 0.1, PMOS_BOTTOM)
-    via(cell, xm1[1], track["na"], "Metal1", "Metal2")
-    span["na"].append(xm1[1])
+    stub(xm1[1], NMOS_TOP, "na")
+
+    # drain shared across the channel, avdd to XS3
     rect(cell, "Metal1", xs3[1] - 0.1, NMOS_TOP, xs3[1] + 0.1, PMOS_BOTTOM)
 
     # substrate rail, core guard ring
@@ -109,11 +120,16 @@ def draw(layout, labels=True):
     rect(cell, "ThickGateOx", 0.0, y1 - 0.27, x2 + 0.27, y2 + 0.3)
 
     # n-wells: n5 alone, the outer pmos, the core mirror
-    for left, right in ((2.0, 4.68), (7.8, 23.78), (34.0, 40.28)):
+    mirror_right = mirror[-1][0][1] + 0.15
+    for left, right in ((2.0, 4.68), (7.8, xp4[1] + 0.15), (34.0, mirror_right)):
         tap(cell, "n", left, 21.0, right, 22.0)
         rect(cell, "NWell", left - 0.62, PMOS_BOTTOM - 0.62, right + 0.62, 22.62)
-    for source in (xp5b[1], xp5a[0], xp5a[2], xp3[1], xp4[0], xp2[0], xp1[1]):
+    for source in (xp5b[1], xp5a[0], xp5a[2], xp3[1], xp4[0]):
         rect(cell, "Metal1", source - 0.1, PMOS_BOTTOM + 2, source + 0.1, 21.0)
+    for strips, _, _ in mirror:
+        rect(cell, "Metal1", strips[0] - 0.1, PMOS_BOTTOM + 2, strips[0] + 0.1, 21.0)
+    for strips, _, _ in (mirror[0], mirror[-1]):
+        rect(cell, "Metal1", strips[1] - 0.1, PMOS_BOTTOM + 2, strips[1] + 0.1, 21.0)
 
     # start-up pull-up XS1, gate to the ring, its own tap row above
     ys = 25.6
@@ -139,7 +155,7 @@ def draw(layout, labels=True):
 
     # reference resistor: two rows of 56 equal segments in series
     rppd = kit.device(layout, "rppd", w="0.5u", l="1.5u", b=0)
-    x0 = 43.7
+    x0 = x2 + 1.0
     rows = (5.8, 2.6)
     last = x0 + (SEGMENTS - 1) * SEGMENT_PITCH
     for row, y in enumerate(rows):
@@ -166,7 +182,8 @@ def draw(layout, labels=True):
     plate = 28.8
     kit.place(cell, kit.device(layout, "cmim", w="45u", l="45u"), 0.9, plate + 0.6)
     kit.place(cell, kit.device(layout, "cmim", w="45u", l="45u"), 48.3, plate + 0.6)
-    for x, net in ((26.5, "vbn"), (50.0, "vbp")):
+    vbp_x = x2 + 7.3
+    for x, net in ((26.5, "vbn"), (vbp_x, "vbp")):
         riser(x, net, 27.5)
         via(cell, x, 27.5, "Metal2", "TopMetal1", 2, 2)
         rect(cell, "TopMetal1", x - 0.82, 26.68, x + 0.82, plate + 1.5)
@@ -185,7 +202,7 @@ def draw(layout, labels=True):
     ports["avss"] = [pad(cell, 2.0, 1.0, "Metal1"), pad(cell, last, 1.0, "Metal1")]
     ports["avdd"] = [pad(cell, 3.0, 26.9, "Metal1")]
     ports["vbn"] = pad(cell, 26.5, 23.5, "Metal2")
-    ports["vbp"] = pad(cell, 50.0, 20.0, "Metal2")
+    ports["vbp"] = pad(cell, vbp_x, 20.0, "Metal2")
 
     if labels:
         kit.label_ports(cell, ports)
