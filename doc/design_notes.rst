@@ -256,3 +256,12 @@ nsb shorted to avss by a pad (fc_stage layout)
 LVS merged the sinks' gate line nsb with avss after XMB7's gate strap was moved below the device, so
 that the dummy above it stays clear of the shared strap. The avss pad at x = 78 um overlapped the new
 strap. The pad now sits under the right-hand dummy of the lower row.
+
+Tester readings misread by the trim procedure
+---------------------------------------------
+The procedure read "1_455" as 1455 V and refused the part as dead, and it trimmed a file written in
+Arabic-Indic or full-width digits as an ordinary part (code 41), with a code of "6_3" taken as 63.
+Python's float() and int() accept digit separators, "inf", "nan" and the digits of every script. A
+file that began with a UTF-8 byte-order mark was refused for its header. Readings and codes are now
+matched against a plain decimal pattern before they are converted, and the file is read as UTF-8
+with an optional byte-order mark.

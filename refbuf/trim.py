@@ -1,6 +1,7 @@
 import argparse
 import csv
 import math
+import re
 import sys
 
 TARGET_V = 1.500
@@ -8,6 +9,10 @@ CODE_MAX = 63
 # designed span VOUT(63)/VOUT(0) - 1 and the tolerance that holds every simulated corner and sample
 SPAN_PCT = 6.0
 SPAN_TOL_PCT = 0.15
+# plain decimals only, because float() and int() also take "1_455", "inf", "nan" and the digits of
+# other scripts
+READING = re.compile(r"[+-]?[0-9]+(\.[0-9]+)?([eE][+-]?[0-9]+)?")
+CODE = re.compile(r"[0-9]+")
 
 
 class TrimError(Exception):
@@ -17,7 +22,7 @@ class TrimError(Exception):
 def read_readings(path):
     """Readings in volts by code, for codes 0 and 63, from a tester CSV."""
     try:
-        with open(path, newline="") as handle:
+        with open(path, newline="", encoding="utf-8-sig") as handle:
             rows = list(csv.reader(handle))
     except OSError as error:
         raise TrimError(f"cannot read {path}: {error.strerror}") from None
@@ -30,18 +35,17 @@ def read_readings(path):
     for number, row in enumerate(rows[1:], start=2):
         if len(row) != 2:
             raise TrimError(f"{path}:{number}: expected two fields 'code,vout_v', got {len(row)}")
-        try:
-            code = int(row[0].strip())
-        except ValueError:
-            raise TrimError(f"{path}:{number}: code '{row[0].strip()}' is not a whole number") from None
+        code_text, reading_text = (cell.strip(" \t") for cell in row)
+        if not CODE.fullmatch(code_text):
+            raise TrimError(f"{path}:{number}: code '{code_text}' is not a whole number")
+        code = int(code_text)
         if code not in (0, CODE_MAX):
             raise TrimError(f"{path}:{number}: code {code} is not 0 or {CODE_MAX}")
-        try:
-            volts = float(row[1].strip())
-        except ValueError:
-            raise TrimError(f"{path}:{number}: reading '{row[1].strip()}' is not a number") from None
+        if not READING.fullmatch(reading_text):
+            raise TrimError(f"{path}:{number}: reading '{reading_text}' is not a number")
+        volts = float(reading_text)
         if not math.isfinite(volts):
-            raise TrimError(f"{path}:{number}: reading {row[1].strip()} is not finite")
+            raise TrimError(f"{path}:{number}: reading {reading_text} is not finite")
         if code in readings:
             raise TrimError(f"{path}:{number}: a second reading for code {code}")
         readings[code] = volts
@@ -73,14 +77,33 @@ def choose(v0, v63, target=TARGET_V):
     if abs(span_pct - SPAN_PCT) > SPAN_TOL_PCT:
         raise TrimError(f"span {span_pct:.3f} % lies outside {SPAN_PCT} % +- {SPAN_TOL_PCT} %: "
                         "not a part this procedure can trim")
-    if not v0 <= target <= v63:
-        raise TrimError(f"target {target:.4f} V lies outside the trim range "
-                        f"{v0:.6f} .. {v63:.6f} V")
     r = step_ratio(v0, v63)
+
+    # an end code still trims a target that lies outside the span by less than half its step
+    low = v0 - (vout_at(1, v0, r) - v0) / 2
+    high = v63 + (v63 - vout_at(CODE_MAX - 1, v0, r)) / 2
+    if not low < target < high:
+        raise TrimError(f"target {target:.4f} V lies outside the trim range "
+                        f"{v0:.6f} .. {v63:.6f} V by half a step or more")
     ideal = (1.0 - v0 / target) / r
     code = min(CODE_MAX, max(0, int(math.floor(ideal + 0.5))))
     predicted = vout_at(code, v0, r)
     return code, predicted, predicted - target
+
+
+def predicted_sigma(code, v0, v63, noise_v):
+    """Standard deviation of VOUT predicted at a code, from independent noise on both readings."""
+    # the law reads 1/VOUT(k) = (1 - k/63)/V0 + (k/63)/V63
+    share = code / CODE_MAX
+    predicted = vout_at(code, v0, step_ratio(v0, v63))
+    return noise_v * predicted ** 2 * math.hypot((1.0 - share) / v0 ** 2, share / v63 ** 2)
+
+
+def microvolts(text):
+    value = float(text)
+    if not (math.isfinite(value) and value >= 0.0):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a finite noise of zero or more")
+    return value
 
 
 def main(argv=None):
@@ -88,16 +111,20 @@ def main(argv=None):
         prog="refbuf.trim", description="Trim code of a part from its readings at codes 0 and 63.")
     parser.add_argument("csv", help="tester readings: header 'code,vout_v', rows for codes 0 and 63")
     parser.add_argument("--target", type=float, default=TARGET_V, help="target VOUT in volts")
+    parser.add_argument("--reading-noise-uv", type=microvolts, default=0.0,
+                        help="rms noise of each tester reading in microvolts")
     args = parser.parse_args(argv)
     try:
         readings = read_readings(args.csv)
         code, predicted, err = choose(readings[0], readings[CODE_MAX], args.target)
+        sigma = predicted_sigma(code, readings[0], readings[CODE_MAX], args.reading_noise_uv * 1e-6)
     except TrimError as error:
         print(f"trim: refused: {error}", file=sys.stderr)
         return 2
     print(f"code = {code}")
     print(f"predicted_vout_v = {predicted:.6f}")
     print(f"predicted_error_mv = {err * 1e3:.4f}")
+    print(f"predicted_error_sigma_mv = {sigma * 1e3:.4f}")
     return 0
 
 

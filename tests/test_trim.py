@@ -11,15 +11,35 @@ CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 
 
-def run(case):
+def run(case, *options):
     """Run the procedure as the tester does: a process, its output and exit code."""
-    p = subprocess.run([sys.executable, "-m", "refbuf.trim", str(CASES / case)],
+    p = subprocess.run([sys.executable, "-m", "refbuf.trim", str(CASES / case), *options],
                        capture_output=True, text=True, cwd=ROOT)
     return p.returncode, p.stdout, p.stderr
 
 
 def figures(stdout):
     return {k.strip(): float(v) for k, v in (line.split("=") for line in stdout.splitlines())}
+
+
+def readings(case):
+    """V0 and V63 of a case file, read here without the procedure."""
+    rows = (CASES / case).read_text(encoding="utf-8").split()[1:]
+    values = dict(row.split(",") for row in rows)
+    return float(values["0"]), float(values["63"])
+
+
+def law(code, v0, v63):
+    """VOUT at a code by the ratio law, written out again here."""
+    return v0 / (1 - code * (1 - v0 / v63) / 63)
+
+
+def end_offset_and_half_step(case, end):
+    """How far 1.5 V lies outside the span at one end, and half of that end's step."""
+    v0, v63 = readings(case)
+    if end == 0:
+        return v0 - 1.5, (law(1, v0, v63) - v0) / 2
+    return 1.5 - v63, (v63 - law(62, v0, v63)) / 2
 
 
 def test_synthetic_part_with_known_code():
@@ -76,8 +96,17 @@ def test_every_code_is_reachable_and_error_within_half_a_step():
     ("garbled_fields.csv", "expected two fields"),
     ("missing_code63.csv", "no reading for code 63"),
     ("duplicate_code0.csv", "a second reading for code 0"),
-    ("nonfinite_nan.csv", "not finite"),
-    ("nonfinite_inf.csv", "not finite"),
+    ("nonfinite_nan.csv", "'nan' is not a number"),
+    ("nonfinite_inf.csv", "'inf' is not a number"),
+    ("reading_overflow.csv", "1e999 is not finite"),
+    ("reading_digit_separator.csv", "'1_455' is not a number"),
+    ("reading_with_unit.csv", "'1.455 V' is not a number"),
+    ("reading_trailing_text.csv", "'1.531429 x' is not a number"),
+    ("reading_arabic_indic_digits.csv", "is not a number"),
+    ("reading_fullwidth_digits.csv", "is not a number"),
+    ("reading_hex.csv", "'0x1.71cp+0' is not a number"),
+    ("code_digit_separator.csv", "code '6_3' is not a whole number"),
+    ("code_fullwidth_digits.csv", "is not a whole number"),
     ("wrong_code.csv", "is not 0 or 63"),
     ("v63_not_above_v0.csv", "must exceed"),
     ("v63_equal_v0.csv", "must exceed"),
@@ -86,9 +115,81 @@ def test_every_code_is_reachable_and_error_within_half_a_step():
     ("span_just_outside.csv", "outside 6.0 %"),
     ("target_below_span.csv", "outside the trim range"),
     ("target_above_span.csv", "outside the trim range"),
+    ("target_below_span_beyond_half_step.csv", "outside the trim range"),
+    ("target_above_span_beyond_half_step.csv", "outside the trim range"),
 ])
 def test_refused_parts_and_files(case, says):
     rc, out, err = run(case)
     assert rc != 0
     assert out == ""
     assert says in err
+
+
+@pytest.mark.parametrize("case, end", [("target_below_span_within_half_step.csv", 0),
+                                       ("target_above_span_within_half_step.csv", 63)])
+def test_target_outside_the_span_by_less_than_half_a_step_trims_to_the_end_code(case, end):
+    offset, half_step = end_offset_and_half_step(case, end)
+    assert 0 < offset < half_step
+    rc, out, err = run(case)
+    assert rc == 0, err
+    f = figures(out)
+    assert f["code"] == end
+    assert f["predicted_error_mv"] == pytest.approx(offset * 1e3 * (1 if end == 0 else -1), abs=1e-4)
+
+
+@pytest.mark.parametrize("case, end", [("target_below_span_beyond_half_step.csv", 0),
+                                       ("target_above_span_beyond_half_step.csv", 63)])
+def test_cases_beyond_half_a_step_lie_within_one_step(case, end):
+    # the refusals above are then set by the half step, not by the whole one
+    offset, half_step = end_offset_and_half_step(case, end)
+    assert half_step < offset < 2 * half_step
+
+
+def test_byte_order_mark_before_the_header_is_accepted():
+    assert (CASES / "bom_header.csv").read_bytes().startswith(b"\xef\xbb\xbf")
+    rc, out, err = run("bom_header.csv")
+    assert rc == 0, err
+    assert figures(out) == figures(run("known_code41_low_first.csv")[1])
+
+
+def test_other_scripts_digits_are_read_as_numbers_by_python():
+    # the cases refused above would otherwise pass as good readings and codes
+    assert float("\u0661.\u0664\u0664\u0664\u0667\u0664\u0664") == 1.444744
+    assert float("\uff11.\uff15\uff13\uff11\uff14\uff12\uff19") == 1.531429
+    assert int("\uff16\uff13") == int("6_3") == 63
+    assert float("1_455") == 1455.0
+
+
+def test_reading_noise_gives_the_sigma_of_the_law_at_the_chosen_code():
+    v0, v63 = readings("reading_noise_code20.csv")
+    rc, out, err = run("reading_noise_code20.csv", "--reading-noise-uv", "300")
+    assert rc == 0, err
+    f = figures(out)
+    assert f["code"] == 20
+
+    # each reading's noise through the law's slope at code 20, taken numerically
+    step = 1e-6
+    slope_v0 = (law(20, v0 + step, v63) - law(20, v0 - step, v63)) / (2 * step)
+    slope_v63 = (law(20, v0, v63 + step) - law(20, v0, v63 - step)) / (2 * step)
+    sigma_mv = 300e-3 * math.hypot(slope_v0, slope_v63)
+    assert 0.2 < sigma_mv < 0.25
+    assert f["predicted_error_sigma_mv"] == pytest.approx(sigma_mv, abs=1e-4)
+
+
+def test_reading_noise_at_an_end_code_is_that_reading_alone():
+    rc, out, err = run("target_below_span_within_half_step.csv", "--reading-noise-uv", "300")
+    assert rc == 0, err
+    assert figures(out)["predicted_error_sigma_mv"] == 0.3
+
+
+def test_reading_noise_defaults_to_zero():
+    rc, out, err = run("known_code41_low_first.csv")
+    assert rc == 0, err
+    assert figures(out)["predicted_error_sigma_mv"] == 0.0
+
+
+@pytest.mark.parametrize("noise", ["-1", "nan", "inf"])
+def test_reading_noise_must_be_finite_and_not_negative(noise):
+    rc, out, err = run("known_code41_low_first.csv", "--reading-noise-uv", noise)
+    assert rc == 2
+    assert out == ""
