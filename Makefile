@@ -34,7 +34,7 @@ plots:
 
 trim:
 	@test -n "$(MEAS)" || { echo "make trim: give the readings, MEAS=codes.csv" >&2; exit 2; }
-	$(PYTHON) -m refbuf.trim $(MEAS)
+	$(PYTHON) -m refbuf.trim $(MEAS) --reading-noise-uv $(READING_NOISE_UV)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -265,3 +265,43 @@ Python's float() and int() accept digit separators, "inf", "nan" and the digits 
 file that began with a UTF-8 byte-order mark was refused for its header. Readings and codes are now
 matched against a plain decimal pattern before they are converted, and the file is read as UTF-8
 with an optional byte-order mark.
+
+PSRR at 1 MHz set by the tree's gates on AVDD
+---------------------------------------------
+PSRR at 1 MHz was 37.6 to 38.5 dB, and the aggressor's peak at the line's far end was 182 to 414 uV.
+The pass devices that are on had their gates on AVDD (a trim pin or an inverter output), and their
+channel charge coupled AVDD onto the taps and fb. Each bit is now buffered by two inverters on a
+rail of fb_trim's own, vq, fed from AVDD through two RC sections of long PMOS devices and cmims
+(poles near 170 to 250 kHz, 25 to 33 dB down at 1 MHz). No DC current flows into vq, so it sits at
+AVDD. The figures below are from the schematic with fb_trim's estimated wire loads and the extracted
+core, ``signoff sim signoff/refbuf.toml psrr function loop settle noise startup`` at commit 328b099
+(before) and 01721ff (after), without mismatch.
+
+======= ============ ============ =========== =========== ========== ==========
+corner  PSRR 1 MHz   PSRR 10 kHz  far peak    pin peak    PM (deg)   t_ready
+        (dB)         (dB)         (uV)        (uV)                   2 us (us)
+======= ============ ============ =========== =========== ========== ==========
+tt      38.2 / 62.3  76.8 / 76.5  360 / 69    994 / 891   69.9/71.9  1.11/1.08
+ss_cold 38.1 / 62.4  77.2 / 77.0  325 / 66    843 / 778   71.0/72.8  1.23/1.22
+ff_hot  38.5 / 59.6  69.4 / 69.2  414 / 71    1124 / 944  68.4/70.5  0.98/0.96
+sf_hot  37.6 / 63.5  76.1 / 75.8  182 / 50    763 / 799   71.2/72.8  1.22/1.22
+======= ============ ============ =========== =========== ========== ==========
+
+PSRR at 10 kHz fell by 0.2 to 0.3 dB, because the rail still passes AVDD at 10 kHz, now with a few
+degrees of lag against the core's own path. The phase margin rose by 1.6 to 2.1 deg, because the
+rail lets the on devices' gates follow their channels and less gate charge loads the taps. Settling
+(86.1 ns at tt, 105.2 ns at sf_hot) and noise (84.2 and 96.8 uVrms) barely moved.
+
+The first rail, one section of a PMOS 0.5u/20u and 3 pF, reached only 2.3 V 4 us after a 2 us AVDD
+ramp. Its slow tail injected gate charge into the taps while the function bench measured, so VOUT
+read 0.36 mV low and the far-end peak stayed at 366 uV at tt. Two sections, and a diode from AVDD to
+each node that lifts it to one threshold below AVDD at power-up, bring vq within 10 mV of AVDD 6 us
+after the ramp at every corner.
+
+Startup bench stopped at ss_cold on the 200 us ramp
+---------------------------------------------------
+With the filtered rail, the 200 us ramp at ss_cold stopped on "timestep too small" at 124.7 us, where
+AVDD is 1.87 V and VOUT enters regulation. The rail, still above AVDD after the diodes lifted it, was
+pulled along by the tree's gate charge as the taps rose. A maximum step of 100 ns or 50 ns failed at
+the same point, and 20 ns runs through. The deck now limits the step to 20 ns, which gives the same
+t_ready on the 2 us ramp.
