@@ -301,7 +301,7 @@ after the ramp at every corner.
 Startup bench stopped at ss_cold on the 200 us ramp
 ---------------------------------------------------
 With the filtered rail, the 200 us ramp at ss_cold stopped on "timestep too small" at 124.7 us, where
-AVDD is 1.87 V and VOUT enters regulation. The rail, still above AVDD after the diodes lifted it, was
-pulled along by the tree's gate charge as the taps rose. A maximum step of 100 ns or 50 ns failed at
+AVDD is 1.87 V and VOUT enters regulation. There vq stood 0.1 V above AVDD, pushed up through the
+tree's gate capacitance as the taps rose with VOUT. A maximum step of 100 ns or 50 ns failed at
 the same point, and 20 ns runs through. The deck now limits the step to 20 ns, which gives the same
 t_ready on the 2 us ramp.
