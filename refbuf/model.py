@@ -25,6 +25,11 @@ class Params:
     r_tree_ohm: float
     f_fb_hz: float
     fb_supply_tau_s: float
+    # gate rail
+    f_rail1_hz: float
+    f_rail2_hz: float
+    f_notch_hz: float
+    q_notch: float
     # bench source
     r_source_ohm: float
     # core
@@ -78,6 +83,8 @@ def from_dict(fields):
         raise ParamError("r_bottom0_ohm - 63 r_unit_ohm must stay positive")
     if params.r_bottom0_ohm >= params.r_total_ohm:
         raise ParamError("r_bottom0_ohm must be below r_total_ohm")
+    if params.f_notch_hz ** 2 <= params.f_rail1_hz * params.f_rail2_hz:
+        raise ParamError("the rail's floor f_rail1_hz f_rail2_hz/f_notch_hz^2 must stay below 1")
     return params
 
 
@@ -169,10 +176,20 @@ def phase_margin_deg(p, code=CODE_NOMINAL):
     return 180.0 - math.degrees(lag)
 
 
+def gate_rail(p, f):
+    """H_rail(f) = vq/AVDD, two RC poles and the notch where the wells' feedthrough cancels them."""
+    notch = 1 - (f / p.f_notch_hz) ** 2 + 1j * f / (p.q_notch * p.f_notch_hz)
+    return notch / ((1 + 1j * f / p.f_rail1_hz) * (1 + 1j * f / p.f_rail2_hz))
+
+
+def fb_supply(p, f):
+    """x_fb(f), AVDD onto fb through the tree's gates on the rail."""
+    return 2j * math.pi * f * p.fb_supply_tau_s / (1 + 1j * f / p.f_fb_hz) * gate_rail(p, f)
+
+
 def supply_gain(p, f, code=CODE_NOMINAL):
     """VOUT/AVDD: the core's input-referred coupling and the string's at fb, over 1 + T(f)."""
-    at_fb = 2j * math.pi * f * p.fb_supply_tau_s / (1 + 1j * f / p.f_fb_hz)
-    return core_gain(p, f) * (p.supply_coupling - at_fb) / (1 + loop_gain(p, f, code))
+    return core_gain(p, f) * (p.supply_coupling - fb_supply(p, f)) / (1 + loop_gain(p, f, code))
 
 
 def psrr_db(p, f, code=CODE_NOMINAL):

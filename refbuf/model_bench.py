@@ -5,11 +5,15 @@ import os
 import re
 import sys
 
+import numpy
+
 from refbuf import model, spice, trim_bench
 
 CODES = (0, 1, 2, 4, 8, 16, 32, 63)
 TEMPS = trim_bench.TEMPS
 SUPPLIES = trim_bench.SUPPLIES
+# largest relative miss of the gate rail's fit
+RAIL_MISS = 0.25
 
 # the core loaded by fb_trim and the line, the loop closed for dc only
 OPEN_LOOP = """
@@ -153,9 +157,21 @@ meas ac f_fb when h=h3 fall=1
 echo "POLE $&f_fb"
 alter vo acmag = 0
 alter vsup acmag = 1
-ac lin 1 10k 10k
-let x = imag(v(fb)/v(vsup))/(2*pi*10e3)
+* at 1 khz, where the gate rail is still flat
+ac lin 1 1k 1k
+let x = imag(v(fb)/v(vsup))/(2*pi*1e3)
 echo "TAU $&x"
+ac dec 20 1k 10meg
+let rail = v(xfb.vq)/v(avdd)
+let count = length(frequency)
+let i = 0
+while i < count
+  let rf = real(frequency[i])
+  let rr = real(rail[i])
+  let ri = imag(rail[i])
+  echo "RAIL $&rf $&rr $&ri"
+  let i = i + 1
+end
 .endc
 """
 
@@ -223,8 +239,37 @@ def slew_run():
     return dict(slew_up_v_per_s=up, slew_down_v_per_s=down)
 
 
+def fit_rail(freqs, values, rounds=20):
+    """Poles, notch and notch Q of the gate rail's response, least squares on the relative error."""
+    freqs = numpy.asarray(freqs, dtype=float)
+    values = numpy.asarray(values, dtype=complex)
+    scale = math.sqrt(freqs[0] * freqs[-1])
+    s = 1j * freqs / scale
+
+    # (1 + b1 s + b2 s^2)/(1 + a1 s + a2 s^2), linear in b and a once the last round weighs each point
+    weight = numpy.abs(values)
+    for _ in range(rounds):
+        rows = numpy.column_stack([s, s ** 2, -values * s, -values * s ** 2]) / weight[:, None]
+        target = (values - 1.0) / weight
+        b1, b2, a1, a2 = numpy.linalg.lstsq(numpy.vstack([rows.real, rows.imag]),
+                                            numpy.concatenate([target.real, target.imag]),
+                                            rcond=None)[0]
+        weight = numpy.abs(1 + a1 * s + a2 * s ** 2) * numpy.abs(values)
+
+    if min(a1, a2, b1, b2) <= 0.0 or a1 ** 2 < 4 * a2:
+        raise spice.SpiceError("the gate rail's response does not fit two real poles and a notch")
+    root = math.sqrt(a1 ** 2 - 4 * a2)
+    poles = sorted(float(scale * 2 / (a1 + sign * root)) for sign in (1, -1))
+    f_notch = float(scale / math.sqrt(b2))
+    fitted = (1 + b1 * s + b2 * s ** 2) / (1 + a1 * s + a2 * s ** 2)
+    miss = numpy.max(numpy.abs(fitted / values - 1.0))
+    if miss > RAIL_MISS:
+        raise spice.SpiceError(f"the gate rail's fit misses its response by {miss:.3f}")
+    return poles[0], poles[1], f_notch, float(math.sqrt(b2) / b1)
+
+
 def string_runs(cin):
-    """fb_trim alone: the string at codes 0 and 63 over the grid, the tree, fb pole and supply path."""
+    """fb_trim alone: the string at codes 0 and 63 over the grid, the tree, fb pole and supply paths."""
     grid = [(t, v) for t in TEMPS for v in SUPPLIES]
     body = ["alterparam code=0", "reset", "option temp={t}", "alter vsup dc={v}", "op",
             "let i0 = -i(vo)", "let b0 = v(fb)/1.5", 'echo "ENDS0 {t} {v} $&i0 $&b0"',
@@ -241,6 +286,11 @@ def string_runs(cin):
     (rth,) = one(spice.points(out, "RTH", 1), "RTH")
     (f_fb,) = one(spice.points(out, "POLE", 1), "POLE")
     (tau,) = one(spice.points(out, "TAU", 1), "TAU")
+    rail = spice.points(out, "RAIL", 3)
+    if len(rail) != 81:
+        raise spice.SpiceError(f"{len(rail)} points of the gate rail, expected 81")
+    f_rail1, f_rail2, f_notch, q_notch = fit_rail([f for f, _, _ in rail],
+                                                  [complex(re, im) for _, re, im in rail])
 
     def law(i0, b0, b63):
         r_total = 1.5 / i0
@@ -264,7 +314,8 @@ def string_runs(cin):
     below = string["r_bottom0_ohm"] - model.CODE_NOMINAL * string["r_unit_ohm"]
     above = string["r_total_ohm"] - below
     string.update(r_tree_ohm=rth - above * below / string["r_total_ohm"], f_fb_hz=f_fb,
-                  fb_supply_tau_s=tau)
+                  fb_supply_tau_s=tau, f_rail1_hz=f_rail1, f_rail2_hz=f_rail2,
+                  f_notch_hz=f_notch, q_notch=q_notch)
     return string, dc, r_source
 
 

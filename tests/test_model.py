@@ -1,17 +1,20 @@
+import cmath
+import dataclasses
 import json
 import math
 from pathlib import Path
 
 import pytest
 
-from refbuf import model
+from refbuf import model, model_bench, spice
 
 CASES = Path(__file__).parent / "cases"
 
 # round numbers, so that the answers below can be worked by hand:
 # R_b(32) = 8000 - 32 * 10 = 7680, beta(32) = 7680 / 12000 = 0.64
 BASE = dict(temp_c=27.0, vin_v=1.0, r_total_ohm=12000.0, r_bottom0_ohm=8000.0, r_unit_ohm=10.0,
-            r_tree_ohm=1000.0, f_fb_hz=1e13, fb_supply_tau_s=0.0, r_source_ohm=1000.0,
+            r_tree_ohm=1000.0, f_fb_hz=1e13, fb_supply_tau_s=0.0, f_rail1_hz=1e13, f_rail2_hz=1e13,
+            f_notch_hz=1e14, q_notch=1.0, r_source_ohm=1000.0,
             a0=1e4, f_p1_hz=10.0, f_p2_hz=1e13, vos_v=0.0, supply_coupling=1e-4,
             en_white_v_rthz=10e-9, f_corner_hz=1e-9, slew_up_v_per_s=1e12, slew_down_v_per_s=1e12)
 
@@ -82,6 +85,70 @@ def test_fb_supply_path_inside_the_loop_band(f):
     # fb pushed up by the supply pulls VOUT down
     assert gain.imag < 0
     assert abs(gain.real) < 1e-2 * abs(gain)
+
+
+# gate rail
+
+def test_fb_supply_term_at_the_rail_poles():
+    # 1/(1 + j)^2 = -j/2 turns j 2 pi f tau into pi f tau, real and positive
+    p = params(fb_supply_tau_s=1e-9, f_rail1_hz=200e3, f_rail2_hz=200e3)
+    term = model.fb_supply(p, 200e3)
+    assert math.isclose(abs(term), math.pi * 200e3 * 1e-9, rel_tol=1e-9)
+    assert math.isclose(math.degrees(cmath.phase(term)), 0.0, abs_tol=1e-4)
+
+
+def test_fb_supply_term_between_two_rail_poles():
+    # at the poles' geometric mean their lags add to 90 degrees and abs(H) = 1/(sqrt(5) sqrt(1.25))
+    p = params(fb_supply_tau_s=1e-9, f_rail1_hz=100e3, f_rail2_hz=400e3)
+    term = model.fb_supply(p, 200e3)
+    assert math.isclose(abs(term), 2 * math.pi * 200e3 * 1e-9 / 2.5, rel_tol=1e-9)
+    assert math.isclose(math.degrees(cmath.phase(term)), 0.0, abs_tol=1e-4)
+
+
+def test_rail_at_its_notch_and_far_above():
+    # at the notch only j/Q is left of the numerator
+    p = params(f_rail1_hz=100e3, f_rail2_hz=400e3, f_notch_hz=2e6, q_notch=8.0)
+    rail = model.gate_rail(p, 2e6)
+    assert math.isclose(abs(rail), 1 / 8 / math.sqrt(401 * 26), rel_tol=1e-9)
+    assert math.isclose(math.degrees(cmath.phase(rail)),
+                        90 - math.degrees(math.atan(20) + math.atan(5)), abs_tol=1e-6)
+
+    # far above every corner the feedthrough's floor f_r1 f_r2/f_n^2 is left
+    assert math.isclose(model.gate_rail(p, 1e12).real, 0.01, rel_tol=1e-6)
+    assert abs(model.gate_rail(p, 1e12).imag) < 1e-8
+
+
+def test_rail_attenuation_adds_to_the_psrr():
+    # with no core coupling the fb path alone sets the supply gain
+    flat = params(a0=1e5, f_p1_hz=100.0, f_p2_hz=1e9, f_fb_hz=1e9, fb_supply_tau_s=1e-9,
+                  supply_coupling=0.0)
+    railed = params(**{**dataclasses.asdict(flat), "f_rail1_hz": 100e3, "f_rail2_hz": 400e3,
+                       "f_notch_hz": 2e6, "q_notch": 8.0})
+    rail = abs(model.gate_rail(railed, 1e6))
+    assert math.isclose(model.psrr_db(railed, 1e6) - model.psrr_db(flat, 1e6),
+                        -20 * math.log10(rail), abs_tol=1e-9)
+
+
+def rail_response(freqs, f_rail1, f_rail2, f_notch, q_notch):
+    p = params(f_rail1_hz=f_rail1, f_rail2_hz=f_rail2, f_notch_hz=f_notch, q_notch=q_notch)
+    return [model.gate_rail(p, f) for f in freqs]
+
+
+RAIL_FREQS = [1e3 * 10 ** (k / 20) for k in range(81)]
+
+
+@pytest.mark.parametrize("rail", [(160e3, 440e3, 2.1e6, 7.6), (120e3, 320e3, 1.6e6, 7.7),
+                                  (100e3, 900e3, 5e6, 0.8)])
+def test_rail_fit_gives_back_its_poles_and_notch(rail):
+    fitted = model_bench.fit_rail(RAIL_FREQS, rail_response(RAIL_FREQS, *rail))
+    for value, expected in zip(fitted, rail):
+        assert math.isclose(value, expected, rel_tol=1e-6)
+
+
+def test_rail_fit_refuses_three_poles():
+    response = [1 / (1 + 1j * f / 200e3) ** 3 for f in RAIL_FREQS]
+    with pytest.raises(spice.SpiceError, match="gate rail"):
+        model_bench.fit_rail(RAIL_FREQS, response)
 
 
 # noise
@@ -210,6 +277,15 @@ def change_grid(record):
     (set_param("r_source_ohm", -1000.0), "r_source_ohm must be positive"),
     (set_param("r_unit_ohm", 130.0), "must stay positive"),
     (set_param("r_bottom0_ohm", 12000.0), "must be below r_total_ohm"),
+    (drop_param("f_rail1_hz"), "parameter f_rail1_hz is missing"),
+    (set_param("f_rail3_hz", 1e6), "unknown parameters: f_rail3_hz"),
+    (set_param("f_rail2_hz", "440e3"), "f_rail2_hz is not a number"),
+    (set_param("q_notch", math.nan), "q_notch is not finite"),
+    (set_param("f_notch_hz", math.inf), "f_notch_hz is not finite"),
+    (set_param("f_rail1_hz", 0.0), "f_rail1_hz must be positive"),
+    (set_param("f_rail2_hz", -440e3), "f_rail2_hz must be positive"),
+    (set_param("q_notch", -7.5), "q_notch must be positive"),
+    (set_param("f_notch_hz", 200e3), "floor f_rail1_hz f_rail2_hz/f_notch_hz"),
     (change_grid, "parameter a0 is missing"),
     (lambda record: record.update(grid={"temp_c": 27}), "'grid' is not a list"),
     (lambda record: record.pop("grid"), "exactly 'params' and 'grid'"),
