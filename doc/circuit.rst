@@ -549,10 +549,20 @@ The DC transfer is the ratio law with finite loop gain,
 
 The core is A(f) = A0/((1 + jf/f_p1)(1 + jf/f_p2)) and the feedback is beta(f) = beta(k)/(1 + jf/f_fb),
 so the loop gain is T(f) = A(f) beta(f). AVDD reaches VOUT by two paths, the core's own coupling
-referred to its input (s0) and the string's coupling onto fb (x_fb = j 2 pi f tau/(1 + jf/f_fb)),
-and the loop suppresses both:
+referred to its input (s0) and the coupling onto fb through the tree's gates, which sit on fb_trim's
+filtered rail vq. The loop suppresses both:
 
+    H_rail(f) = (1 - (f/f_n)^2 + jf/(Q_n f_n)) / ((1 + jf/f_r1)(1 + jf/f_r2)),
+    x_fb(f) = j 2 pi f tau H_rail(f) / (1 + jf/f_fb),
     VOUT/AVDD = A(f) (s0 - x_fb(f)) / (1 + T(f)).
+
+f_r1 and f_r2 are the poles of the rail's two RC sections, each loaded by the other. The n-wells of
+XMQ2_0 and XMQ2_1 sit on AVDD and couple it into vq directly. That path cancels the RC path at the
+notch f_n and leaves a floor of f_r1 f_r2/f_n^2 above it (0.015 at tt). A plain two-pole H_rail,
+with the -3 dB points of the two sections (241 and 217 kHz at tt), follows the rail within 0.3 dB and
+11 deg up to 1 MHz but misses the notch and lies 29 dB low at 10 MHz, so the notch is part of the
+model. With it, x_fb follows v(fb)/v(vsup) of fb_trim alone within 0.3 dB and 13 deg from 10 kHz to
+10 MHz at tt.
 
 The output noise density is the input's density times abs(A/(1 + T)). The input density holds the
 core's own noise, e_w^2 (1 + f_c/f), and the thermal noise of the source resistor and of the
@@ -576,7 +586,11 @@ step response of the three closed-loop poles to 1 mV.
      - the same deck, 1 A of AC into fb, and v(fb)/v(vout) with the core's input capacitance on fb
    * - fb_supply_tau_s
      - tau of the string's AVDD coupling onto fb
-     - the same deck, AC on the supply at 10 kHz
+     - the same deck, AC on the supply at 1 kHz, where the rail is still flat
+   * - f_rail1_hz, f_rail2_hz, f_notch_hz, q_notch
+     - f_r1, f_r2, f_n and Q_n of the gate rail
+     - the same deck, v(xfb.vq)/v(avdd) from 1 kHz to 10 MHz, fitted by least squares on the
+       relative error
    * - a0, f_p1_hz, f_p2_hz
      - A0, the dominant pole and the second pole that gives the core's phase where abs(A) beta(32) = 1
      - the core with fb_trim and the line as its load, the loop open above a few nanohertz
@@ -596,6 +610,9 @@ step response of the three closed-loop poles to 1 mV.
      - the bench's 1 kOhm rppd source resistor
      - an operating point at 10 mV
 
+At 10 kHz the rail's lag already takes 0.6 % off tau, which is why tau is read at 1 kHz. The bench
+refuses a rail fit that misses the simulated response by more than 25 % anywhere in its band.
+
 The record also holds a grid of the DC fields (vos_v, a0 and the three string resistances) over
 3.0, 3.3 and 3.6 V and -40, 27 and 85 C at the run's process, for the yield run.
 
@@ -610,26 +627,39 @@ At tt the model agrees with the whole buffer within 0.0004 mV at every one of th
 within 0.0012 mV at the other corners (model bench, extracted core, ``make plots`` at commit
 a3f4cf8). Its other figures are printed beside the transistors' and gate nothing.
 
+======= ================== ============= ================= ============
+corner  10 kHz transistors 10 kHz model  1 MHz transistors 1 MHz model
+======= ================== ============= ================= ============
+tt      76.5               77.0          62.1              64.1
+ff_hot  69.2               69.3          59.5              62.2
+======= ================== ============= ================= ============
+
+The table gives PSRR from AVDD in dB at code 32, from ``signoff sim signoff/refbuf.toml model psrr
+--corner tt,ff_hot --samples 0`` at commit ad2a7f4. The transistor figures are from the psrr bench
+on the schematic of fb_trim with the extracted core. The rows below are from the ``make plots`` run
+at a3f4cf8, before fb_trim had its rail.
+
 ======================== ============ ===== ==========================
 Figure at tt             Transistors  Model Transistor bench
 ======================== ============ ===== ==========================
-PSRR at 10 kHz (dB)      76.8         77.3  psrr
-PSRR at 1 MHz (dB)       38.2         38.7  psrr
 noise, 100 Hz-10 MHz     85.3         86.2  noise
 (uVrms)
 settling to 1 mV (ns)    86.2         60.1  settle
 phase margin (deg)       69.9         71.2  loop
 ======================== ============ ===== ==========================
 
-The model shows where AVDD enters. At 10 kHz the core's own coupling (abs(s0) = 4.7e-5, referred to
-its input) and the string's coupling onto fb (2 pi f tau = 7.8e-5) are of the same order. At 1 MHz
-the string's path is 7.8e-3 and sets the PSRR alone, and the model, which carries the core's
-coupling as a constant, still lands within 0.5 dB of the transistors. The tree's conducting devices
-have their gates at AVDD, because either the bit or its complement is high at every level, and
-their gate capacitance couples AVDD into the taps and the tree's nodes (tau = 1.24 ns through the
-resistance at fb at tt). The model's settling time is about 30 % short of the transistors'. Its
-core has two poles and no pole-zero doublet, while the transistors' step has a slower tail. The
-source of that tail was not traced.
+The model shows where AVDD enters. The tree's conducting devices have their gates on vq, because
+either the bit or its complement is high at every level, and their gate capacitance couples vq into
+the taps and the tree's nodes (tau = 1.24 ns through the resistance at fb at tt). At 10 kHz the
+core's own coupling (abs(s0) = 4.7e-5 at tt, referred to its input) and the coupling onto fb
+(2 pi f tau = 7.8e-5) are of the same order. At 1 MHz the rail takes the fb path from 7.8e-3 down to
+3.9e-4. That is now close to the core's own coupling at 1 MHz, which an AC run of the model bench's
+core deck gives as 4.6e-4 at tt and 6.1e-4 at ff_hot, 10 and 3 times its value at 0.1 Hz. The model
+carries s0 as a constant, so it reads 2.0 dB (tt) and 2.7 dB (ff_hot) high at 1 MHz. With the
+core's coupling at 1 MHz in place of s0 it lands within 0.4 dB of the transistors at both corners.
+The model's settling time is about 30 % short of the transistors'. Its core has two poles and no
+pole-zero doublet, while the transistors' step has a slower tail. The source of that tail was not
+traced.
 
 Layout
 ------

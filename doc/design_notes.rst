@@ -305,3 +305,15 @@ AVDD is 1.87 V and VOUT enters regulation. There vq stood 0.1 V above AVDD, push
 tree's gate capacitance as the taps rose with VOUT. A maximum step of 100 ns or 50 ns failed at
 the same point, and 20 ns runs through. The deck now limits the step to 20 ns, which gives the same
 t_ready on the 2 us ramp.
+
+Model PSRR at 1 MHz after the gate rail
+---------------------------------------
+With the tree's gates on the filtered rail, the model still gave 38.7 dB at 1 MHz at tt against
+62.1 dB from the transistors, because its fb supply term had no rail. A plain two-pole rail from the
+-3 dB points of the two sections fits up to 1 MHz but misses the rail above it. The n-wells of
+XMQ2_0 and XMQ2_1 sit on AVDD and feed it into vq, which gives a notch near 2.1 MHz and a floor of
+0.015 (with the wells tied to their sources in a trial deck the notch was gone). The model now
+carries the rail's two poles and the notch, fitted to v(xfb.vq)/v(avdd), and tau is read at 1 kHz,
+where the rail is flat. At 1 MHz it reads 64.1 dB at tt and 62.2 dB at ff_hot against 62.1 and
+59.5 dB. The rest of the gap is the core's own supply coupling, which the model takes at 0.1 Hz and
+which is 10 times larger at 1 MHz at tt.
