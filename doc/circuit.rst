@@ -244,9 +244,10 @@ fb_trim
 
 The string runs from vout to avss in three parts: a top section of 69 units down to tap0, 63 trim
 segments from tap0 to tap63, and a bottom section of 143 units from tap63 to avss. A binary tree of
-126 NMOS pass devices connects the selected tap to fb, which is the input pair's gate, and six small
-hv inverters (0.5u/0.5u) make the complements of the static trim bits. In all the cell holds 275
-resistors (212 units and 63 segments), 126 pass devices and 126 wire loads. It is regular, so
+126 NMOS pass devices connects the selected tap to fb, which is the input pair's gate. Each trim bit
+drives two hv inverters (0.5u/0.5u) in series, which give the tree both polarities of the bit from a
+filtered rail, vq. In all the cell holds 275 resistors (212 units and 63 segments), 126 pass
+devices, 12 inverters and the rail's filter. It is regular, so
 ip/gen_fb_trim.py writes it (``python3 ip/gen_fb_trim.py > ip/fb_trim.spice``), and the committed
 netlist must equal the generator's output.
 
@@ -292,8 +293,8 @@ scales with R_tot and the width with 1/R_tot, while the fixed loads of the tree 
 low R_tot.
 
 Level 1 of the tree, at the taps, is switched by trim0 (tap 2m with trim0 = 0, tap 2m+1 with
-trim0 = 1), and level 6, at fb, by trim5. A device that is on has its gate at AVDD and its source and
-drain near 1.0 V, so V_GS is about 2.0 V at 3.0 V with V_SB of about 1.0 V. l=0.45u (the kit's
+trim0 = 1), and level 6, at fb, by trim5. A device that is on has its gate at vq, which sits at AVDD,
+and its source and drain near 1.0 V, so V_GS is about 2.0 V at 3.0 V with V_SB of about 1.0 V. l=0.45u (the kit's
 minimum) gives the lowest R_on C. No DC current flows in the tree, because fb is a gate, so R_on never
 enters the ratio, only the fb pole and the noise. Every NMOS has its bulk at avss, and the junction
 areas are left to the kit.
@@ -315,13 +316,24 @@ Level Bit   Devices W (um)  ng   Wire load on each upper node
 ===== ===== ======= ======= ==== ============================================
 
 The widths came from a greedy search at sf_hot, and ng=2 from 4u keeps the shared drain on the upper
-node small. The wire loads are estimates at about 0.1 fF/um of Metal1 and Metal2 plus about 0.3 fF a
-via stack. A tap carries 3.0 fF for its contact strap across the segment's width, about 10 um of
-route to its level-1 device and the vias. An inner node of level k carries a wire that spans 2^(k-1)
-tap pitches of about 3 um and a hop of about 5 um between tree columns. fb carries 10 fF because the
-level-6 node spans half the tree, about 100 um. The wire on from fb to the amplifier and the input
-gate belong to refbuf. fb_trim is not part of the drawn core, so these loads stay after the core is
-drawn.
+node small.
+
+The gates of the devices that are on couple their channels to whatever drives them, so with the
+gates on AVDD the tree carried AVDD onto the taps and fb. That path set PSRR at 1 MHz to 38 dB.
+The inverters therefore run from vq, which is fed from AVDD through two RC sections: XMQ1
+(0.5u/10u, gate on avss) into 2.4 pF of cmim (vq1), then XMQ2_0 and XMQ2_1 (0.3u/15u each) into
+0.25 pF (vq). The poles lie at 165 to 250 kHz, and the rail is 25 to 33 dB down at 1 MHz. No DC
+current flows into vq, so it settles at AVDD exactly. The trim pins reach only the first inverter
+of each bit, and a pin must be driven to AVDD or AVSS, because a high level more than a threshold
+below vq turns that inverter's PMOS on and loads the rail. The diodes XMQD1 and XMQD2 lift vq1 and
+vq to one threshold below AVDD while AVDD ramps up, so the tree conducts as soon as the core does,
+and they carry no current once the rail has settled. The rail is within 10 mV of AVDD 6 us after a
+2 us ramp at every corner (schematic).
+
+The tree's gates hang on vq through the inverters' PMOS devices, so a fast move of the taps also
+moves vq a little. On a 300 mV output step the gates follow their channels in part, which takes gate
+charge off the taps. The phase margin rose by about 2 deg when the rail was added, and settling did
+not change (doc/design_notes.rst has the figures before and after).
 
 ======= ======== ======== ======== ======== =========== ====================== ============= ==========
 corner  gain_c0  gain_c32 gain_c63 span (%) string (uA) R_thev + R_tree (kOhm) fb pole (MHz) drift (mV)
@@ -347,11 +359,22 @@ refbuf/trim.py turns two tester readings into a trim code. With r = R_u/R_b0, th
 gives VOUT(k) = G/R_b(k) = VOUT(0)/(1 - k r), where G = (VIN + V_os) R_tot/(1 + 1/(A beta)) does not
 depend on the code. The readings at codes 0 and 63 give r = (1 - V0/V63)/63. The code for the
 target is k* = (1 - V0/target)/r rounded to the nearest code, and the predicted residual error is
-V0/(1 - k r) - target.
+V0/(1 - k r) - target. A target that lies outside V0 .. V63 by less than half the end step is given
+the end code with its residual, which is then under half a step.
+
+Noise on the readings moves the prediction. With a = k/63 the law reads 1/VOUT(k) = (1 - a)/V0 +
+a/V63, so independent noise sigma_n on each reading gives the predicted VOUT a spread of
+sigma_n VOUT(k)^2 sqrt(((1 - a)/V0^2)^2 + (a/V63^2)^2). That is sigma_n at codes 0 and 63 and about
+0.71 sigma_n at mid codes (0.21 mV at code 32 for 300 uVrms). ``--reading-noise-uv`` prints it as
+``predicted_error_sigma_mv``. A neighbouring code chosen because of the noise is not part of that
+figure.
 
 The input is a CSV file with the header ``code,vout_v`` and one row for each of codes 0 and 63, in
-either order (``make trim MEAS=codes.csv``, or ``python3 -m refbuf.trim codes.csv [--target 1.5]``).
-The output is ``code``, ``predicted_vout_v`` and ``predicted_error_mv``. A part that the procedure
+either order, and it may begin with a UTF-8 byte-order mark (``make trim MEAS=codes.csv
+READING_NOISE_UV=300``, or ``python3 -m refbuf.trim codes.csv [--target 1.5] [--reading-noise-uv
+300]``). Codes are plain ASCII digits, and readings plain decimals (sign, digits, point, exponent).
+The output is ``code``, ``predicted_vout_v``, ``predicted_error_mv`` and
+``predicted_error_sigma_mv``. A part that the procedure
 cannot trim is refused with a message and exit code 2.
 
 .. list-table::
@@ -362,7 +385,7 @@ cannot trim is refused with a message and exit code 2.
      - Reason
    * - The file cannot be read, or its header is not ``code,vout_v``.
      - Not a tester file.
-   * - A row has other than two fields, a code other than 0 or 63, a reading that is not a finite number, or a code given twice.
+   * - A row has other than two fields, a code other than 0 or 63, a code or reading that is not a plain decimal (such as ``1_455``, ``1.455 V``, ``nan`` or digits of another script), a reading too large to be finite, or a code given twice.
      - A garbled file.
    * - A code is missing.
      - Two readings are needed.
@@ -370,7 +393,7 @@ cannot trim is refused with a message and exit code 2.
      - Pins exchanged, a stuck level or a dead part.
    * - The span V63/V0 - 1 lies outside 6.0 % +- 0.15 %.
      - Not a part of this design.
-   * - The target lies outside V0 .. V63.
+   * - The target lies outside V0 .. V63 by half the end step or more.
      - Out of the trim range.
 
 The tolerance of the span covers every simulated part. The ratio bench gives 5.9999 to 6.0006 % over
