@@ -50,7 +50,7 @@ def microns(w):
     return f"{w:.4f}".rstrip("0").rstrip(".") + "u"
 
 
-def chain(name, nodes, width):
+def chain(emit, name, nodes, width):
     """rppd units in series through nodes, all of one width."""
     for i in range(len(nodes) - 1):
         emit(f"X{name}{i} {nodes[i]} {nodes[i+1]} avss rppd w={microns(width)} l={L}u")
@@ -65,65 +65,71 @@ W_SEGMENT = width_for(R_U)
 W_BOTTOM = width_for(R_BOTTOM / N_BOTTOM)
 W_TOP = width_for(R_TOP / N_TOP)
 
-lines = [".subckt fb_trim avdd avss vout fb trim5 trim4 trim3 trim2 trim1 trim0",
-         "* written by ip/gen_fb_trim.py, edit the generator"]
-emit = lines.append
 
-emit("")
-emit("* quiet gate rail, two rc sections")
-emit("* no dc flows into vq, so the long devices and the cmims only filter avdd; two poles near")
-emit("* 200 khz take 25 db off at 1 mhz and leave a power-up tail of a few microseconds")
-emit(f"XMQ1 vq1 avss avdd avdd sg13_hv_pmos w={Q1_W}u l={Q1_L}u")
-emit(f"XCQ1 vq1 avss cap_cmim w={Q1_C}u l={Q1_C}u")
-nodes = ["vq1"] + [f"vq1_{i}" for i in range(1, Q2_N)] + ["vq"]
-for i in range(Q2_N):
-    emit(f"XMQ2_{i} {nodes[i+1]} avss {nodes[i]} avdd sg13_hv_pmos w={Q2_W}u l={Q2_L}u")
-emit(f"XCQ2 vq avss cap_cmim w={Q2_C}u l={Q2_C}u")
-emit("* diodes lift both nodes to a threshold below avdd at power-up, then sit at zero bias")
-emit("XMQD1 vq1 vq1 avdd avdd sg13_hv_pmos w=0.5u l=0.5u")
-emit("XMQD2 vq vq avdd avdd sg13_hv_pmos w=0.5u l=0.5u")
+def netlist():
+    lines = [".subckt fb_trim avdd avss vout fb trim5 trim4 trim3 trim2 trim1 trim0",
+             "* written by ip/gen_fb_trim.py, edit the generator"]
+    emit = lines.append
 
-emit("")
-emit("* gate drivers, both polarities from vq")
-for bit in range(6):
-    emit(f"XMIP{bit} sel{bit}_b trim{bit} vq vq sg13_hv_pmos w=0.5u l=0.5u")
-    emit(f"XMIN{bit} sel{bit}_b trim{bit} avss avss sg13_hv_nmos w=0.5u l=0.5u")
-    emit(f"XMBP{bit} sel{bit} sel{bit}_b vq vq sg13_hv_pmos w=0.5u l=0.5u")
-    emit(f"XMBN{bit} sel{bit} sel{bit}_b avss avss sg13_hv_nmos w=0.5u l=0.5u")
-
-emit("")
-emit("* string top, vout to tap0")
-chain("RT", ["vout"] + [f"st{i}" for i in range(1, N_TOP)] + ["tap0"], W_TOP)
-
-emit("")
-emit("* trim segments")
-chain("RS", [f"tap{k}" for k in range(64)], W_SEGMENT)
-
-emit("")
-emit("* string bottom, tap63 to avss")
-chain("RB", ["tap63"] + [f"sb{i}" for i in range(1, N_BOTTOM)] + ["avss"], W_BOTTOM)
-
-emit("")
-emit("* tap wire loads")
-for k in range(64):
-    emit(f"XCT{k} tap{k} avss cparasitic c={C_TAP}f")
-
-below = [f"tap{k}" for k in range(64)]
-for level in range(1, 7):
-    bit = level - 1
-    w, ng = TREE_W[bit], TREE_NG[bit]
-    above = [f"n{level}_{m}" for m in range(len(below) // 2)] if level < 6 else ["fb"]
     emit("")
-    emit(f"* tree level {level}, trim{bit}")
-    for m, node in enumerate(above):
-        emit(f"XM{level}_{2*m} {node} sel{bit}_b {below[2*m]} avss sg13_hv_nmos w={w}u l={TREE_L}u ng={ng}")
-        emit(f"XM{level}_{2*m+1} {node} sel{bit} {below[2*m+1]} avss sg13_hv_nmos w={w}u l={TREE_L}u ng={ng}")
-    if level < 6:
-        for node in above:
-            emit(f"XC{node} {node} avss cparasitic c={C_NODE[bit]}f")
-    else:
-        emit(f"XCfb fb avss cparasitic c={C_FB}f")
-    below = above
+    emit("* quiet gate rail, two rc sections")
+    emit("* no dc flows into vq, so the long devices and the cmims only filter avdd; two poles near")
+    emit("* 200 khz take 25 db off at 1 mhz and leave a power-up tail of a few microseconds")
+    emit(f"XMQ1 vq1 avss avdd avdd sg13_hv_pmos w={Q1_W}u l={Q1_L}u")
+    emit(f"XCQ1 vq1 avss cap_cmim w={Q1_C}u l={Q1_C}u")
+    nodes = ["vq1"] + [f"vq1_{i}" for i in range(1, Q2_N)] + ["vq"]
+    for i in range(Q2_N):
+        emit(f"XMQ2_{i} {nodes[i+1]} avss {nodes[i]} avdd sg13_hv_pmos w={Q2_W}u l={Q2_L}u")
+    emit(f"XCQ2 vq avss cap_cmim w={Q2_C}u l={Q2_C}u")
+    emit("* diodes lift both nodes to a threshold below avdd at power-up, then sit at zero bias")
+    emit("XMQD1 vq1 vq1 avdd avdd sg13_hv_pmos w=0.5u l=0.5u")
+    emit("XMQD2 vq vq avdd avdd sg13_hv_pmos w=0.5u l=0.5u")
 
-emit(".ends fb_trim")
-print("\n".join(lines))
+    emit("")
+    emit("* gate drivers, both polarities from vq")
+    for bit in range(6):
+        emit(f"XMIP{bit} sel{bit}_b trim{bit} vq vq sg13_hv_pmos w=0.5u l=0.5u")
+        emit(f"XMIN{bit} sel{bit}_b trim{bit} avss avss sg13_hv_nmos w=0.5u l=0.5u")
+        emit(f"XMBP{bit} sel{bit} sel{bit}_b vq vq sg13_hv_pmos w=0.5u l=0.5u")
+        emit(f"XMBN{bit} sel{bit} sel{bit}_b avss avss sg13_hv_nmos w=0.5u l=0.5u")
+
+    emit("")
+    emit("* string top, vout to tap0")
+    chain(emit, "RT", ["vout"] + [f"st{i}" for i in range(1, N_TOP)] + ["tap0"], W_TOP)
+
+    emit("")
+    emit("* trim segments")
+    chain(emit, "RS", [f"tap{k}" for k in range(64)], W_SEGMENT)
+
+    emit("")
+    emit("* string bottom, tap63 to avss")
+    chain(emit, "RB", ["tap63"] + [f"sb{i}" for i in range(1, N_BOTTOM)] + ["avss"], W_BOTTOM)
+
+    emit("")
+    emit("* tap wire loads")
+    for k in range(64):
+        emit(f"XCT{k} tap{k} avss cparasitic c={C_TAP}f")
+
+    below = [f"tap{k}" for k in range(64)]
+    for level in range(1, 7):
+        bit = level - 1
+        w, ng = TREE_W[bit], TREE_NG[bit]
+        above = [f"n{level}_{m}" for m in range(len(below) // 2)] if level < 6 else ["fb"]
+        emit("")
+        emit(f"* tree level {level}, trim{bit}")
+        for m, node in enumerate(above):
+            emit(f"XM{level}_{2*m} {node} sel{bit}_b {below[2*m]} avss sg13_hv_nmos w={w}u l={TREE_L}u ng={ng}")
+            emit(f"XM{level}_{2*m+1} {node} sel{bit} {below[2*m+1]} avss sg13_hv_nmos w={w}u l={TREE_L}u ng={ng}")
+        if level < 6:
+            for node in above:
+                emit(f"XC{node} {node} avss cparasitic c={C_NODE[bit]}f")
+        else:
+            emit(f"XCfb fb avss cparasitic c={C_FB}f")
+        below = above
+
+    emit(".ends fb_trim")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    print(netlist())
