@@ -1,0 +1,294 @@
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "ip"))
+
+import klayout.lay as lay
+
+import gen_fb_trim as source
+import kit
+from kit import pad, rect, tap, via
+
+EXTBLOCK = (111, 0)
+GRID = 0.005
+
+# two source-drain pitches of a level-1 pair, so that every tap runs straight into its switch
+ROW = 1.66
+COLUMN_GAP = 0.4
+TAPS = 64
+LEVELS = len(source.TREE_W)
+
+# rppd heads' Metal1 from the body's edge
+HEAD_OUT, HEAD_IN = 0.43, 0.13
+# a tap's line runs at the middle of the next segment's head
+TAP_LINE = ROW - (HEAD_OUT + HEAD_IN) / 2
+STRIP = ROW / 2
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def unit(layout, width):
+    return kit.device(layout, "rppd", w=f"{snap(width):.3f}u", l=f"{source.L:g}u", b=0)
+
+
+class Array:
+    """rppd units of one width in columns of rows, one orientation, with a dummy row below and
+    above. count units run in series up the first column (down when down is set), across at its
+    end, back along the next, and so on; places left over in the last column are dummies too."""
+
+    def __init__(self, cell, width, x0, y0, columns, rows, count, down=False, top_gap=0.0):
+        self.cell, self.width, self.x0, self.y0 = cell, snap(width), x0, y0
+        self.rows, self.top_gap = rows, top_gap
+        self.pitch = self.width + COLUMN_GAP
+        self.x_end = x0 + columns * self.pitch - COLUMN_GAP
+        device = unit(cell.layout(), width)
+        for column in range(columns):
+            for row in range(rows + 2):
+                kit.place(cell, device, self.x(column), self.y(row))
+
+        order = []
+        for index in range(count):
+            column, step = divmod(index, rows)
+            up = (column % 2 == 0) != down
+            order.append((column, 1 + step if up else rows - step, up))
+        for (column, row, up), (column2, row2, _) in zip(order, order[1:]):
+            if column == column2:
+                low = min(row, row2)
+                self.metal(column, self.high(low)[0], self.low(low + 1)[1])
+            else:
+                y1, y2 = self.high(row) if up else self.low(row)
+                rect(cell, "Metal1", self.x(column) + self.width - 0.02, y1, self.x(column2) + 0.02, y2)
+        column, row, up = order[0]
+        self.start = (column, self.low(row) if up else self.high(row))
+        column, row, up = order[-1]
+        self.end = (column, self.high(row) if up else self.low(row))
+
+        # dummies: shorted to avss by one plate each row, spare places joined to the end row
+        for row in (0, rows + 1):
+            self.plate(row)
+        spare = columns * rows - count
+        if spare:
+            if up:
+                self.metal(column, self.low(rows - spare + 1)[0], self.high(rows + 1)[1])
+            else:
+                self.metal(column, self.low(0)[0], self.high(spare)[1])
+
+        # neighbours' pSD and EXTBlock leave slivers, so one cover spans the array
+        y1, y2 = self.y(0) - 0.61, self.y(rows + 1) + source.L + 0.61
+        rect(cell, "pSD", x0 - 0.18, y1, self.x_end + 0.18, y2)
+        cell.shapes(cell.layout().layer(*EXTBLOCK)).insert(kit.db.DBox(x0 - 0.2, y1, self.x_end + 0.2, y2))
+
+    def x(self, column):
+        return self.x0 + column * self.pitch
+
+    def y(self, row):
+        return self.y0 + row * ROW + (self.top_gap if row == self.rows + 1 else 0.0)
+
+    def low(self, row):
+        return self.y(row) - HEAD_OUT, self.y(row) - HEAD_IN
+
+    def high(self, row):
+        return self.y(row) + source.L + HEAD_IN, self.y(row) + source.L + HEAD_OUT
+
+    def metal(self, column, y1, y2):
+        rect(self.cell, "Metal1", self.x(column) + 0.02, y1, self.x(column) + self.width - 0.02, y2)
+
+    def plate(self, row, right=None):
+        y1, y2 = self.low(row)[0], self.high(row)[1]
+        rect(self.cell, "Metal1", self.x0 + 0.02, y1, right or self.x_end - 0.02, y2)
+        return y1, y2
+
+
+def string(cell, y0):
+    """The three sections stacked: bottom units, the trim column, top units. Returns the taps' y
+    (tap k at index k) and the metal pieces the rest of the cell joins."""
+    rows = TAPS - 1
+    trim = Array(cell, source.W_SEGMENT, 0.0, y0, 1, rows, rows, top_gap=TAP_LINE + 0.15 + 0.3 + HEAD_OUT - ROW)
+    taps = [trim.y(rows - k) + TAP_LINE for k in range(TAPS)]
+    # tap0 is a lone head: grown to the height of the others
+    trim.metal(0, trim.high(rows)[0], taps[0] + 0.15)
+
+    bottom_rows = -(-source.N_BOTTOM // 6)
+    bottom = Array(cell, source.W_BOTTOM, 0.0, y0 - (bottom_rows + 2) * ROW, 6, bottom_rows,
+                   source.N_BOTTOM, down=True)
+    top = Array(cell, source.W_TOP, 0.0, trim.y(rows + 1) + ROW, 3, source.N_TOP // 3, source.N_TOP)
+
+    # the dummy rows where two sections meet form one plate
+    rect(cell, "Metal1", 0.02, bottom.high(bottom.rows + 1)[1], bottom.x_end - 0.02, trim.low(0)[0])
+    rect(cell, "Metal1", 0.02, trim.high(rows + 1)[1], top.x_end - 0.02, top.low(0)[0])
+
+    # tap63 down to the bottom units, tap0 up to the top units, round the left side
+    for (y1, y2), (_, (z1, z2)) in ((trim.low(1), bottom.start), ((taps[0] - 0.15, taps[0] + 0.15), top.start)):
+        rect(cell, "Metal1", -1.2, y1, 0.02, y2)
+        rect(cell, "Metal1", -1.2, z1, 0.02, z2)
+        rect(cell, "Metal1", -1.2, min(y1, z1), -0.9, max(y2, z2))
+
+    # avss down the right side of the bottom and top units
+    for array, low, high in ((bottom, 0, bottom.rows + 1), (top, 0, top.rows + 1)):
+        x = array.x_end + 0.4
+        array.plate(0, x + 0.3)
+        array.plate(array.rows + 1, x + 0.3)
+        rect(cell, "Metal1", x, array.low(low)[0], x + 0.3, array.high(high)[1])
+
+    # the string's end at the bottom joins the spare place beside it
+    column, (y1, y2) = bottom.end
+    bottom.metal(column, y1, y2 + 0.3)
+
+    # vout from the last top unit, over the dummy row to a pad
+    column, (y1, y2) = top.end
+    x1 = top.x(column)
+    for k in range(3):
+        via(cell, x1 + 0.8 + k * 1.2, (y1 + y2) / 2, "Metal1", "Metal2")
+    y_vout = top.high(top.rows + 1)[1] + 1.5
+    rect(cell, "Metal2", x1 + 0.5, (y1 + y2) / 2 - 0.1, x1 + 3.5, y_vout)
+    vout = pad(cell, x1 + 2.0, y_vout, "Metal2")
+    return taps, trim, bottom, top, vout
+
+
+def gate_stack(cell, x, y):
+    """Gate contact up to a Metal3 bus, its lone Metal1 and Metal2 pads over their minimum area."""
+    via(cell, x, y, "GatPoly", "Metal3")
+    rect(cell, "Metal1", x - 0.15, y - 0.18, x + 0.15, y + 0.18)
+    rect(cell, "Metal2", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+
+
+def switches(cell, x, y_low, finger, fingers):
+    """nmosHV fingers turned so that gates run along x: Activ from x to x + finger, the first
+    source-drain strip centred at y_low. Returns the strips' and the gates' y."""
+    device = kit.device(cell.layout(), "nmosHV", w=f"{finger * fingers:g}u", l=f"{source.TREE_L:g}u",
+                        ng=fingers)
+    strips = sorted(box.center().x for box in kit.shapes_of(device, "Metal1"))
+    if abs(strips[1] - strips[0] - STRIP) > 1e-6:
+        raise RuntimeError(f"nmosHV strips {strips[1] - strips[0]:.3f} um apart, the taps are {ROW} um")
+    gates = sorted(box.center().x for box in kit.shapes_of(device, "GatPoly") if box.height() > finger)
+    kit.place(cell, device, x + finger, y_low - strips[0], rotation=1)
+    return [y_low + s - strips[0] for s in strips], [y_low + g - strips[0] for g in gates]
+
+
+def tree(cell, taps, x_string, x, y_bottom, y_top):
+    """Six levels in columns, level 1 at the taps. Each pair of switches that share an output is
+    one device: one finger each (S G D G S) or two (D G S G D G S G D). Gates leave on the right
+    to two Metal3 buses a level (sel, then sel_b), inputs come in on the left. Returns the buses,
+    fb's end and the right edge."""
+    nodes = [(y, x_string) for y in taps]
+    buses = []
+    for level in range(1, LEVELS + 1):
+        bit = level - 1
+        fingers = source.TREE_NG[bit]
+        finger = source.TREE_W[bit] / fingers
+        jog = x + 0.3
+        x_act = x + (0.9 if level > 1 else 0.0)
+        x_sel = x_act + finger + (0.6 if fingers == 1 else 0.85)
+        x_sel_b = x_sel + 0.8
+        stacks = {x_sel: [], x_sel_b: []}
+        outputs = []
+        for m in range(len(nodes) // 2):
+            (upper, upper_from), (lower, lower_from) = nodes[2 * m], nodes[2 * m + 1]
+            centre = (upper + lower) / 2
+            strips, gates = switches(cell, x_act, centre - fingers * STRIP, finger, 2 * fingers)
+            if fingers == 1:
+                inputs, out = [strips[0], strips[2]], strips[1]
+            else:
+                inputs, out = [strips[1], strips[3]], strips[2]
+
+            # inputs
+            for y_in, (node, start) in zip(inputs, ((lower, lower_from), (upper, upper_from))):
+                if level == 1:
+                    rect(cell, "Metal1", start, y_in - 0.1, x_act + 0.3, y_in + 0.1)
+                    continue
+                rect(cell, "Metal2", start, node - 0.1, jog + 0.1, node + 0.1)
+                rect(cell, "Metal2", jog - 0.1, min(node, y_in) - 0.1, jog + 0.1, max(node, y_in) + 0.1)
+                rect(cell, "Metal2", jog - 0.1, y_in - 0.1, x_act + 0.3, y_in + 0.1)
+                via(cell, x_act + 0.2, y_in, "Metal1", "Metal2")
+
+            # output
+            if fingers == 1:
+                x_out = x_act + finger - 0.2
+            else:
+                x_out = x_act + finger + 0.35
+                for y in strips[0::2]:
+                    rect(cell, "Metal1", x_act + finger - 0.1, y - 0.08, x_out + 0.1, y + 0.08)
+                rect(cell, "Metal1", x_out - 0.1, strips[0] - 0.08, x_out + 0.1, strips[-1] + 0.08)
+            via(cell, x_out, out, "Metal1", "Metal2")
+            outputs.append((out, x_out - 0.1))
+
+            # gates: the lower device on sel, the upper on sel_b
+            half = len(gates) // 2
+            for group, bus, sign in ((gates[:half], x_sel, -1), (gates[half:], x_sel_b, 1)):
+                for y in group:
+                    rect(cell, "GatPoly", x_act + finger, y - 0.225, bus + 0.15, y + 0.225)
+                if fingers == 1:
+                    # the contact steps away from the output strip
+                    y = group[0] + sign * 0.5
+                    rect(cell, "GatPoly", bus - 0.15, min(y - 0.15, group[0] - 0.225),
+                         bus + 0.15, max(y + 0.15, group[0] + 0.225))
+                else:
+                    y = (group[0] + group[-1]) / 2
+                    rect(cell, "GatPoly", bus - 0.15, group[0] - 0.225, bus + 0.15, group[-1] + 0.225)
+                gate_stack(cell, bus, y)
+                stacks[bus].append(y)
+
+        buses.append((x_sel, x_sel_b, max(stacks[x_sel]) + 0.25, max(stacks[x_sel_b]) + 0.25))
+        x_tie = x_sel_b + 0.7
+        tap(cell, "p", x_tie, y_bottom, x_tie + 0.6, y_top, pcell=False)
+        for y1, y2 in ((y_bottom - 0.5, y_bottom), (y_top, y_top + 0.5)):
+            rect(cell, "Metal1", x_tie, y1, x_tie + 0.6, y2)
+        nodes = outputs
+        x = x_tie + 0.6
+    (fb, start), = nodes
+    return buses, (fb, start), x
+
+
+def draw(layout):
+    top = layout.create_cell("fb_trim")
+    ports = {}
+    y0 = 44.5
+    taps, trim, bottom, upper, ports["vout"] = string(top, y0)
+
+    # avss plates under and over the tree, from the trim column's dummy rows
+    x_tree = snap(trim.x_end + 2.0)
+    low_plate = (trim.low(0)[0], trim.y(0) + 0.7)
+    high_plate = (trim.y(TAPS) - 0.2, trim.high(TAPS)[1])
+    buses, (fb, start), x_end = tree(top, taps, trim.x_end - 0.1, x_tree, low_plate[1] + 0.3, high_plate[0] - 0.3)
+    for y1, y2 in (low_plate, high_plate):
+        rect(top, "Metal1", trim.x_end - 0.1, y1, x_end, y2)
+    rect(top, "ThickGateOx", x_tree - 0.9, low_plate[0] - 0.3, x_end + 0.3, high_plate[1] + 0.3)
+
+    # fb to its pad beside level 6
+    x_fb = x_end + 1.2
+    rect(top, "Metal2", start, fb - 0.1, x_fb, fb + 0.1)
+    ports["fb"] = pad(top, x_fb, fb, "Metal2")
+    ports["avss"] = [pad(top, x_end + 1.2, sum(low_plate) / 2, "Metal1")]
+    rect(top, "Metal1", x_end, low_plate[0], x_end + 1.8, low_plate[1])
+
+    for x_sel, x_sel_b, top_sel, top_sel_b in buses:
+        rect(top, "Metal3", x_sel - 0.15, low_plate[0], x_sel + 0.15, top_sel)
+        rect(top, "Metal3", x_sel_b - 0.15, low_plate[0], x_sel_b + 0.15, top_sel_b)
+
+    kit.label_ports(top, ports)
+    return top, ports
+
+
+def picture(path, image):
+    view = lay.LayoutView()
+    view.load_layout(path)
+    view.load_layer_props(os.path.join(kit.TECH, "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    os.makedirs(os.path.dirname(image), exist_ok=True)
+    view.save_image(image, 400, 800)
+
+
+if __name__ == "__main__":
+    layout = kit.new_layout()
+    top, ports = draw(layout)
+    top.flatten(True)
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write("build/gds/fb_trim.gds")
+    box = top.dbbox()
+    print(f"fb_trim {box.width():.1f} x {box.height():.1f} um")
+    picture("build/gds/fb_trim.gds", "doc/plots/fb_trim.png")
