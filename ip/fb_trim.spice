@@ -320,72 +320,6 @@ XRB140 sb140 sb141 avss rppd w=4.0074u l=0.5u
 XRB141 sb141 sb142 avss rppd w=4.0074u l=0.5u
 XRB142 sb142 avss avss rppd w=4.0074u l=0.5u
 
-* tap wire loads
-XCT0 tap0 avss cparasitic c=3.0f
-XCT1 tap1 avss cparasitic c=3.0f
-XCT2 tap2 avss cparasitic c=3.0f
-XCT3 tap3 avss cparasitic c=3.0f
-XCT4 tap4 avss cparasitic c=3.0f
-XCT5 tap5 avss cparasitic c=3.0f
-XCT6 tap6 avss cparasitic c=3.0f
-XCT7 tap7 avss cparasitic c=3.0f
-XCT8 tap8 avss cparasitic c=3.0f
-XCT9 tap9 avss cparasitic c=3.0f
-XCT10 tap10 avss cparasitic c=3.0f
-XCT11 tap11 avss cparasitic c=3.0f
-XCT12 tap12 avss cparasitic c=3.0f
-XCT13 tap13 avss cparasitic c=3.0f
-XCT14 tap14 avss cparasitic c=3.0f
-XCT15 tap15 avss cparasitic c=3.0f
-XCT16 tap16 avss cparasitic c=3.0f
-XCT17 tap17 avss cparasitic c=3.0f
-XCT18 tap18 avss cparasitic c=3.0f
-XCT19 tap19 avss cparasitic c=3.0f
-XCT20 tap20 avss cparasitic c=3.0f
-XCT21 tap21 avss cparasitic c=3.0f
-XCT22 tap22 avss cparasitic c=3.0f
-XCT23 tap23 avss cparasitic c=3.0f
-XCT24 tap24 avss cparasitic c=3.0f
-XCT25 tap25 avss cparasitic c=3.0f
-XCT26 tap26 avss cparasitic c=3.0f
-XCT27 tap27 avss cparasitic c=3.0f
-XCT28 tap28 avss cparasitic c=3.0f
-XCT29 tap29 avss cparasitic c=3.0f
-XCT30 tap30 avss cparasitic c=3.0f
-XCT31 tap31 avss cparasitic c=3.0f
-XCT32 tap32 avss cparasitic c=3.0f
-XCT33 tap33 avss cparasitic c=3.0f
-XCT34 tap34 avss cparasitic c=3.0f
-XCT35 tap35 avss cparasitic c=3.0f
-XCT36 tap36 avss cparasitic c=3.0f
-XCT37 tap37 avss cparasitic c=3.0f
-XCT38 tap38 avss cparasitic c=3.0f
-XCT39 tap39 avss cparasitic c=3.0f
-XCT40 tap40 avss cparasitic c=3.0f
-XCT41 tap41 avss cparasitic c=3.0f
-XCT42 tap42 avss cparasitic c=3.0f
-XCT43 tap43 avss cparasitic c=3.0f
-XCT44 tap44 avss cparasitic c=3.0f
-XCT45 tap45 avss cparasitic c=3.0f
-XCT46 tap46 avss cparasitic c=3.0f
-XCT47 tap47 avss cparasitic c=3.0f
-XCT48 tap48 avss cparasitic c=3.0f
-XCT49 tap49 avss cparasitic c=3.0f
-XCT50 tap50 avss cparasitic c=3.0f
-XCT51 tap51 avss cparasitic c=3.0f
-XCT52 tap52 avss cparasitic c=3.0f
-XCT53 tap53 avss cparasitic c=3.0f
-XCT54 tap54 avss cparasitic c=3.0f
-XCT55 tap55 avss cparasitic c=3.0f
-XCT56 tap56 avss cparasitic c=3.0f
-XCT57 tap57 avss cparasitic c=3.0f
-XCT58 tap58 avss cparasitic c=3.0f
-XCT59 tap59 avss cparasitic c=3.0f
-XCT60 tap60 avss cparasitic c=3.0f
-XCT61 tap61 avss cparasitic c=3.0f
-XCT62 tap62 avss cparasitic c=3.0f
-XCT63 tap63 avss cparasitic c=3.0f
-
 * tree level 1, trim0
 XM1_0 n1_0 sel0_b tap0 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
 XM1_1 n1_0 sel0 tap1 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
@@ -451,38 +385,6 @@ XM1_60 n1_30 sel0_b tap60 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
 XM1_61 n1_30 sel0 tap61 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
 XM1_62 n1_31 sel0_b tap62 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
 XM1_63 n1_31 sel0 tap63 avss sg13_hv_nmos w=2.0u l=0.45u ng=1
-XCn1_0 n1_0 avss cparasitic c=1.5f
-XCn1_1 n1_1 avss cparasitic c=1.5f
-XCn1_2 n1_2 avss cparasitic c=1.5f
-XCn1_3 n1_3 avss cparasitic c=1.5f
-XCn1_4 n1_4 avss cparasitic c=1.5f
-XCn1_5 n1_5 avss cparasitic c=1.5f
-XCn1_6 n1_6 avss cparasitic c=1.5f
-XCn1_7 n1_7 avss cparasitic c=1.5f
-XCn1_8 n1_8 avss cparasitic c=1.5f
-XCn1_9 n1_9 avss cparasitic c=1.5f
-XCn1_10 n1_10 avss cparasitic c=1.5f
-XCn1_11 n1_11 avss cparasitic c=1.5f
-XCn1_12 n1_12 avss cparasitic c=1.5f
-XCn1_13 n1_13 avss cparasitic c=1.5f
-XCn1_14 n1_14 avss cparasitic c=1.5f
-XCn1_15 n1_15 avss cparasitic c=1.5f
-XCn1_16 n1_16 avss cparasitic c=1.5f
-XCn1_17 n1_17 avss cparasitic c=1.5f
-XCn1_18 n1_18 avss cparasitic c=1.5f
-XCn1_19 n1_19 avss cparasitic c=1.5f
-XCn1_20 n1_20 avss cparasitic c=1.5f
-XCn1_21 n1_21 avss cparasitic c=1.5f
-XCn1_22 n1_22 avss cparasitic c=1.5f
-XCn1_23 n1_23 avss cparasitic c=1.5f
-XCn1_24 n1_24 avss cparasitic c=1.5f
-XCn1_25 n1_25 avss cparasitic c=1.5f
-XCn1_26 n1_26 avss cparasitic c=1.5f
-XCn1_27 n1_27 avss cparasitic c=1.5f
-XCn1_28 n1_28 avss cparasitic c=1.5f
-XCn1_29 n1_29 avss cparasitic c=1.5f
-XCn1_30 n1_30 avss cparasitic c=1.5f
-XCn1_31 n1_31 avss cparasitic c=1.5f
 
 * tree level 2, trim1
 XM2_0 n2_0 sel1_b n1_0 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
@@ -517,22 +419,6 @@ XM2_28 n2_14 sel1_b n1_28 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
 XM2_29 n2_14 sel1 n1_29 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
 XM2_30 n2_15 sel1_b n1_30 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
 XM2_31 n2_15 sel1 n1_31 avss sg13_hv_nmos w=2.9u l=0.45u ng=1
-XCn2_0 n2_0 avss cparasitic c=1.5f
-XCn2_1 n2_1 avss cparasitic c=1.5f
-XCn2_2 n2_2 avss cparasitic c=1.5f
-XCn2_3 n2_3 avss cparasitic c=1.5f
-XCn2_4 n2_4 avss cparasitic c=1.5f
-XCn2_5 n2_5 avss cparasitic c=1.5f
-XCn2_6 n2_6 avss cparasitic c=1.5f
-XCn2_7 n2_7 avss cparasitic c=1.5f
-XCn2_8 n2_8 avss cparasitic c=1.5f
-XCn2_9 n2_9 avss cparasitic c=1.5f
-XCn2_10 n2_10 avss cparasitic c=1.5f
-XCn2_11 n2_11 avss cparasitic c=1.5f
-XCn2_12 n2_12 avss cparasitic c=1.5f
-XCn2_13 n2_13 avss cparasitic c=1.5f
-XCn2_14 n2_14 avss cparasitic c=1.5f
-XCn2_15 n2_15 avss cparasitic c=1.5f
 
 * tree level 3, trim2
 XM3_0 n3_0 sel2_b n2_0 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
@@ -551,14 +437,6 @@ XM3_12 n3_6 sel2_b n2_12 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
 XM3_13 n3_6 sel2 n2_13 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
 XM3_14 n3_7 sel2_b n2_14 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
 XM3_15 n3_7 sel2 n2_15 avss sg13_hv_nmos w=4.0u l=0.45u ng=2
-XCn3_0 n3_0 avss cparasitic c=2.0f
-XCn3_1 n3_1 avss cparasitic c=2.0f
-XCn3_2 n3_2 avss cparasitic c=2.0f
-XCn3_3 n3_3 avss cparasitic c=2.0f
-XCn3_4 n3_4 avss cparasitic c=2.0f
-XCn3_5 n3_5 avss cparasitic c=2.0f
-XCn3_6 n3_6 avss cparasitic c=2.0f
-XCn3_7 n3_7 avss cparasitic c=2.0f
 
 * tree level 4, trim3
 XM4_0 n4_0 sel3_b n3_0 avss sg13_hv_nmos w=5.3u l=0.45u ng=2
@@ -569,21 +447,14 @@ XM4_4 n4_2 sel3_b n3_4 avss sg13_hv_nmos w=5.3u l=0.45u ng=2
 XM4_5 n4_2 sel3 n3_5 avss sg13_hv_nmos w=5.3u l=0.45u ng=2
 XM4_6 n4_3 sel3_b n3_6 avss sg13_hv_nmos w=5.3u l=0.45u ng=2
 XM4_7 n4_3 sel3 n3_7 avss sg13_hv_nmos w=5.3u l=0.45u ng=2
-XCn4_0 n4_0 avss cparasitic c=3.5f
-XCn4_1 n4_1 avss cparasitic c=3.5f
-XCn4_2 n4_2 avss cparasitic c=3.5f
-XCn4_3 n4_3 avss cparasitic c=3.5f
 
 * tree level 5, trim4
 XM5_0 n5_0 sel4_b n4_0 avss sg13_hv_nmos w=6.0u l=0.45u ng=2
 XM5_1 n5_0 sel4 n4_1 avss sg13_hv_nmos w=6.0u l=0.45u ng=2
 XM5_2 n5_1 sel4_b n4_2 avss sg13_hv_nmos w=6.0u l=0.45u ng=2
 XM5_3 n5_1 sel4 n4_3 avss sg13_hv_nmos w=6.0u l=0.45u ng=2
-XCn5_0 n5_0 avss cparasitic c=6.0f
-XCn5_1 n5_1 avss cparasitic c=6.0f
 
 * tree level 6, trim5
 XM6_0 fb sel5_b n5_0 avss sg13_hv_nmos w=8.4u l=0.45u ng=2
 XM6_1 fb sel5 n5_1 avss sg13_hv_nmos w=8.4u l=0.45u ng=2
-XCfb fb avss cparasitic c=10.0f
 .ends fb_trim

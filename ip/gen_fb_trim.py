@@ -31,11 +31,6 @@ TREE_L = 0.45
 Q1_W, Q1_L, Q1_C = 0.5, 10.0, 40.0
 Q2_W, Q2_L, Q2_N, Q2_C = 0.3, 15.0, 2, 13.0
 
-# estimated wire loads, fF
-C_TAP = 3.0
-C_NODE = [1.5, 1.5, 2.0, 3.5, 6.0]
-C_FB = 10.0
-
 
 def rppd(w, l=L):
     # the body sees w + 0.012u, the model's weff and xw together
@@ -105,11 +100,6 @@ def netlist():
     emit("* string bottom, tap63 to avss")
     chain(emit, "RB", ["tap63"] + [f"sb{i}" for i in range(1, N_BOTTOM)] + ["avss"], W_BOTTOM)
 
-    emit("")
-    emit("* tap wire loads")
-    for k in range(64):
-        emit(f"XCT{k} tap{k} avss cparasitic c={C_TAP}f")
-
     below = [f"tap{k}" for k in range(64)]
     for level in range(1, 7):
         bit = level - 1
@@ -120,11 +110,6 @@ def netlist():
         for m, node in enumerate(above):
             emit(f"XM{level}_{2*m} {node} sel{bit}_b {below[2*m]} avss sg13_hv_nmos w={w}u l={TREE_L}u ng={ng}")
             emit(f"XM{level}_{2*m+1} {node} sel{bit} {below[2*m+1]} avss sg13_hv_nmos w={w}u l={TREE_L}u ng={ng}")
-        if level < 6:
-            for node in above:
-                emit(f"XC{node} {node} avss cparasitic c={C_NODE[bit]}f")
-        else:
-            emit(f"XCfb fb avss cparasitic c={C_FB}f")
         below = above
 
     emit(".ends fb_trim")
