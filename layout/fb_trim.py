@@ -232,7 +232,8 @@ def tree(cell, taps, x_string, x, y_bottom, y_top):
                 gate_stack(cell, bus, y)
                 stacks[bus].append(y)
 
-        buses.append((x_sel, x_sel_b, max(stacks[x_sel]) + 0.25, max(stacks[x_sel_b]) + 0.25))
+        buses.append({"x_act": x_act, "sel": x_sel, "sel_b": x_sel_b,
+                      "top_sel": max(stacks[x_sel]) + 0.25, "top_sel_b": max(stacks[x_sel_b]) + 0.25})
         x_tie = x_sel_b + 0.7
         tap(cell, "p", x_tie, y_bottom, x_tie + 0.6, y_top, pcell=False)
         for y1, y2 in ((y_bottom - 0.5, y_bottom), (y_top, y_top + 0.5)):
@@ -241,6 +242,125 @@ def tree(cell, taps, x_string, x, y_bottom, y_top):
         x = x_tie + 0.6
     (fb, start), = nodes
     return buses, (fb, start), x
+
+
+def drivers(cell, buses, y_top, x_avss):
+    """Two inverters a bit, under the bit's level: trim to sel_b, sel_b to sel, both supplied
+    from vq. Returns the trim pads, the vq rail's right end and the lowest y."""
+    layout = cell.layout()
+    y_rail = y_top - 1.0
+    yp = y_rail - 2.0
+    yn = yp - 3.2
+    ym = yn + 1.6
+    avss = (yn - 1.1, yn - 0.5)
+    pins = []
+    for bit, bus in enumerate(buses):
+        xd = bus["x_act"] - 0.5
+        for k in range(2):
+            x = xd + 2.6 * k
+            kit.place(cell, kit.device(layout, "nmosHV", w="0.5u", l="0.5u", ng=1), x, yn)
+            kit.place(cell, kit.device(layout, "pmosHV", w="0.5u", l="0.5u", ng=1), x, yp)
+            rect(cell, "GatPoly", x + 0.34, yn + 0.6, x + 0.84, yp - 0.1)
+            rect(cell, "Metal1", x + 0.95, yn, x + 1.11, yp + 0.5)
+            rect(cell, "Metal1", x + 0.07, avss[1], x + 0.23, yn + 0.25)
+            rect(cell, "Metal1", x + 0.07, yp + 0.25, x + 0.23, y_rail)
+
+        # trim pin down to its pad
+        via(cell, xd + 0.59, ym, "GatPoly", "Metal2")
+        rect(cell, "Metal1", xd + 0.44, ym - 0.18, xd + 0.74, ym + 0.18)
+        y_pin = 1.3
+        rect(cell, "Metal2", xd + 0.49, y_pin, xd + 0.69, ym)
+        pins.append(pad(cell, xd + 0.59, y_pin, "Metal2"))
+
+        # sel_b to the second gate
+        via(cell, xd + 3.19, ym, "GatPoly", "Metal1")
+        rect(cell, "Metal1", xd + 0.95, ym - 0.1, xd + 3.32, ym + 0.1)
+
+        # outputs up to the level's buses, sel_b above the pin's contact and sel below it
+        for x_out, x_bus, y in ((xd + 1.03, bus["sel_b"], ym + 0.55), (xd + 3.63, bus["sel"], ym - 0.55)):
+            via(cell, x_out, y, "Metal1", "Metal2")
+            # at least 0.75 um long, for the Metal2 minimum area
+            x1 = min(x_out, x_bus) - 0.1
+            rect(cell, "Metal2", x1, y - 0.1, max(max(x_out, x_bus) + 0.1, x1 + 0.75), y + 0.1)
+            via(cell, x_bus, y, "Metal2", "Metal3")
+        bus["bottom_sel_b"], bus["bottom_sel"] = ym + 0.55, ym - 0.55
+
+    x1, x2 = buses[0]["x_act"] - 0.8, buses[-1]["x_act"] - 0.5 + 2.6 + 1.48
+    tap(cell, "p", x1, avss[0], x2, avss[1], pcell=False)
+    rect(cell, "Metal1", x_avss, avss[0], x1, avss[1])
+    tap(cell, "n", x1, y_rail, x2, y_top, pcell=False)
+    rect(cell, "NWell", x1 - 0.7, yp - 0.62, x2 + 0.7, y_top + 0.7)
+    return pins, (x2, (y_rail + y_top) / 2), avss[0] - 0.3
+
+
+def rail_filter(cell, x, y, plate):
+    """vq1 and vq from avdd: the long devices and the diodes in one row in their own avdd
+    n-well, the two cmims above. Returns the avdd pad and vq's via stack (Metal4)."""
+    layout = cell.layout()
+    gap = 0.6
+    parts = [("XMQD1", source.Q1_W, 0.5), ("XMQ1", source.Q1_W, source.Q1_L),
+             ("XMQ2_0", source.Q2_W, source.Q2_L), ("XMQ2_1", source.Q2_W, source.Q2_L),
+             ("XMQD2", source.Q1_W, 0.5)]
+    strips, gates = {}, {}
+    left = x
+    for name, w, l in parts:
+        metal = "full" if name.startswith("XMQD") else "contacts"
+        strips[name], gates[name], strap = kit.mos(cell, "pmosHV", left, y, w, l, gate="bottom", bar=0.38,
+                                                   metal=metal)
+        left = strips[name][-1] + 0.15 + gap
+    right = left - gap
+    rect(cell, "pSD", x - 0.18, y - 0.4, right + 0.18, y + 0.9)
+
+    # neighbours joined: avdd, vq1, vq1_1, vq
+    for (a, _, _), (b, _, _) in zip(parts, parts[1:]):
+        rect(cell, "Metal1", strips[a][-1] - 0.08, y, strips[b][0] + 0.08, y + 0.3)
+
+    # gates: the long devices' to avss below, the diodes' to their own drains
+    for name in ("XMQ1", "XMQ2_0", "XMQ2_1"):
+        centre = gates[name][0]
+        rect(cell, "Metal1", centre - 0.15, plate, centre + 0.15, strap)
+    for name in ("XMQD1", "XMQD2"):
+        x_strip = strips[name][0]
+        rect(cell, "Metal1", x_strip - 0.08, strap - 0.15, gates[name][0], strap + 0.15)
+        rect(cell, "Metal1", x_strip - 0.08, strap, x_strip + 0.08, y)
+
+    # avdd: n-well tie above, the diodes' sources up to it
+    y_tie = y + 1.5
+    tap(cell, "n", x, y_tie, right, y_tie + 1.0, pcell=False)
+    for x_strip in (strips["XMQD1"][-1], strips["XMQD2"][-1]):
+        rect(cell, "Metal1", x_strip - 0.08, y + 0.3, x_strip + 0.08, y_tie)
+    rect(cell, "NWell", x - 0.92, y - 1.2, right + 0.92, y_tie + 1.7)
+    rect(cell, "ThickGateOx", x - 1.2, plate + 0.3, right + 1.2, y_tie + 2.0)
+    avdd = pad(cell, x + 1.0, y_tie + 0.5, "Metal1")
+
+    # caps, bottom plates to avss on one Metal5 strip
+    y_cap = y_tie + 3.0
+    x_big = x - 0.6
+    kit.place(cell, kit.device(layout, "cmim", w=f"{source.Q1_C:g}u", l=f"{source.Q1_C:g}u"), x_big + 0.6, y_cap + 0.6)
+    x_small = x_big + source.Q1_C + 1.2 + 1.0
+    kit.place(cell, kit.device(layout, "cmim", w=f"{source.Q2_C:g}u", l=f"{source.Q2_C:g}u"), x_small + 0.6, y_cap + 0.6)
+    rect(cell, "Metal5", x_big, y_cap, x_small + source.Q2_C + 1.2, y_cap + 1.0)
+
+    # top plates down to the row: vq1 to the XMQ1 / XMQ2_0 junction, vq to XMQ2_1 / XMQD2
+    y_stack = y_cap - 1.3
+    ends = {}
+    for net, (a, b), x_plate in (("vq1", ("XMQ1", "XMQ2_0"), x_big + 2.0),
+                                 ("vq", ("XMQ2_1", "XMQD2"), x_small + 2.0)):
+        x_joint = (strips[a][-1] + strips[b][0]) / 2
+        via(cell, x_joint, y + 0.15, "Metal1", "Metal2")
+        via(cell, x_plate, y_stack, "Metal2", "TopMetal1", 2, 2)
+        rect(cell, "TopMetal1", x_plate - 0.82, y_stack - 0.82, x_plate + 0.82, y_cap + 1.5)
+        rect(cell, "Metal2", x_joint - 0.1, y + 0.15, x_joint + 0.1, y_stack)
+        rect(cell, "Metal2", min(x_joint, x_plate) - 0.1, y_stack - 0.1, max(x_joint, x_plate) + 0.1, y_stack + 0.1)
+        ends[net] = (x_plate, y_stack)
+
+    # the vq1 diode's drain over the row to the junction
+    x_diode = strips["XMQD1"][0]
+    via(cell, x_diode, y + 0.25, "Metal1", "Metal2")
+    x_joint = (strips["XMQ1"][-1] + strips["XMQ2_0"][0]) / 2
+    rect(cell, "Metal2", x_diode - 0.1, y + 0.25, x_diode + 0.1, y + 1.0)
+    rect(cell, "Metal2", x_diode - 0.1, y + 0.8, x_joint + 0.1, y + 1.0)
+    return avdd, ends["vq"], (x_big, y_cap), x_small + source.Q2_C + 1.2
 
 
 def draw(layout):
@@ -265,9 +385,31 @@ def draw(layout):
     ports["avss"] = [pad(top, x_end + 1.2, sum(low_plate) / 2, "Metal1")]
     rect(top, "Metal1", x_end, low_plate[0], x_end + 1.8, low_plate[1])
 
-    for x_sel, x_sel_b, top_sel, top_sel_b in buses:
-        rect(top, "Metal3", x_sel - 0.15, low_plate[0], x_sel + 0.15, top_sel)
-        rect(top, "Metal3", x_sel_b - 0.15, low_plate[0], x_sel_b + 0.15, top_sel_b)
+    # gate drivers under the tree
+    x_avss = bottom.x_end + 0.4
+    pins, (x_vq, y_vq), y_low = drivers(top, buses, low_plate[0] - 1.1, x_avss)
+    for bit, where in enumerate(pins):
+        ports[f"trim{bit}"] = where
+    for bus in buses:
+        for name in ("sel", "sel_b"):
+            rect(top, "Metal3", bus[name] - 0.15, bus["bottom_" + name], bus[name] + 0.15, bus["top_" + name])
+    rect(top, "ThickGateOx", x_tree - 1.3, y_low, x_end + 0.3, low_plate[0] - 0.3)
+
+    # rail filter over the tree, vq down the right side to the drivers' rail
+    x_filter = snap(upper.x_end + 3.0)
+    ports["avdd"], (x_stack, y_stack), (x_cap, y_cap), x_right = rail_filter(
+        top, x_filter, high_plate[1] + 2.0, high_plate[1])
+    x_line = max(x_right, x_fb + 1.5) + 1.0
+    # the cap's via stack already holds Metal4
+    rect(top, "Metal4", x_stack - 0.35, y_stack - 0.5, x_line + 0.5, y_stack + 0.5)
+    rect(top, "Metal4", x_line - 0.5, y_vq - 0.5, x_line + 0.5, y_stack + 0.5)
+    rect(top, "Metal4", x_vq - 0.5, y_vq - 0.5, x_line + 0.5, y_vq + 0.5)
+    via(top, x_vq - 0.4, y_vq, "Metal1", "Metal4", 2, 2)
+
+    # cap bottom plates to the avss plate over the tree
+    x_down = x_end - 0.6
+    via(top, x_down, sum(high_plate) / 2, "Metal1", "Metal5", 2, 2)
+    rect(top, "Metal5", x_down - 0.35, sum(high_plate) / 2 - 0.3, x_down + 0.35, y_cap + 0.5)
 
     kit.label_ports(top, ports)
     return top, ports
