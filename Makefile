@@ -45,16 +45,21 @@ netlists:
 
 layout:
 	$(PYTHON) layout/refbuf_core.py
+	$(PYTHON) layout/fb_trim.py
 
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/refbuf_core.gds
+	$(PYTHON) layout/rules.py build/gds/fb_trim.gds
 
-# what CI runs: build from source, sign off every configuration, measure the two rules
+# what CI runs: build from source, sign off every configuration, measure the two rules and the
+# drawn string
 check: netlists layout
 	@mkdir -p build; set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c -j $(JOBS) | tee build/signoff-$$(basename $$c .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' ; done
 	$(PYTHON) layout/rules.py build/gds/refbuf_core.gds
+	$(PYTHON) layout/rules.py build/gds/fb_trim.gds
+	$(PYTHON) layout/resistors.py build/gds/fb_trim.gds
 
 # model records at the four corners and at sixteen mismatch samples, then the virtual parts
 yield:
