@@ -40,9 +40,9 @@ class Array:
     above. count units run in series up the first column (down when down is set), across at its
     end, back along the next, and so on; places left over in the last column are dummies too."""
 
-    def __init__(self, cell, width, x0, y0, columns, rows, count, down=False, top_gap=0.0):
+    def __init__(self, cell, width, x0, y0, columns, rows, count, down=False, gaps=(0.0, 0.0)):
         self.cell, self.width, self.x0, self.y0 = cell, snap(width), x0, y0
-        self.rows, self.top_gap = rows, top_gap
+        self.rows, self.gaps = rows, gaps
         self.pitch = self.width + COLUMN_GAP
         self.x_end = x0 + columns * self.pitch - COLUMN_GAP
         device = unit(cell.layout(), width)
@@ -86,7 +86,7 @@ class Array:
         return self.x0 + column * self.pitch
 
     def y(self, row):
-        return self.y0 + row * ROW + (self.top_gap if row == self.rows + 1 else 0.0)
+        return self.y0 + row * ROW - (self.gaps[0] if row == 0 else 0.0) + (self.gaps[1] if row == self.rows + 1 else 0.0)
 
     def low(self, row):
         return self.y(row) - HEAD_OUT, self.y(row) - HEAD_IN
@@ -107,13 +107,17 @@ def string(cell, y0):
     """The three sections stacked: bottom units, the trim column, top units. Returns the taps' y
     (tap k at index k) and the metal pieces the rest of the cell joins."""
     rows = TAPS - 1
-    trim = Array(cell, source.W_SEGMENT, 0.0, y0, 1, rows, rows, top_gap=TAP_LINE + 0.15 + 0.3 + HEAD_OUT - ROW)
-    taps = [trim.y(rows - k) + TAP_LINE for k in range(TAPS)]
+    # the end dummies stand off as far as one tap from the next, so that the end taps see no more
+    # avss than the others see of their neighbours
+    space = source.L + 2 * HEAD_IN
+    trim = Array(cell, source.W_SEGMENT, 0.0, y0, 1, rows, rows,
+                 gaps=(space - 0.3, TAP_LINE + 0.15 + space + HEAD_OUT - ROW))
+    taps = [y0 + (rows - k) * ROW + TAP_LINE for k in range(TAPS)]
     # tap0 is a lone head: grown to the height of the others
     trim.metal(0, trim.high(rows)[0], taps[0] + 0.15)
 
     bottom_rows = -(-source.N_BOTTOM // 6)
-    bottom = Array(cell, source.W_BOTTOM, 0.0, y0 - (bottom_rows + 2) * ROW, 6, bottom_rows,
+    bottom = Array(cell, source.W_BOTTOM, 0.0, trim.y(0) - (bottom_rows + 1) * ROW, 6, bottom_rows,
                    source.N_BOTTOM, down=True)
     top = Array(cell, source.W_TOP, 0.0, trim.y(rows + 1) + ROW, 3, source.N_TOP // 3, source.N_TOP)
 
