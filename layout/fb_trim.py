@@ -423,6 +423,14 @@ def picture(path, image):
     view = lay.LayoutView()
     view.load_layout(path)
     view.load_layer_props(os.path.join(kit.TECH, "sg13g2.lyp"))
+    # the devices' value labels would cover the string
+    layers = view.begin_layers()
+    while not layers.at_end():
+        properties = layers.current().dup()
+        if properties.source_layer == 63:
+            properties.visible = False
+            view.set_layer_properties(layers, properties)
+        layers.next()
     view.max_hier()
     view.zoom_fit()
     os.makedirs(os.path.dirname(image), exist_ok=True)
