@@ -242,3 +242,55 @@ while it agreed within 0.4 uV without mismatch. The kit draws each device's mism
 read, so the core deck, the string deck and the whole buffer's deck of one sample hold different
 draws. The bench now compares the whole buffer only when the run's models carry no mismatch, and at
 a sample it writes the parameter record for the yield run alone.
+
+Wire loads refused by LVS (fb_trim layout)
+------------------------------------------
+The first LVS of the drawn fb_trim stopped with "the schematic holds ideal elements", naming the
+127 cparasitic wire loads that the generator wrote for the taps, the tree's nodes and fb. The
+generator no longer writes them, because the extraction of the drawn cell carries the real loads.
+
+Two via stacks on one point at the rail filter's cap
+----------------------------------------------------
+DRC reported eight V2.b and eight V3.b errors at the vq cap's top-plate via. A one-cut
+Metal2-to-Metal4 via_stack for the vq line had been placed on the two-by-two Metal2-to-TopMetal1
+stack, and the cuts of the two stacks fell 0.2 um apart. The vq line now lands on the Metal4 of the
+cap's stack.
+
+Driver output jumpers under minimum Metal2 area
+-----------------------------------------------
+DRC reported M2.d at three gate drivers, where the output's via and the level's bus lie within
+0.5 um of each other and the Metal2 jumper between them was shorter than its pads. Every jumper is
+now at least 0.75 um long.
+
+Thick oxide short of the driver tie rails
+-----------------------------------------
+DRC reported TGO.a at the left end of the drivers' two tie rails. The ThickGateOx rectangle of the
+tree, reused for the drivers, reached only 0.1 um past the rails' Activ against 0.27 um. The
+drivers' ThickGateOx starts 0.4 um further left.
+
+Well ties too near the well's edge inside thick oxide
+-----------------------------------------------------
+DRC reported NW.e1 at the drivers' vq tie, whose n-well reached 0.4 um past it. Inside ThickGateOx
+the kit asks 0.62 um. The drivers' and the rail filter's wells now reach 0.7 um past their ties.
+
+End taps over the capacitance target
+------------------------------------
+The first extraction of fb_trim gave 7.7 fF on the inner taps but 11.0 fF on tap0 and about
+10.3 fF on tap63, against 10 fF. Beside each end tap the trim column's dummy segment was shorted to
+avss by a Metal1 plate only 0.3 um away along the 29.5 um head, while the inner taps face their
+neighbours 0.76 um away. The end dummies now stand 0.76 um off the end taps, and tap0 is 8.8 fF.
+
+Tree placed off the grid after the end dummies moved
+----------------------------------------------------
+After the bottom dummy was lowered, DRC reported 692 off-grid contacts and a Metal1 sliver at the
+foot of the trim column. tap63's line had been taken from the dummy row's position, so the last
+level-1 pair and every node above it moved by fractions of the 5 nm grid. The taps are now placed
+from the row pitch alone.
+
+Bottom section's dummy row drawn over the trim column's
+--------------------------------------------------------
+After the end dummies moved, layout/resistors.py counted 7 dummies in the bottom section instead
+of 13, while DRC and LVS passed. The bottom section had been placed one row too high, so its top
+row of six dummies lay on the trim column's bottom dummy, and the overlapping cells merged into one
+body without a rule to break. The section is placed one row lower, and the string check now reports
+any two rppd bodies that overlap.

@@ -117,7 +117,7 @@ def string(cell, y0):
     trim.metal(0, trim.high(rows)[0], taps[0] + 0.15)
 
     bottom_rows = -(-source.N_BOTTOM // 6)
-    bottom = Array(cell, source.W_BOTTOM, 0.0, trim.y(0) - (bottom_rows + 1) * ROW, 6, bottom_rows,
+    bottom = Array(cell, source.W_BOTTOM, 0.0, trim.y(0) - (bottom_rows + 2) * ROW, 6, bottom_rows,
                    source.N_BOTTOM, down=True)
     top = Array(cell, source.W_TOP, 0.0, trim.y(rows + 1) + ROW, 3, source.N_TOP // 3, source.N_TOP)
 

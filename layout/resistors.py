@@ -45,13 +45,20 @@ def expected():
 
 
 def bodies(layout, top):
-    """Every rppd body as the kit's LVS finds it, with the nets of its two heads. A body is
-    PolyRes under EXTBlock, pSD and SalBlock, outside nSD, touching GatPoly heads."""
+    """Every rppd body as the kit's LVS finds it, with the nets of its two heads, and the places
+    where two bodies overlap. A body is PolyRes under EXTBlock, pSD and SalBlock, outside nSD,
+    touching GatPoly heads."""
     layers = {name: layout.find_layer(*number) for name, number in LAYERS.items()}
 
     def region(name):
         index = layers[name]
         return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+
+    # overlapping cells merge into one body and hide a unit
+    index = layers["PolyRes"]
+    overlaps = [] if index is None else [
+        f"({p.bbox().center().x * layout.dbu:.3f}, {p.bbox().center().y * layout.dbu:.3f})"
+        for p in db.Region(top.begin_shapes_rec(index)).merged(False, 2).each()]
 
     body = (region("PolyRes") & region("EXTBlock") & region("pSD") & region("SalBlock"))
     body = (body - region("nSD") - region("nSD.block")).merged()
@@ -94,7 +101,7 @@ def bodies(layout, top):
             nets.append(None if net is None else net.cluster_id)
         shorted = nets[0] is not None and nets[0] == nets[1]
         found.append({"where": where, "w": w * layout.dbu, "l": l * layout.dbu, "dummy": shorted})
-    return found
+    return found, overlaps
 
 
 def check(path, sections, topcell=None, tolerance=TOLERANCE):
@@ -105,12 +112,12 @@ def check(path, sections, topcell=None, tolerance=TOLERANCE):
         layout, top = load(path, topcell)
     except RuleError as error:
         raise StringError(str(error)) from None
-    found = bodies(layout, top)
+    found, overlaps = bodies(layout, top)
     if not found:
         raise StringError(f"{path}: no rppd body in {top.name}")
 
     tally = {name: {"units": [], "dummies": []} for name, *_ in sections}
-    differences = []
+    differences = [f"rppd bodies overlap at {where}" for where in overlaps]
     for item in found:
         match = [name for name, _, w, _ in sections if abs(item["w"] - w) <= tolerance]
         if len(match) != 1:

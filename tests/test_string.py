@@ -112,6 +112,13 @@ def test_body_under_nsd_is_not_rppd(tmp_path):
     assert differences == []
 
 
+def test_overlapping_units_fail(tmp_path):
+    # a second cell on top of a unit: the merged body alone would still count right
+    shapes = good() + unit(0.0, 1.66, 2.0)
+    _, differences = check(gds(tmp_path / "overlap.gds", shapes))
+    assert differences == ["rppd bodies overlap at (1.000, 1.910)"]
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(resistors.StringError, match="no such file"):
         check(tmp_path / "absent.gds")
