@@ -17,6 +17,7 @@ GRID = 0.005
 # two source-drain pitches of a level-1 pair, so that every tap runs straight into its switch
 ROW = 1.66
 COLUMN_GAP = 0.4
+TOP_COLUMNS, BOTTOM_COLUMNS = 3, 6
 TAPS = 64
 LEVELS = len(source.TREE_W)
 
@@ -80,13 +81,16 @@ class Array:
         # neighbours' pSD and EXTBlock leave slivers, so one cover spans the array
         y1, y2 = self.y(0) - 0.61, self.y(rows + 1) + source.L + 0.61
         rect(cell, "pSD", x0 - 0.18, y1, self.x_end + 0.18, y2)
-        cell.shapes(cell.layout().layer(*EXTBLOCK)).insert(kit.db.DBox(x0 - 0.2, y1, self.x_end + 0.2, y2))
+        cover = kit.db.DBox(x0 - 0.2, y1, self.x_end + 0.2, y2)
+        cell.shapes(cell.layout().layer(*EXTBLOCK)).insert(cover)
 
     def x(self, column):
         return self.x0 + column * self.pitch
 
     def y(self, row):
-        return self.y0 + row * ROW - (self.gaps[0] if row == 0 else 0.0) + (self.gaps[1] if row == self.rows + 1 else 0.0)
+        below = self.gaps[0] if row == 0 else 0.0
+        above = self.gaps[1] if row == self.rows + 1 else 0.0
+        return self.y0 + row * ROW - below + above
 
     def low(self, row):
         return self.y(row) - HEAD_OUT, self.y(row) - HEAD_IN
@@ -105,7 +109,7 @@ class Array:
 
 def string(cell, y0):
     """The three sections stacked: bottom units, the trim column, top units. Returns the taps' y
-    (tap k at index k) and the metal pieces the rest of the cell joins."""
+    (tap k at index k), the three arrays and the vout pad."""
     rows = TAPS - 1
     # the end dummies stand off as far as one tap from the next, so that the end taps see no more
     # avss than the others see of their neighbours
@@ -116,27 +120,29 @@ def string(cell, y0):
     # tap0 is a lone head: grown to the height of the others
     trim.metal(0, trim.high(rows)[0], taps[0] + 0.15)
 
-    bottom_rows = -(-source.N_BOTTOM // 6)
-    bottom = Array(cell, source.W_BOTTOM, 0.0, trim.y(0) - (bottom_rows + 2) * ROW, 6, bottom_rows,
-                   source.N_BOTTOM, down=True)
-    top = Array(cell, source.W_TOP, 0.0, trim.y(rows + 1) + ROW, 3, source.N_TOP // 3, source.N_TOP)
+    bottom_rows = -(-source.N_BOTTOM // BOTTOM_COLUMNS)
+    bottom = Array(cell, source.W_BOTTOM, 0.0, trim.y(0) - (bottom_rows + 2) * ROW, BOTTOM_COLUMNS,
+                   bottom_rows, source.N_BOTTOM, down=True)
+    top = Array(cell, source.W_TOP, 0.0, trim.y(rows + 1) + ROW, TOP_COLUMNS,
+                -(-source.N_TOP // TOP_COLUMNS), source.N_TOP)
 
     # the dummy rows where two sections meet form one plate
     rect(cell, "Metal1", 0.02, bottom.high(bottom.rows + 1)[1], bottom.x_end - 0.02, trim.low(0)[0])
     rect(cell, "Metal1", 0.02, trim.high(rows + 1)[1], top.x_end - 0.02, top.low(0)[0])
 
     # tap63 down to the bottom units, tap0 up to the top units, round the left side
-    for (y1, y2), (_, (z1, z2)) in ((trim.low(1), bottom.start), ((taps[0] - 0.15, taps[0] + 0.15), top.start)):
+    ends = ((trim.low(1), bottom.start), ((taps[0] - 0.15, taps[0] + 0.15), top.start))
+    for (y1, y2), (_, (z1, z2)) in ends:
         rect(cell, "Metal1", -1.2, y1, 0.02, y2)
         rect(cell, "Metal1", -1.2, z1, 0.02, z2)
         rect(cell, "Metal1", -1.2, min(y1, z1), -0.9, max(y2, z2))
 
     # avss down the right side of the bottom and top units
-    for array, low, high in ((bottom, 0, bottom.rows + 1), (top, 0, top.rows + 1)):
+    for array in (bottom, top):
         x = array.x_end + 0.4
         array.plate(0, x + 0.3)
         array.plate(array.rows + 1, x + 0.3)
-        rect(cell, "Metal1", x, array.low(low)[0], x + 0.3, array.high(high)[1])
+        rect(cell, "Metal1", x, array.low(0)[0], x + 0.3, array.high(array.rows + 1)[1])
 
     # the string's end at the bottom joins the spare place beside it
     column, (y1, y2) = bottom.end
@@ -258,7 +264,7 @@ def drivers(cell, buses, y_top, x_avss):
     ym = yn + 1.6
     avss = (yn - 1.1, yn - 0.5)
     pins = []
-    for bit, bus in enumerate(buses):
+    for bus in buses:
         xd = bus["x_act"] - 0.5
         for k in range(2):
             x = xd + 2.6 * k
@@ -281,7 +287,8 @@ def drivers(cell, buses, y_top, x_avss):
         rect(cell, "Metal1", xd + 0.95, ym - 0.1, xd + 3.32, ym + 0.1)
 
         # outputs up to the level's buses, sel_b above the pin's contact and sel below it
-        for x_out, x_bus, y in ((xd + 1.03, bus["sel_b"], ym + 0.55), (xd + 3.63, bus["sel"], ym - 0.55)):
+        outputs = ((xd + 1.03, bus["sel_b"], ym + 0.55), (xd + 3.63, bus["sel"], ym - 0.55))
+        for x_out, x_bus, y in outputs:
             via(cell, x_out, y, "Metal1", "Metal2")
             # at least 0.75 um long, for the Metal2 minimum area
             x1 = min(x_out, x_bus) - 0.1
@@ -309,7 +316,7 @@ def rail_filter(cell, x, y, plate):
     left = x
     for name, w, l in parts:
         metal = "full" if name.startswith("XMQD") else "contacts"
-        strips[name], gates[name], strap = kit.mos(cell, "pmosHV", left, y, w, l, gate="bottom", bar=0.38,
+        strips[name], gates[name], strap = kit.mos(cell, "pmosHV", left, y, w, l, gate="bottom",
                                                    metal=metal)
         left = strips[name][-1] + 0.15 + gap
     right = left - gap
@@ -340,9 +347,10 @@ def rail_filter(cell, x, y, plate):
     # caps, bottom plates to avss on one Metal5 strip
     y_cap = y_tie + 3.0
     x_big = x - 0.6
-    kit.place(cell, kit.device(layout, "cmim", w=f"{source.Q1_C:g}u", l=f"{source.Q1_C:g}u"), x_big + 0.6, y_cap + 0.6)
     x_small = x_big + source.Q1_C + 1.2 + 1.0
-    kit.place(cell, kit.device(layout, "cmim", w=f"{source.Q2_C:g}u", l=f"{source.Q2_C:g}u"), x_small + 0.6, y_cap + 0.6)
+    for x_cap, side in ((x_big, source.Q1_C), (x_small, source.Q2_C)):
+        cap = kit.device(layout, "cmim", w=f"{side:g}u", l=f"{side:g}u")
+        kit.place(cell, cap, x_cap + 0.6, y_cap + 0.6)
     rect(cell, "Metal5", x_big, y_cap, x_small + source.Q2_C + 1.2, y_cap + 1.0)
 
     # top plates down to the row: vq1 to the XMQ1 / XMQ2_0 junction, vq to XMQ2_1 / XMQD2
@@ -355,7 +363,8 @@ def rail_filter(cell, x, y, plate):
         via(cell, x_plate, y_stack, "Metal2", "TopMetal1", 2, 2)
         rect(cell, "TopMetal1", x_plate - 0.82, y_stack - 0.82, x_plate + 0.82, y_cap + 1.5)
         rect(cell, "Metal2", x_joint - 0.1, y + 0.15, x_joint + 0.1, y_stack)
-        rect(cell, "Metal2", min(x_joint, x_plate) - 0.1, y_stack - 0.1, max(x_joint, x_plate) + 0.1, y_stack + 0.1)
+        rect(cell, "Metal2", min(x_joint, x_plate) - 0.1, y_stack - 0.1,
+             max(x_joint, x_plate) + 0.1, y_stack + 0.1)
         ends[net] = (x_plate, y_stack)
 
     # the vq1 diode's drain over the row to the junction
@@ -364,7 +373,7 @@ def rail_filter(cell, x, y, plate):
     x_joint = (strips["XMQ1"][-1] + strips["XMQ2_0"][0]) / 2
     rect(cell, "Metal2", x_diode - 0.1, y + 0.25, x_diode + 0.1, y + 1.0)
     rect(cell, "Metal2", x_diode - 0.1, y + 0.8, x_joint + 0.1, y + 1.0)
-    return avdd, ends["vq"], (x_big, y_cap), x_small + source.Q2_C + 1.2
+    return avdd, ends["vq"], y_cap, x_small + source.Q2_C + 1.2
 
 
 def draw(layout):
@@ -377,7 +386,8 @@ def draw(layout):
     x_tree = snap(trim.x_end + 2.0)
     low_plate = (trim.low(0)[0], trim.y(0) + 0.7)
     high_plate = (trim.y(TAPS) - 0.2, trim.high(TAPS)[1])
-    buses, (fb, start), x_end = tree(top, taps, trim.x_end - 0.1, x_tree, low_plate[1] + 0.3, high_plate[0] - 0.3)
+    buses, (fb, start), x_end = tree(top, taps, trim.x_end - 0.1, x_tree, low_plate[1] + 0.3,
+                                     high_plate[0] - 0.3)
     for y1, y2 in (low_plate, high_plate):
         rect(top, "Metal1", trim.x_end - 0.1, y1, x_end, y2)
     rect(top, "ThickGateOx", x_tree - 0.9, low_plate[0] - 0.3, x_end + 0.3, high_plate[1] + 0.3)
@@ -396,12 +406,13 @@ def draw(layout):
         ports[f"trim{bit}"] = where
     for bus in buses:
         for name in ("sel", "sel_b"):
-            rect(top, "Metal3", bus[name] - 0.15, bus["bottom_" + name], bus[name] + 0.15, bus["top_" + name])
+            rect(top, "Metal3", bus[name] - 0.15, bus["bottom_" + name],
+                 bus[name] + 0.15, bus["top_" + name])
     rect(top, "ThickGateOx", x_tree - 1.3, y_low, x_end + 0.3, low_plate[0] - 0.3)
 
     # rail filter over the tree, vq down the right side to the drivers' rail
     x_filter = snap(upper.x_end + 3.0)
-    ports["avdd"], (x_stack, y_stack), (x_cap, y_cap), x_right = rail_filter(
+    ports["avdd"], (x_stack, y_stack), y_cap, x_right = rail_filter(
         top, x_filter, high_plate[1] + 2.0, high_plate[1])
     x_line = max(x_right, x_fb + 1.5) + 1.0
     # the cap's via stack already holds Metal4

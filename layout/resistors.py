@@ -93,11 +93,12 @@ def bodies(layout, top):
         elif set(sides) == {"left", "right"}:
             w, l = box.height(), box.width()
         else:
-            raise StringError(f"rppd body at {where} has no heads on two opposite sides ({', '.join(sides) or 'none'})")
+            heads = ", ".join(sides) or "none"
+            raise StringError(f"rppd body at {where} has no heads on two opposite sides ({heads})")
         nets = []
         for centre in sides.values():
-            net = l2n.probe_net(made["GatPoly"], db.DPoint(centre.x * layout.dbu, centre.y * layout.dbu)) \
-                if "GatPoly" in made else None
+            point = db.DPoint(centre.x * layout.dbu, centre.y * layout.dbu)
+            net = l2n.probe_net(made["GatPoly"], point) if "GatPoly" in made else None
             nets.append(None if net is None else net.cluster_id)
         shorted = nets[0] is not None and nets[0] == nets[1]
         found.append({"where": where, "w": w * layout.dbu, "l": l * layout.dbu, "dummy": shorted})
