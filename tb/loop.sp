@@ -24,6 +24,9 @@ XCW2 vout 0 cparasitic c=50f
 Vi x y DC 0 AC {via}
 Ii 0 x DC 0 AC {iia}
 
+* klu, because sparse 1.3 took minutes to factor the extracted fb_trim's coupling capacitors
+.option klu
+
 .control
 op
 let vout_op = v(vout)

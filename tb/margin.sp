@@ -40,6 +40,9 @@ XR9 cout cvcp cpa cdd sg13_hv_pmos w=8u l=0.5u ng=2
 XR10 cnm cvcp cpb cdd sg13_hv_pmos w=8u l=0.5u ng=2
 XRN cvout cout 0 0 sg13_hv_nmos w=280u l=0.7u ng=28
 
+* klu, because sparse 1.3 took minutes to factor the extracted fb_trim's coupling capacitors
+.option klu
+
 .control
 op
 let vout_op = v(vout)

@@ -7,6 +7,9 @@ VSUP vsup 0 DC {vdd} AC 1
 VREF vsrc 0 DC 1.0
 XB vsup vsrc vout vfar fx_bench code=32
 
+* klu, because sparse 1.3 took minutes to factor the extracted fb_trim's coupling capacitors
+.option klu
+
 .control
 op
 let vout_op = v(vout)

@@ -27,6 +27,9 @@ XRT2 p2 t2 0 rppd w=1u l=3.58u
 XRT1 p1 t1 0 rppd w=1u l=3.58u
 XRT0 p0 t0 0 rppd w=1u l=3.58u
 
+* klu, because sparse 1.3 took minutes to factor the extracted fb_trim's coupling capacitors
+.option klu
+
 .control
 * a vector lives in its own analysis's plot, so results are carried in strings, as ppm from 1.5
 * because $& keeps six significant digits
