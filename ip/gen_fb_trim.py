@@ -14,6 +14,7 @@ def bisect(f, low, high):
 # string, um and Ohm at typical
 # one length for every rppd, so the head fraction and the ratio have no first-order tc
 L = 0.5
+GRID = 0.005
 R_TOTAL = 11000.0
 SPAN = 0.060
 # units about 4u wide to hold the ratio drift under mismatch
@@ -56,9 +57,26 @@ R_B32 = 2.0 / 3.0 * R_TOTAL
 R_U = step * R_B32
 R_BOTTOM = R_B32 - 31 * R_U
 R_TOP = R_TOTAL - R_BOTTOM - 63 * R_U
-W_SEGMENT = width_for(R_U)
-W_BOTTOM = width_for(R_BOTTOM / N_BOTTOM)
-W_TOP = width_for(R_TOP / N_TOP)
+
+
+def on_grid(top, segment, bottom):
+    """Widths on the layout grid that keep the gain at code 32 and the span nearest their aim.
+    Rounding each width alone moved the gain by -370 ppm."""
+    def error(widths):
+        r_top, r_u, r_bottom = N_TOP * rppd(widths[0]), rppd(widths[1]), N_BOTTOM * rppd(widths[2])
+        gain = (r_top + 63 * r_u + r_bottom) / (r_bottom + 31 * r_u)
+        span = (r_bottom + 63 * r_u) / r_bottom - 1
+        return max(abs(gain / 1.5 - 1), abs(span - SPAN))
+
+    steps = range(-12, 13)
+    nearest = [round(w / GRID) * GRID for w in (top, segment, bottom)]
+    candidates = ([round((w + d * GRID) / GRID) * GRID for w, d in zip(nearest, (a, b, c))]
+                  for a in steps for b in steps for c in steps)
+    return min(candidates, key=error)
+
+
+W_TOP, W_SEGMENT, W_BOTTOM = on_grid(width_for(R_TOP / N_TOP), width_for(R_U),
+                                     width_for(R_BOTTOM / N_BOTTOM))
 
 
 def netlist():

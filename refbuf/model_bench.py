@@ -280,7 +280,7 @@ def string_runs(cin):
     ends = points_lines(grid, body) + "\n" + here
     control = STRING_CONTROL.replace("{ends}", ends)
     deck = STRING.replace("{cin}", f"{cin:.6g}")
-    out = spice.run("string", spice.deck("model bench: fb_trim alone", deck + control))
+    out = spice.run("string", spice.deck("model bench: fb_trim alone", deck + ".option klu\n" + control))
 
     (r_source,) = one(spice.points(out, "SOURCE", 1), "SOURCE")
     (rth,) = one(spice.points(out, "RTH", 1), "RTH")
