@@ -6,12 +6,16 @@ that fails, worked step by step through the plan (headroom, range, stability and
 worst corner with real loads, budgets recomputed), and each was fixed in the plan before the design
 began. The missing wire loads of fb_trim (R2-1) were found after the first circuits ran, and the first
 landing was reviewed again with simulations of the project's own benches at the locked corners and at
-crossings (R3-1 to R3-3). No requirement was eased.
+crossings (R3-1 to R3-3). The plan for drawing fb_trim, assembling the macro and adding the
+power-down was reviewed with scratch runs of a first power-down (R4-1 to R4-4), and the drawn core and
+the model were checked again from the GDS and from simulations (R5-1 to R5-6). No requirement was
+eased.
 
 Severity is high where a binding row fails or a broken part would pass, medium where a margin,
 budget or check is lost, and low where only a planted fault could escape. Figures in the state
 column are from the schematic, in the whole sign-off run ``signoff run signoff/refbuf.toml`` of
-2026-12-25.
+2026-12-25, up to R3-3. From R4-1 on they come from ``signoff run signoff/refbuf.toml`` at commit
+1e96b30 with both refbuf_core and fb_trim extracted, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -119,6 +123,66 @@ column are from the schematic, in the whole sign-off run ``signoff run signoff/r
      - XMB4 is 2u/4u, and its comment was made true.
      - margin bench, stage1_margin row
      - closed, XM10 margin 137 mV at ff_hot, 185 mV at sf_hot and 301 mV at tt
+   * - R4-1
+     - The plan drew the string as one array of identical segments. The generator has three widths at l=0.5u (69 top units, 63 trim segments of 29.5u, 143 bottom units). One width for all gives a span of 6.29 % or 5.51 %, which the procedure refuses, and signoff's LVS merges series resistors and compares no resistor body, so a drawn string that differs from the generator would pass.
+     - high
+     - Three sections at the one length, each an array of identical units in one orientation with shorted dummies at both ends. layout/fb_trim.py takes counts and widths from ip/gen_fb_trim.py, and layout/resistors.py compares the count and W/L of each drawn section with the generator.
+     - ``make check`` (layout/resistors.py on build/gds/fb_trim.gds), tests/test_string.py (missing unit, changed width, overlapping bodies, missing file), fb_gain_c32 on the extraction, trim rows
+     - closed, 69, 63 and 143 units with 6, 2 and 13 dummies. fb_gain_c32 1.500035 to 1.500036 over the four corners (``signoff run signoff/fb_trim.toml``). The check also caught a row of dummies drawn over another, which DRC and LVS passed
+   * - R4-2
+     - The layout half of the plan left pd out. With the schematics changed and the layout not, core LVS fails (152 against 160 devices) and the wake rows cannot run on the extraction.
+     - medium
+     - ztc_bias and cs_output are redrawn with the pd devices, the core gets a labelled pd port, and the core_ac, loop and bias decks tie pd low.
+     - refbuf_core lvs, wake rows on the extraction
+     - open, the power-down is not built yet
+   * - R4-3
+     - Dropping refbuf's own wire loads once the macro is drawn would leave the whole-buffer rows with the top level neither estimated nor extracted, and the macro's settling row cannot stand in for the phase margin, because a 45 deg loop still settles 300 mV to 1 mV in about 265 ns.
+     - medium
+     - refbuf's loads on fb and vout stay, to be set from the macro's extraction of each net, and the phase margin stays on the leaves with them.
+     - loop bench with refbuf's loads
+     - open until the macro is drawn. The loads stay as estimates (15 fF on fb, 50 fF on vout)
+   * - R4-4
+     - The wake row and its fault can miss a broken part. A clamp moved from out1 to vout changed no figure, "within 1 mV of its final value" reads about 0 us for a part stuck at 0 V, and the ramp and pulse cases printed no judged figure.
+     - low
+     - "Final" is the operating point before pd rose, VOUT re-entering 1.500 V +- 40 mV must succeed, the ramp and pulse cases get rows, and the planted fault is the ungated start-up, caught by pd_current.
+     - wake bench rows, planted fault
+     - open, the power-down is not built yet
+   * - R5-1
+     - In the drawn core the PMOS cascode mirror XM7/XM8, XM9/XM10 was ABAB without dummies (centroids 2.28 um apart), the ZTC mirror XP1/XP2 mirrored with drains facing and no dummies, and the folding sinks' rows had no end dummies.
+     - medium
+     - Both cascode mirror rows are drawn dummy, A, B, B, A, dummy, XP1 and XP2 as two 2u fingers each in one orientation (dummy, a, b, b, a, dummy), and each sink row has a dummy at both ends. XP3 is split into 2u fingers too, because a 2u mirror copied by a 4u finger shifted the ZTC current (design notes).
+     - refbuf_core lvs (152 devices, the dummies dropped as shorted), core_dc_gain, bias bench, the core's picture
+     - closed, core 273.7 x 108.6 um, core_dc_gain 98.4 dB worst (ff_hot), ZTC current 10.32 uA and 0.16 % span at tt
+   * - R5-2
+     - The yield run draws its parts about the nominal record, while every mismatch sample centres the span at 5.96 % against 6.00 % at the corners, so its refusals under reading noise are about six times too few.
+     - medium
+     - The yield run keeps the samples' mean, and the procedure's span window is set from the spread of corners and samples plus the reading noise.
+     - ``make yield`` with reading noise, trim tests
+     - open, with the power-down
+   * - R5-3
+     - The trim procedure refused a part whose 1.500 V lies outside the span by less than half a step, refused a file with a UTF-8 byte-order mark, read "1_455" as 1455 V, and printed its residual with no word of the reading noise.
+     - medium
+     - The end code is given within half a step, the byte-order mark is accepted, readings and codes must be plain decimals, and ``--reading-noise-uv`` prints the residual's spread.
+     - tests/test_trim.py with a tests/cases/ file each (43 trim tests)
+     - closed
+   * - R5-4
+     - The model's settling is 30 % short of the transistors', and doc/circuit.rst blamed a slow doublet that is not there.
+     - medium
+     - The drive of fb besides the string and the overshoot after slewing go into the model's equations, aimed at 10 % of the transistors at every corner.
+     - model bench (model_t_settle_ns beside t_settle_ns)
+     - open, with the power-down. At tt the model gives 72.5 ns against 85.0 ns
+   * - R5-5
+     - The noise model fixes the flicker slope from two points, so its density is 10 % high at 100 kHz and 15 % low at 100 Hz.
+     - low
+     - The slope is fitted from a third point.
+     - model bench
+     - open, with the power-down
+   * - R5-6
+     - PSRR at 1 MHz (37.6 to 38.5 dB) and the aggressor's peak at the line's far end (182 to 414 uV) were set by the tree's pass devices that are on, whose gates sat at AVDD and coupled it onto the taps and fb.
+     - medium
+     - Each bit drives two inverters on a rail of fb_trim's own, fed from AVDD through two RC sections with no DC load, so both polarities come from the filtered rail and the pins never reach the tree. Project stretch rows psrr_1m_gate_rail (50 dB) and far_end_peak (150 uV).
+     - psrr and function benches at every corner, startup row
+     - closed, PSRR at 1 MHz 59.9 dB worst (ff_hot), far-end peak 54 to 73 uV, start-up 1.22 us worst
 
 The plan's typical figures were checked and found sound: the 1.43 mV step, the straight-line
 error of about 1.4 mV at mid-code, the typical fb pole and settling estimate, the headroom at 3.0 V
