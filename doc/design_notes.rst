@@ -369,3 +369,25 @@ of 13, while DRC and LVS passed. The bottom section had been placed one row too 
 row of six dummies lay on the trim column's bottom dummy, and the overlapping cells merged into one
 body without a rule to break. The section is placed one row lower, and the string check now reports
 any two rppd bodies that overlap.
+
+Whole-buffer benches took minutes on the extracted fb_trim
+----------------------------------------------------------
+Once fb_trim ran from its extraction, the psrr bench took 4 minutes at tt instead of seconds, and
+the noise bench 12.5 minutes at ss_cold. The extraction brings about 3,700 capacitors, most of them
+coupling between neighbouring wires, and Sparse 1.3 factored the larger matrix slowly in the
+operating point's gmin stepping. The psrr, loop, margin and ratio decks and the model bench's string
+deck now use KLU (8 s for psrr at tt, same figures). The noise decks must stay on Sparse, and there
+the operating point alone took 4.5 minutes at ss_cold, twice (once for the deck's own check and once
+inside ``noise``). With the shunt on every node at 1e12 Ohm instead of the sign-off's 1e15 Ohm, the
+operating point takes 20 s, and the noise at the four corners moved by at most 0.002 uVrms. The
+noise decks set that shunt for themselves.
+
+Gain at code 32 moved by the layout grid
+----------------------------------------
+The first extraction of the drawn fb_trim gave a gain of 1.49944 at code 32 instead of 1.50001,
+and the trimmed error at tt rose from 0.23 to 0.79 mV. The layout snapped each width to the 5 nm
+grid (3.9927u to 3.995u, 4.0074u to 4.005u), and the top section's resistance fell while the bottom
+section's rose, which moved the ratio by -370 ppm. The generator now chooses the three widths on
+the grid together, nearest the aim of both the gain and the span (4.0u, 29.535u and 4.015u give
+1.500034 and 5.999 % by its formula), and the layout draws them as written. The extraction gives
+1.500035 at tt.

@@ -83,6 +83,9 @@ alter vsup acmag = 0
 
 # sparse, because klu breaks .noise
 NOISE_CONTROL = """
+* a firmer shunt than the sign-off's, because sparse 1.3 took minutes over the operating point
+* with 1e15 Ohm
+.option rshunt=1e12
 .control
 * input-referred noise, the source resistor taken off
 noise v(vout) vref lin 2 1k 1meg
