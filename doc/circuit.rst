@@ -28,18 +28,19 @@ n-well to its tail).
      - NMOS driver, PMOS load, Miller Rz and Cc
    * - fb_trim
      - avdd avss vout fb trim5 trim4 trim3 trim2 trim1 trim0
-     - rppd string, 6-level pass tree, 6 inverters
+     - rppd string, 6-level pass tree, 12 inverters, gate rail filter
    * - refbuf_core
      - avdd avss inp inn vout
-     - the three amplifier cells, the drawn core
+     - the three amplifier cells, drawn as one cell
    * - refbuf
      - avdd avss vin vout trim5 trim4 trim3 trim2 trim1 trim0
      - refbuf_core and fb_trim, the macro
 
-Figures are from the schematic with estimated wire loads. Unless a table names another source, they
-come from the whole sign-off run ``signoff run signoff/refbuf.toml`` of 2026-12-25, with the bench
-named beside each table. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ff_hot (3.6 V,
-85 C) and sf_hot (3.0 V, 85 C).
+Unless a table names another source, figures come from the whole sign-off run ``signoff run
+signoff/refbuf.toml`` at commit 1e96b30 (2026-12-25), with the bench named beside each table. In
+that run refbuf_core and fb_trim are both simulated from their extracted layouts, and refbuf's two
+wire loads between them are estimates. The bias bench runs ztc_bias alone from its netlist. The
+corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ff_hot (3.6 V, 85 C) and sf_hot (3.0 V, 85 C).
 
 ztc_bias
 --------
@@ -117,10 +118,10 @@ a budget of 60 uA.
 ======= ============= ============= ======== ======== ============= ========= =======
 corner  vbp unit (uA) vbn unit (uA) span (%) line (%) start-up (us) cell (uA) ns (mV)
 ======= ============= ============= ======== ======== ============= ========= =======
-tt      10.32         10.39         0.17     0.13     2.28          47.6      10.1
-ss_cold 9.95          9.99          0.49     0.11     2.60          45.9      8.6
-ff_hot  10.75         10.85         0.29     0.16     1.98          49.8      11.7
-sf_hot  9.57          9.63          0.82     0.16     2.58          43.9      8.4
+tt      10.32         10.39         0.16     0.12     2.27          47.7      10.1
+ss_cold 9.95          9.99          0.47     0.11     2.60          46.0      8.6
+ff_hot  10.76         10.85         0.31     0.16     1.98          49.8      11.7
+sf_hot  9.58          9.63          0.80     0.16     2.58          43.9      8.4
 ======= ============= ============= ======== ======== ============= ========= =======
 
 The table is from the bias bench. The span is the worse of the two lines over -40, 27 and 85 C at
@@ -181,17 +182,18 @@ project row stage1_margin holds the worst margin to 50 mV.
 ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======== ======== =========
 corner  XM3     XM4     XM5     XM6     XM7     XM8     XM9     XM10    worst   gm1 (mS) gm2 (mS) I_D2 (uA)
 ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======== ======== =========
-tt      226.7   240.9   75.5    1651    237.3   229.1   1880    300.6   75.5    0.289    3.62     251.5
-ss_cold 364.6   376.5   66.6    1175    211.8   206.5   1575    462.5   66.6    0.322    3.98     246.1
-ff_hot  84.1    100.5   85.0    2133    267.8   255.1   2188    136.6   84.1    0.267    3.31     257.4
-sf_hot  158.8   171.0   86.8    1462    240.5   232.0   1563    185.2   86.8    0.245    2.99     230.7
+tt      226.7   240.9   75.5    1651    237.3   229.1   1880    300.6   75.5    0.289    3.62     251.3
+ss_cold 364.6   376.5   66.6    1175    211.8   206.6   1575    462.5   66.6    0.322    3.98     245.9
+ff_hot  84.0    100.5   85.0    2133    267.9   255.2   2188    136.6   84.0    0.267    3.31     257.3
+sf_hot  158.8   171.0   86.8    1462    240.5   232.1   1563    185.1   86.8    0.245    2.99     230.6
 ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======== ======== =========
 
 Margins are in mV. gm1 is 0.245 mS at sf_hot, just under the block budget of 0.25 mS, which stands
-in signoff/pending. The core's input-referred white noise at 1 MHz, which holds the output stage and the bias
-besides this stage, is 18.5 nV/rtHz at sf_hot against the stage's budget of 18 nV/rtHz, and its 1/f
-corner is 66 to 89 kHz against 20 kHz (core_ac bench, extracted core). Both stand in
-signoff/pending, and the noise row is met with them.
+in signoff/pending. The core's input-referred white noise at 1 MHz, which holds the output stage and
+the bias besides this stage, is 18.5 nV/rtHz at sf_hot against the stage's budget of 18 nV/rtHz, and
+its 1/f corner is 67.6 to 89.1 kHz against 20 kHz (core_ac bench on the extracted core, ``signoff
+run signoff/refbuf_core.toml`` at 94c7b80). Both stand in signoff/pending, and the noise row is met
+with them.
 
 cs_output
 ---------
@@ -199,42 +201,42 @@ cs_output
 The load XMP (152u/2u ng=16) is 38 units of vbp, 380 uA, which feeds the string and the driver and
 lies within the stage's budget of 300 to 400 uA with the string's current.
 Its l=2u gives r_o for PSRR, because AVDD enters the output through this device's g_ds. The driver
-XMN (280u/0.7u ng=28) carries the load current less the string's, 252 uA at tt. Its length of 0.7u
+XMN (280u/0.7u ng=28) carries the load current less the string's, 251 uA at tt. Its length of 0.7u
 raises V_GS2, which is the first stage's headroom.
 
 The Miller capacitor Cc is a 48.3 um square of cmim, 3.5 pF, so GBW = gm1/Cc is about 12 MHz with
 gm1 near 0.28 mS. Rz is 1 kOhm of rppd, (70 + 260 x 7.42)/2 Ohm, above 1/gm2 (251 to 334 Ohm) at
 every corner, so the zero stays in the left half-plane.
 
-The pole table is for code 32, with fb_trim's tree and wire loads, from the whole sign-off on the
-schematic. gm1 and gm2 are from the margin bench, the fb pole from the ratio bench, and A0, ugf, GBW,
-f(-180), phase margin and gain margin from the loop bench.
+The pole table is for code 32, with both leaves extracted. gm1 and gm2 are from the margin bench,
+the fb pole from the ratio bench, and A0, ugf, GBW, f(-180), phase margin and gain margin from the
+loop bench.
 
 ======= ======== ======== ============= ======= ========= ========= ============= ======== =======
 corner  gm1 (mS) gm2 (mS) fb pole (MHz) A0 (dB) ugf (MHz) GBW (MHz) f(-180) (MHz) PM (deg) GM (dB)
 ======= ======== ======== ============= ======= ========= ========= ============= ======== =======
-tt      0.289    3.62     37.9          106.6   7.90      11.44     49.8          70.0     22.0
-ss_cold 0.322    3.98     34.7          108.9   8.08      11.71     56.4          71.0     23.1
-ff_hot  0.267    3.31     41.6          98.4    7.98      11.56     43.4          68.5     20.1
-sf_hot  0.245    2.99     34.0          104.2   6.11      8.85      41.2          71.2     22.7
+tt      0.289    3.62     47.7          106.6   7.96      11.63     51.8          71.9     21.5
+ss_cold 0.322    3.98     43.8          108.9   8.16      11.95     57.6          73.1     22.1
+ff_hot  0.267    3.31     52.3          98.4    8.04      11.72     45.5          70.2     19.9
+sf_hot  0.245    2.99     43.0          104.2   6.14      8.96      44.1          73.0     22.7
 ======= ======== ======== ============= ======= ========= ========= ============= ======== =======
 
 GBW at sf_hot is 23 % under tt, because gm1 falls hot and the capacitors are at wcs. The +-15 %
 target is not met there, and the case stands in signoff/pending. gm2 is 2.99 mS at sf_hot, just under
-the 3 mS budget, because the string takes 129 uA there and leaves the driver 231 uA.
+the 3 mS budget, because the string takes 130 uA there and leaves the driver 231 uA.
 
 The string takes 126 to 148 uA (ratio bench), which the load must supply before it can charge the
 line. On the 300 mV output step of the settle bench the steepest slope of VOUT is 9.1 V/us up at tt
-and 7.3 V/us at sf_hot (slew_up_v_us, extracted core), a lower bound of the slew rate and under the
-20 V/us budget, so the case stands in signoff/pending. The settling row is met with it.
+and 7.2 V/us at sf_hot (slew_up_v_us), a lower bound of the slew rate and under the 20 V/us budget,
+so the case stands in signoff/pending. The settling row is met with it.
 
 ======= ========= ========= =============
 corner  rise (ns) fall (ns) t_settle (ns)
 ======= ========= ========= =============
-tt      86.3      76.4      86.3
-ss_cold 86.9      74.2      86.9
-ff_hot  84.4      78.8      84.4
-sf_hot  108.7     75.7      108.7
+tt      85.0      60.4      85.0
+ss_cold 85.0      61.6      85.0
+ff_hot  84.2      54.7      84.2
+sf_hot  102.7     88.5      102.7
 ======= ========= ========= =============
 
 The table is from the settle bench, for a 200 mV step at the input and 300 mV at VOUT.
@@ -252,25 +254,30 @@ ip/gen_fb_trim.py writes it (``python3 ip/gen_fb_trim.py > ip/fb_trim.spice``), 
 netlist must equal the generator's output.
 
 Code k taps k segments below the code-0 tap, so the resistance under the tap is
-R_b(k) = R_b0 - k R_u and VOUT(k) = VIN R_tot/R_b(k). At code 32, R_b is exactly 2/3 of R_tot, which
-gives a gain of 1.5. The law is a ratio, not a line, so a straight line through codes 0 and 63 is
+R_b(k) = R_b0 - k R_u and VOUT(k) = VIN R_tot/R_b(k). At code 32, R_b is 2/3 of R_tot, which gives
+a gain of 1.5. The law is a ratio, not a line, so a straight line through codes 0 and 63 is
 wrong by about 1.4 mV at mid-code. Code 0 gives the lowest VOUT and code 63 the highest, and trim0 is
 the LSB.
 
 The values at typical follow from R = 70/W + 260 L/(W + 0.012) Ohm for rppd (L and W in um). The
-body's width carries 0.012u, the model's weff and xw together.
+body's width carries 0.012u, the model's weff and xw together. Every width lies on the 5 nm layout
+grid. Rounding each ideal width to the grid alone moved the gain at code 32 by -370 ppm, so the
+generator (on_grid) searches the grid within 12 steps of each width for the three widths that keep
+the gain at code 32 and the span nearest 1.5 and 6 %. The table gives the formula's values for
+those widths.
 
 ================================== ==================================
 Quantity                           Value at typical
 ================================== ==================================
-R_tot                              11.000 kOhm, 136 uA at 1.5 V
-R_u, one trim segment              6.7838 Ohm, w=29.474u
-R_b(32)                            7333.33 Ohm
-R_top, vout to tap0                3449.58 Ohm, 69 units of 49.99 Ohm (w=3.9927u)
-R_bot, tap63 to avss               7123.03 Ohm, 143 units of 49.81 Ohm (w=4.0074u)
-R_u/R_b(32)                        0.00092507
-span, gain(63)/gain(0) - 1         6.00 %
-code 0, code 63                    -2.875 %, +2.952 %
+R_tot                              10.979 kOhm, 137 uA at 1.5 V
+R_u, one trim segment              6.7698 Ohm, w=29.535u
+R_b(32)                            7319.36 Ohm
+R_top, vout to tap0                3443.29 Ohm, 69 units of 49.90 Ohm (w=4.0u)
+R_bot, tap63 to avss               7109.49 Ohm, 143 units of 49.72 Ohm (w=4.015u)
+R_u/R_b(32)                        0.00092492
+gain at code 32                    1.500034
+span, gain(63)/gain(0) - 1         5.999 %
+code 0, code 63                    -2.872 %, +2.954 %
 step at VOUT                       1.310 mV (code 0 to 1) to 1.469 mV (code 62 to 63)
 ================================== ==================================
 
@@ -284,13 +291,14 @@ fraction and so its temperature coefficient, and 4u units (four times the count 
 units) cut the ratio drift under mismatch from 0.17 mV to 0.04 mV, worst of 8 seeds at tt. Their
 widths differ by less than 1 %, so the width offset gives no ratio drift.
 
-The string is 11 kOhm, the low end of the 11 to 22 kOhm allowed. The fb pole is set by the
+The string is about 11 kOhm, the low end of the 11 to 22 kOhm allowed. The fb pole is set by the
 capacitance that hangs on the taps (tree devices, segments and wires) through R_thev = 2/9 R_tot
 (2.44 kOhm) and the tree's on-resistance. The ratio bench prints it as cfb_ff, the capacitance that
-gives the fb pole behind R_thev + R_tree: 747 fF at tt and 625 fF at sf_hot. The extra 36 uA of an
-11 kOhm string over a larger one buys about 3 deg of phase at an 8 MHz crossover. The segments' own capacitance gives an R_thev C that does not depend on R_tot, because R_u
-scales with R_tot and the width with 1/R_tot, while the fixed loads of the tree and wires gain from a
-low R_tot.
+gives the fb pole behind R_thev + R_tree, 594 fF at tt and 496 fF (sf_hot) to 650 fF (ss_cold) over
+the corners. The extra 36 uA of an 11 kOhm string over a larger one buys about 3 deg of phase at an
+8 MHz crossover. The segments' own capacitance gives an R_thev C that does not depend on R_tot,
+because R_u scales with R_tot and the width with 1/R_tot, while the fixed loads of the tree and
+wires gain from a low R_tot.
 
 Level 1 of the tree, at the taps, is switched by trim0 (tap 2m with trim0 = 0, tap 2m+1 with
 trim0 = 1), and level 6, at fb, by trim5. A device that is on has its gate at vq, which sits at AVDD,
@@ -304,19 +312,22 @@ tree (63 gates that are on and the junctions of 126 devices) loads the string at
 2^(7-k) devices, and the least total width for a given path resistance has W growing by about
 sqrt(2) a level towards fb. R_on is about 3.3 kOhm um at sf_hot (V_GS 2.0 V, V_SB 1.0 V, 85 C).
 
-===== ===== ======= ======= ==== ============================================
-Level Bit   Devices W (um)  ng   Wire load on each upper node
-===== ===== ======= ======= ==== ============================================
-1     trim0 64      2.0     1    1.5 fF
-2     trim1 32      2.9     1    1.5 fF
-3     trim2 16      4.0     2    2.0 fF
-4     trim3 8       5.3     2    3.5 fF
-5     trim4 4       6.0     2    6.0 fF
-6     trim5 2       8.4     2    10 fF (fb)
-===== ===== ======= ======= ==== ============================================
+===== ===== ======= ======= ==== ===================================
+Level Bit   Devices W (um)  ng   Extracted C on each upper node (fF)
+===== ===== ======= ======= ==== ===================================
+1     trim0 64      2.0     1    1.14 to 1.18
+2     trim1 32      2.9     1    1.42 to 1.45
+3     trim2 16      4.0     2    2.67 to 2.72
+4     trim3 8       5.3     2    3.57 to 3.62
+5     trim4 4       6.0     2    5.10 to 5.16
+6     trim5 2       8.4     2    2.76 (fb)
+===== ===== ======= ======= ==== ===================================
 
 The widths came from a greedy search at sf_hot, and ng=2 from 4u keeps the shared drain on the upper
-node small.
+node small. The last column is the wiring capacitance of the level's output nodes in the drawn cell,
+coupling included and summed over every capacitor on the net (extraction of ``signoff run
+signoff/fb_trim.toml`` at 1e96b30). The taps carry 7.71 to 8.86 fF each (see Layout). The netlist
+holds no wire loads of its own, because every bench simulates fb_trim from its extraction.
 
 The gates of the devices that are on couple their channels to whatever drives them, so with the
 gates on AVDD the tree carried AVDD onto the taps and fb. That path set PSRR at 1 MHz to 38 dB.
@@ -338,19 +349,23 @@ not change (doc/design_notes.rst has the figures before and after).
 ======= ======== ======== ======== ======== =========== ====================== ============= ==========
 corner  gain_c0  gain_c32 gain_c63 span (%) string (uA) R_thev + R_tree (kOhm) fb pole (MHz) drift (mV)
 ======= ======== ======== ======== ======== =========== ====================== ============= ==========
-tt      1.456878 1.500006 1.544292 6.0001   136.3       5.62                   37.9          0.0023
-ss_cold 1.456878 1.500006 1.544293 6.0002   126.2       5.60                   34.7          0.0023
-ff_hot  1.456879 1.500005 1.544291 5.9999   147.8       5.50                   41.6          0.0025
-sf_hot  1.456876 1.500007 1.544298 6.0006   129.4       7.48                   34.0          0.0023
+tt      1.456914 1.500035 1.544315 5.9990   136.6       5.62                   47.7          0.0024
+ss_cold 1.456913 1.500035 1.544315 5.9991   126.4       5.59                   43.8          0.0023
+ff_hot  1.456914 1.500035 1.544313 5.9989   148.1       5.50                   52.3          0.0024
+sf_hot  1.456911 1.500036 1.544320 5.9996   129.6       7.47                   43.0          0.0023
 ======= ======== ======== ======== ======== =========== ====================== ============= ==========
 
-The table is from the ratio bench. R_thev + R_tree meets its 8 kOhm budget at every corner, but the
-fb pole misses its 60 MHz target, and the project row fb_pole prints it. The limit is the
-capacitance of string, taps and tree (cfb_ff, 625 to 747 fF) behind 5.5 to 7.5 kOhm. A decoded tree (six devices on) or a compensated divider would be
-needed to reach 60 MHz, and neither is in this design. A large capacitor on fb or on the taps is
-avoided, because a capacitive divider whose ratio differs from the resistive one makes a pole-zero
-doublet with a slow tail. The capacitance seen at the fb pole is 625 to 747 fF against the 0.3 pF of
-the block budget, and the string is 11 kOhm instead of 22 kOhm to hold the fb pole.
+The table is from the ratio bench on fb_trim's extraction, which the whole buffer's sign-off and
+``signoff run signoff/fb_trim.toml`` at 1e96b30 ran alike with the same figures. R_thev + R_tree
+meets its 8 kOhm budget at every corner, but the fb pole (43.0 to 52.3 MHz) misses its 60 MHz
+target, and the project row fb_pole prints it. The limit is the capacitance of string, taps and tree
+(cfb_ff, 496 to 650 fF) behind 5.5 to 7.5 kOhm. With the estimated wire loads that the netlist
+carried before the cell was drawn, cfb_ff was 625 to 747 fF and the pole 34.0 to 41.6 MHz. A decoded
+tree (six devices on) or a compensated divider would be needed to reach 60 MHz, and neither is in
+this design. A large capacitor on fb or on the taps is avoided, because a capacitive divider whose
+ratio differs from the resistive one makes a pole-zero doublet with a slow tail. The capacitance
+seen at the fb pole is 496 to 650 fF against the 0.3 pF of the block budget, and the string is 11
+kOhm instead of 22 kOhm to hold the fb pole.
 
 Trim procedure
 --------------
@@ -396,21 +411,24 @@ cannot trim is refused with a message and exit code 2.
    * - The target lies outside V0 .. V63 by half the end step or more.
      - Out of the trim range.
 
-The tolerance of the span covers every simulated part. The ratio bench gives 5.9999 to 6.0006 % over
-the four corners and gave 5.960 to 5.971 % over eight resistor mismatch seeds at tt.
+The tolerance of the span covers every simulated part. The ratio bench gives 5.9989 to 5.9996 % over
+the four corners, and the trim bench's readings give 5.954 to 5.970 % over the 16 mismatch samples of
+the sign-off run.
 
 refbuf_core and refbuf
 ----------------------
 
-refbuf_core joins ztc_bias, fc_stage and cs_output, and it is the drawn core. Its netlist holds no
-wire loads, because every row of the whole buffer simulates the core from its extracted layout, which
-carries them (735.8 fF of wiring capacitance, pex of ``signoff run signoff/refbuf_core.toml``).
+refbuf_core joins ztc_bias, fc_stage and cs_output in one drawn cell. Its netlist holds no wire
+loads, because every row of the whole buffer simulates the core from its extracted layout, which
+carries them (750.4 fF of wiring capacitance in the extraction of ``signoff run
+signoff/refbuf_core.toml`` at 94c7b80). fb_trim's netlist holds none either, and its extraction
+carries 1051 fF of wiring capacitance (pex of ``signoff run signoff/fb_trim.toml`` at 1e96b30).
 
-refbuf adds fb_trim. vin feeds inp, and the selected tap (fb) feeds inn, which gives negative
-feedback at a gain of 1.5. This level is not drawn, so its wire loads stay. fb carries 15 fF for the
-wire from the tree's root to the input pair's gate (about 150 um of Metal2), and vout carries 50 fF
-for the wire from the output device to the top of the string and the pin (about 300 um of wide
-Metal3).
+refbuf joins the two cells. vin feeds inp, and the selected tap (fb) feeds inn, which gives negative
+feedback at a gain of 1.5. The macro is not assembled yet, so the wires between the two cells stay
+estimates until its extraction replaces them. fb carries 15 fF for the wire from the tree's root to
+the input pair's gate (about 150 um of Metal2), and vout carries 50 fF for the wire from the output
+device to the top of the string and the pin (about 300 um of wide Metal3).
 
 .. list-table::
    :header-rows: 1
@@ -687,11 +705,17 @@ traced.
 Layout
 ------
 
-The core is drawn by ``layout/refbuf_core.py`` from the kit's PCells (``make layout``). The three
-blocks are placed side by side, ztc_bias, fc_stage and cs_output from left to right, and joined by
-Metal4 tracks above them (avdd and the signals) and below them (avss), with a Metal3 drop from each
-block's port pad. The blocks use GatPoly, Metal1 and Metal2 inside, so Metal3 and Metal4 belong to
-the wiring between them. The core is 243.7 um x 108.6 um.
+Both leaf cells are drawn from the kit's PCells by ``make layout``, the core by
+``layout/refbuf_core.py`` and fb_trim by ``layout/fb_trim.py``. The macro that joins them is not
+assembled yet.
+
+refbuf_core
+~~~~~~~~~~~
+
+The three blocks are placed side by side, ztc_bias, fc_stage and cs_output from left to right, and
+joined by Metal4 tracks above them (avdd and the signals) and below them (avss), with a Metal3 drop
+from each block's port pad. The blocks use GatPoly, Metal1 and Metal2 inside, so Metal3 and Metal4
+belong to the wiring between them. The core is 273.7 um x 108.6 um.
 
 .. image:: plots/refbuf_core.png
    :width: 100 %
@@ -704,32 +728,108 @@ the wiring between them. The core is 243.7 um x 108.6 um.
      - Size (um)
      - Placement
    * - ztc_bias
-     - 94.7 x 75.0
+     - 106.1 x 74.8
      - A PMOS row over seven Metal2 tracks over an NMOS row. The ZTC core sits in a p+ guard ring
        beside the 112 rppd segments of the reference resistor (two rows of 56), XP5B has its own
-       well, and both 45 um cmim decoupling capacitors lie on top.
+       well, and both 45 um cmim decoupling capacitors lie on top. The core mirror XP1/XP2 is two 2u
+       fingers of each device in one orientation, dummy a b b a dummy (a XP1, b XP2), with the
+       dummies tied to avdd. XP3 is drawn in 2u fingers too, because a 4u finger copying the 2u
+       mirror moved the ZTC current over temperature (doc/design_notes.rst).
    * - fc_stage
-     - 83.2 x 63.2
+     - 101.8 x 63.2
      - The input pair is common-centroid (DABBAD over DBAABD, dummies on ntail) in one n-well tied to
        ntail by one strap, inside a p+ guard ring. The sinks XM3/XM4 are interdigitated ABAB over
-       BABA, the NMOS cascodes ABBA, and the PMOS mirror ABAB over ABAB.
+       BABA with a 12u/8u dummy finger at each end of both rows, and the NMOS cascodes are ABBA.
+       Both rows of the PMOS cascode mirror (XM7/XM8 over XM9/XM10) are dummy A B B A dummy. Every
+       dummy has its gate, strips and bulk on its own rail.
    * - cs_output
-     - 49.9 x 77.4
+     - 49.8 x 76.6
      - The driver XMN is one 28-finger PCell over a substrate strip and the load XMP 16 fingers in
        one n-well. Rz is one rppd and Cc one 48.3 um cmim on top.
 
-The layout passes the kit's KLayout DRC deck, Magic and netgen LVS (152 devices, 5 ports) and the
-extraction, and the project's own measure of LU.b and the wide-metal spacing (``make rules``), all
-from ``signoff run signoff/refbuf_core.toml`` and ``make check``. The locked row core_dc_gain, the
-open-loop gain of the extracted core alone loaded by fb_trim and the line (core_ac bench), is
-106.6 dB at tt and 98.4 dB at worst (ff_hot).
+The sizes are the blocks' bounding boxes. The layout passes the kit's KLayout DRC deck, Magic and
+netgen LVS and the extraction in ``signoff run signoff/refbuf_core.toml`` at 94c7b80, which also
+catches the planted fault pair_well_to_avdd, and layout/rules.py finds no violation of LU.b or the
+wide-metal spacing on the GDS drawn at 94c7b80. The locked row core_dc_gain, the open-loop gain of
+the extracted core alone loaded by fb_trim's netlist and the line (core_ac bench), is 106.6 dB at tt
+and 98.4 dB at worst (ff_hot).
+
+fb_trim
+~~~~~~~
+
+fb_trim is 75.4 um x 200.2 um. The string fills the left side. From the foot up it holds the bottom
+section (143 units of w=4.015u in six columns of 24 rows), the trim column (63 segments of
+w=29.535u, one above the other) and the top section (69 units of w=4.0u in three columns of 23
+rows). Every rppd has l=0.5u and the same orientation. Each section is an array of identical units
+with a row of dummies below and above it, each row shorted to avss by one Metal1 plate, and the
+dummy rows where two sections meet form one plate. The top section has 6 dummies, the trim column 2
+and the bottom section 13, the last of which is the spare place in its last column. One pSD and one
+EXTBlock rectangle cover each array, because those of neighbouring PCells leave slivers.
+
+The segments are stacked at a pitch of 1.66 um, two source-drain pitches of a level-1 pair, so each
+tap runs straight on Metal1 from the shared head of its two segments into its pass device. The trim
+column's end dummies stand 0.76 um off tap0 and tap63, as far as each inner tap stands from its
+neighbours, so that the end taps face no more avss than the others.
+
+The tree's six levels stand in columns right of the trim column, level 1 beside the taps and
+level 6 at the right edge, where fb leaves on Metal2 to its pad. The two devices of each pair that
+share an output are drawn as one PCell, with one finger each at levels 1 and 2 and two fingers each
+above. Inputs come in on the left (Metal1 at level 1, Metal2 above), and the gates leave on the
+right to two Metal3 buses a level, sel and sel_b. A p+ tie column follows each level, and Metal1
+plates of avss lie under and over the tree in line with the trim column's dummy rows.
+
+The twelve inverters are placed in one row under the tree, right of the bottom section, two under
+each level's column. Their NMOS devices sit on an avss tie rail, and their PMOS devices in one n-well
+whose tie row is the vq rail. Each trim pin runs down on Metal2 from its first inverter's gate to
+its pad at the bottom edge, and the two outputs rise to the level's Metal3 buses. The rail filter
+lies above the trim column and the tree. XMQD1, XMQ1, XMQ2_0, XMQ2_1 and XMQD2 form one row in an
+n-well of their own on avdd, with the 40 um cmim of vq1 and the 13 um cmim of vq above them and both
+bottom plates on a Metal5 strip to avss. vq runs from its cmim's via stack down the right edge on
+Metal4 to the inverters' rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Net
+     - Wiring capacitance (fF)
+     - Note
+   * - tap1 to tap62
+     - 7.71 to 7.73
+     - each
+   * - tap0, tap63
+     - 8.86, 8.08
+     - the ends of the trim column
+   * - fb
+     - 2.76
+     - to the pad, without refbuf's 15 fF
+   * - vq
+     - 21.5
+     - the rail, from its cmim down the right edge to the inverters
+   * - all nets
+     - 1051
+     - pex of ``signoff run signoff/fb_trim.toml`` at 1e96b30
+
+The figures include coupling and sum every capacitor on the net of the extraction of ``signoff run
+signoff/fb_trim.toml`` at 1e96b30. ``signoff extract signoff/fb_trim.toml`` at 94c7b80 gives the
+same taps (7.71 to 8.86 fF), fb and vq.
+
+In ``signoff run signoff/fb_trim.toml`` at 1e96b30 the cell passes the kit's DRC deck, LVS (432
+devices and 10 ports: 275 rppd, 126 pass devices, the 24 devices of the inverters, the rail's five
+PMOS devices and two cmims, with the shorted dummies dropped) and the extraction, and its locked row
+fb_gain_c32 reads 1.500035 to 1.500036 over the four corners. LVS merges resistors in series and
+compares no resistor's size, so layout/resistors.py (part of ``make check``) compares the drawn
+string with the generator. It finds 69, 63 and 143 units at the generator's widths, with 6, 2 and 13
+dummies, and it reports any two rppd bodies that overlap. That check and layout/rules.py (no
+violation) were run on the GDS drawn at 94c7b80.
 
 Crossings
 ---------
 
 Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI,
-by ``make crossings`` (``signoff run tb/crossings.toml --only spec``, 2026-12-25, schematic with the
-wire loads estimated before the core was drawn). The crossing corners are slow and cold at low supply
+by ``make crossings`` (``signoff run tb/crossings.toml --only spec`` on 2026-12-25, on the schematic
+with the wire loads estimated before the core was drawn). The table was committed at 19d80b9, and
+the commit that the run was made at was not recorded. The crossing corners are slow and cold at low supply
 (ss_cold_low), fast and hot at low supply (ff_hot_low), and passives against transistors: slow MOS
 with bcs rppd and cmim at -40 C (ss_bcs_cold), fast MOS with wcs passives at 85 C and 3.6 V
 (ff_wcs_hot), and typical MOS with wcs (tt_wcs) and bcs (tt_bcs) passives at 27 C.

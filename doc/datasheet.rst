@@ -100,26 +100,37 @@ sf_hot  sf      3.0       85 C        wcs
 Electrical characteristics
 --------------------------
 
-Two runs made the figures of this section and of the plots, both at commit a3f4cf8 on 2026-12-25.
+The figures of this section come from these runs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 88
+   :widths: 14 86
 
    * - Run
      - Command
    * - sign-off
-     - ``signoff run signoff/refbuf.toml --release`` (every row at tt, ss_cold, ff_hot and sf_hot and the fixed-seed mismatch samples, SIGNOFF PASS), and ``signoff run signoff/refbuf_core.toml --release`` for the drawn core
+     - ``signoff run signoff/refbuf.toml`` at commit 1e96b30 on 2026-12-25, every row at tt, ss_cold, ff_hot and sf_hot and the fixed-seed mismatch samples (16 for the trim rows, 8 for PSRR at 10 kHz)
+   * - fb_trim
+     - ``signoff run signoff/fb_trim.toml`` at commit 1e96b30 (DRC, LVS, extraction and the ratio bench at the four corners, SIGNOFF PASS), and ``signoff extract signoff/fb_trim.toml`` at commit 94c7b80 for the capacitance of the taps
+   * - core
+     - ``signoff run signoff/refbuf_core.toml`` at commit 94c7b80 (DRC, LVS, extraction, the core_ac bench at the four corners and the planted fault pair_well_to_avdd, SIGNOFF PASS)
    * - plots
-     - ``make plots``, which is ``signoff sim`` of the loop, psrr, noise, settle, trim and model benches at tt, ss_cold, ff_hot and sf_hot without mismatch, then doc/plots.py
+     - ``make plots`` at commit 94c7b80, which is ``signoff sim`` of the loop, psrr, noise, settle, trim and model benches at tt, ss_cold, ff_hot and sf_hot without mismatch, then doc/plots.py
 
-In both runs refbuf_core is simulated from its extracted layout (Magic, capacitance only), and
-fb_trim from its netlist with estimated wire loads, because fb_trim is not drawn. "Extracted" in the
-source column means this pair. The bias bench runs ztc_bias alone from its netlist, and the ratio
-bench fb_trim alone, which the column calls "schematic". Typical figures are at tt. Minimum and
-maximum are over the four corners, or over the fixed-seed mismatch samples at tt where the
-parameter names them, with the corner or sample given beside each. The plots run repeated every
-figure that it shares with the sign-off run to the printed digits.
+In the sign-off run both leaf cells, refbuf_core and fb_trim, are simulated from their extracted
+layouts (Magic, capacitance only). The wires of refbuf between them stay estimates (15 fF on fb and
+50 fF on vout) until the macro is assembled. "Extracted" in the source column means this. The ratio
+bench runs fb_trim alone from the same extraction. The bias bench runs ztc_bias alone from its
+netlist, which the column calls "schematic". Typical figures are at tt. Minimum and maximum are over
+the four corners, or over the fixed-seed mismatch samples at tt where the parameter names them, with
+the corner or sample given beside each. The plots run, at a later commit with the same cells and
+benches, repeated every figure that it shares with the sign-off run to the printed digits.
+
+Every specification row of the sign-off run was met (13 of 13), but the run ended SIGNOFF FAIL on
+two checks that judge no figure. The rebuilt check found ip/fb_trim.spice different from the build's
+copy of the generator's output, although ip/gen_fb_trim.py at that commit writes the committed
+netlist exactly when it is run again. The planted fault tree_bits_swapped was not applied, because
+its patch no longer matched the generator. The patch was remade at 7f3c269, after the run.
 
 .. list-table::
    :header-rows: 1
@@ -133,61 +144,61 @@ figure that it shares with the sign-off run to the printed digits.
      - Limit
      - Source
    * - VOUT error after trim, over 3.0 to 3.6 V and -40 to 85 C, trimmed once at 27 C and 3.3 V
-     - 0.174 (ss_cold)
-     - 0.230
-     - 0.349 (ff_hot)
+     - 0.145 (ss_cold)
+     - 0.201
+     - 0.320 (ff_hot)
      - mV
      - max 3
      - sign-off, extracted
    * - VOUT error after trim, 16 mismatch samples
-     - 0.081 (sample 1)
+     - 0.087 (sample 8)
      -
-     - 0.748 (sample 5)
+     - 0.785 (sample 15)
      - mV
      - max 3
      - sign-off, extracted
    * - VOUT error at code 32 over supply and temperature, 16 mismatch samples
-     - 0.081 (sample 1)
+     - 0.537 (sample 10)
      -
-     - 4.44 (sample 9)
+     - 3.70 (sample 3)
      - mV
      -
      - sign-off, extracted
    * - abs(VOUT - 1.500 V) at code 32 from power-up, AVDD aggressor on
-     - 0.075 (ss_cold)
-     - 0.122
-     - 0.349 (ff_hot)
+     - 0.061 (ss_cold)
+     - 0.110
+     - 0.333 (ff_hot)
      - mV
      - max 40
      - sign-off, extracted
    * - VOUT at code 0
-     - 1.45654 (ff_hot)
-     - 1.45675
-     - 1.45680 (ss_cold)
+     - 1.45657 (ff_hot)
+     - 1.45679
+     - 1.45684 (ss_cold)
      - V
      -
      - sign-off, extracted
    * - VOUT at code 63
-     - 1.54393 (ff_hot)
-     - 1.54416
-     - 1.54421 (ss_cold)
+     - 1.54395 (ff_hot)
+     - 1.54418
+     - 1.54423 (ss_cold)
      - V
      -
      - sign-off, extracted
    * - Gain at code 32, fb_trim alone
-     - 1.500005 (ff_hot)
-     - 1.500006
-     - 1.500007 (sf_hot)
+     - 1.500035 (ff_hot)
+     - 1.500035
+     - 1.500036 (sf_hot)
      - V/V
-     -
-     - sign-off, schematic
-   * - Trim span, VOUT(63)/VOUT(0) - 1
-     - 5.99995 (ff_hot)
-     - 6.0001
-     - 6.0006 (sf_hot)
+     - 1.46 to 1.54
+     - fb_trim, extracted
+   * - Trim span, VOUT(63)/VOUT(0) - 1, fb_trim alone
+     - 5.9989 (ff_hot)
+     - 5.9990
+     - 5.9996 (sf_hot)
      - %
      -
-     - sign-off, schematic
+     - sign-off, extracted
    * - Trim step at VOUT, code 0 to 1 and code 62 to 63
      - 1.310
      -
@@ -196,12 +207,12 @@ figure that it shares with the sign-off run to the printed digits.
      -
      - fb_trim's netlist, calculated
    * - Drift of VOUT from the string's ratio, 27 C to -40 C and 85 C
-     - 0.0023 (tt, ss_cold, sf_hot)
+     - 0.0023 (ss_cold, sf_hot)
      -
-     - 0.0025 (ff_hot)
+     - 0.0024 (tt, ff_hot)
      - mV
      - max 0.15
-     - sign-off, schematic
+     - sign-off, extracted
    * - Open-loop DC gain
      - 98.4 (ff_hot)
      - 106.6
@@ -210,100 +221,107 @@ figure that it shares with the sign-off run to the printed digits.
      - min 70
      - sign-off, extracted
    * - Phase margin at gain 1.5 with the 10 pF line
-     - 68.4 (ff_hot)
-     - 69.9
-     - 71.2 (sf_hot)
+     - 70.2 (ff_hot)
+     - 71.9
+     - 73.1 (ss_cold)
      - deg
      - min 55
      - sign-off, extracted
    * - Gain margin
      - 19.9 (ff_hot)
-     - 21.7
-     - 22.7 (ss_cold)
+     - 21.5
+     - 22.7 (sf_hot)
      - dB
      -
      - sign-off, extracted
    * - Loop crossover frequency
-     - 6.10 (sf_hot)
-     - 7.90
-     - 8.08 (ss_cold)
+     - 6.14 (sf_hot)
+     - 7.96
+     - 8.16 (ss_cold)
      - MHz
      -
      - sign-off, extracted
    * - GBW
-     - 8.85 (sf_hot)
-     - 11.44
-     - 11.71 (ss_cold)
+     - 8.96 (sf_hot)
+     - 11.63
+     - 11.95 (ss_cold)
      - MHz
      -
      - sign-off, extracted
    * - Pole of the feedback network
-     - 34.0 (sf_hot)
-     - 37.9
-     - 41.6 (ff_hot)
+     - 43.0 (sf_hot)
+     - 47.7
+     - 52.3 (ff_hot)
      - MHz
      - min 60, missed
-     - sign-off, schematic
+     - sign-off, extracted
    * - PSRR from AVDD at 10 kHz
-     - 69.4 (ff_hot)
-     - 76.8
-     - 77.2 (ss_cold)
+     - 69.2 (ff_hot)
+     - 77.0
+     - 77.5 (ss_cold)
      - dB
      - min 55
      - sign-off, extracted
    * - PSRR from AVDD at 10 kHz, 8 mismatch samples
-     - 76.54 (sample 7)
+     - 76.77 (sample 3)
      -
-     - 76.86 (sample 4)
+     - 77.08 (sample 7)
      - dB
      - min 55
      - sign-off, extracted
    * - PSRR from AVDD at 1 MHz
-     - 37.6 (sf_hot)
-     - 38.2
-     - 38.5 (ff_hot)
+     - 59.9 (ff_hot)
+     - 62.7
+     - 63.5 (sf_hot)
      - dB
      - min 30
      - sign-off, extracted
    * - Ripple at the VOUT pin, AVDD aggressor on
-     - 1.15 (sf_hot)
-     - 1.49
-     - 1.72 (ff_hot)
+     - 1.13 (sf_hot)
+     - 1.36
+     - 1.40 (ff_hot)
      - mVpp
      -
      - sign-off, extracted
    * - Ripple at the far end of the line, AVDD aggressor on
-     - 0.28 (sf_hot)
-     - 0.55
-     - 0.63 (ff_hot)
-     - mVpp
+     - 64 (sf_hot)
+     - 102
+     - 115 (ff_hot)
+     - uVpp
      -
      - sign-off, extracted
+   * - Peak at the far end of the line during a burst, from the quiet mean
+     - 54 (sf_hot)
+     - 72
+     - 73 (ff_hot)
+     - uV
+     - max 150
+     - sign-off, extracted
    * - Settling to 1 mV after a 200 mV input step with 1 ns edges
-     - 84.3 (ff_hot)
-     - 86.2
-     - 108.5 (sf_hot)
+     - 84.2 (ff_hot)
+     - 85.0
+     - 102.7 (sf_hot)
      - ns
      - max 300
      - sign-off, extracted
    * - Steepest slope of VOUT on the 300 mV output step, rising
-     - 7.26 (sf_hot)
-     - 9.13
-     - 9.69 (ff_hot)
+     - 7.24 (sf_hot)
+     - 9.10
+     - 9.66 (ff_hot)
      - V/us
      -
      - sign-off, extracted
    * - Steepest slope of VOUT on the 300 mV output step, falling
-     - 7.96 (sf_hot)
-     - 9.96
-     - 10.69 (ff_hot)
+     - 7.94 (sf_hot)
+     - 9.95
+     - 10.68 (ff_hot)
      - V/us
      -
      - sign-off, extracted
    * - Start-up from AVDD at 2.9 V to VOUT within 1 mV, 2 us ramp
-     - 0.99 (ff_hot)
-     - 1.11
-     - 1.23 (ss_cold)
+     - 0.96 (ff_hot)
+     - 1.08
+     - 1.22 (ss_cold)
      - us
      - max 20
      - sign-off, extracted
@@ -315,9 +333,9 @@ figure that it shares with the sign-off run to the printed digits.
      - max 20
      - sign-off, extracted
    * - Output noise, 100 Hz to 10 MHz
-     - 72.1 (ss_cold)
-     - 85.3
-     - 98.1 (sf_hot)
+     - 71.1 (ss_cold)
+     - 84.2
+     - 96.6 (sf_hot)
      - uVrms
      - max 150
      - sign-off, extracted
@@ -343,32 +361,35 @@ figure that it shares with the sign-off run to the printed digits.
      - max 1.1
      - sign-off, extracted
    * - Supply current at each corner's supply, operating point
-     - 0.494 (sf_hot)
+     - 0.495 (sf_hot)
      - 0.534
      - 0.557 (ff_hot)
      - mA
      -
      - sign-off, extracted
    * - Bias unit current of ztc_bias
-     - 9.57 (sf_hot)
+     - 9.58 (sf_hot)
      - 10.32
-     - 10.75 (ff_hot)
+     - 10.76 (ff_hot)
      - uA
      -
      - sign-off, schematic
    * - Spread of the bias unit current over -40, 27 and 85 C
-     - 0.17 (tt)
+     - 0.16 (tt)
      -
-     - 0.82 (sf_hot)
+     - 0.80 (sf_hot)
      - %
      - max 6
      - sign-off, schematic
 
 The limits are the specification's, except the drift of the string's ratio, the pole of the feedback
-network and the spread of the bias current, which are the project's own stretch rows. PSRR at 1 MHz
-is the specification's stretch row. The trim procedure chose code 32 at every corner and codes 29
-to 35 over the mismatch samples. The step of the trim code at VOUT follows from fb_trim's resistor
-values at typical and was not simulated.
+network, the peak at the far end of the line and the spread of the bias current, which are the
+project's own stretch rows, and the gain at code 32 of fb_trim alone, which is the locked row of
+fb_trim's own sign-off. PSRR at 1 MHz is the specification's stretch row, and the project's stretch
+row psrr_1m_gate_rail holds it to 50 dB. The ratio benches of the sign-off and fb_trim runs are the
+same deck on the same extraction and printed the same figures. The trim procedure chose code 32 at
+every corner and codes 29 to 34 over the mismatch samples. The step of the trim code at VOUT follows
+from fb_trim's resistor values at typical and was not simulated.
 
 The AVDD aggressor is a bench fixture that sinks about 5 mA on the package side of the avdd pin,
 clocked at 50 MHz with 1 ns edges in 2 us bursts every 10 us, behind 1 Ohm and 2 nH of package. It
@@ -378,8 +399,9 @@ reads 0 at every corner.
 
 The Python model (refbuf/model.py) takes its parameters from block runs of the model bench at each
 corner and predicts VOUT at every code, PSRR, noise, settling and phase margin. The table compares
-it with the transistors at tt, both from the plots run. The model's settling time is the 300 mV
-output step as a slew at the slower of the two measured rates followed by the linear closed loop.
+it with the transistors at tt, both from the sign-off run, whose model bench runs at tt alone. The
+model's settling time is the 300 mV output step as a slew at the slower of the two measured rates
+followed by the linear closed loop.
 
 .. list-table::
    :header-rows: 1
@@ -391,65 +413,78 @@ output step as a slew at the slower of the two measured rates followed by the li
      - Limit
    * - Worst abs(VOUT) difference at codes 0, 1, 2, 4, 8, 16, 32 and 63 (model_match)
      -
-     - 0.0004 mV
+     - 0.0012 mV
      - max 0.5 mV
    * - PSRR at 10 kHz
-     - 76.8 dB
-     - 77.3 dB
+     - 77.0 dB
+     - 77.5 dB
      -
    * - PSRR at 1 MHz
-     - 38.2 dB
-     - 38.7 dB
+     - 62.7 dB
+     - 65.8 dB
      -
    * - Output noise, 100 Hz to 10 MHz
-     - 85.3 uVrms
-     - 86.2 uVrms
+     - 84.2 uVrms
+     - 84.9 uVrms
      -
    * - Settling to 1 mV
-     - 86.2 ns
-     - 60.1 ns
+     - 85.0 ns
+     - 72.5 ns
      -
    * - Phase margin
-     - 69.9 deg
-     - 71.2 deg
+     - 71.9 deg
+     - 73.4 deg
      -
 
-At the other corners the worst difference in VOUT is 0.0012 mV (ss_cold), but the specification
-compares the model with the transistors at tt only, and only there is it a row (model_match). The
-model's settling time is about 30 % short, because its core has two poles and no pole-zero doublet
-while the transistors' step has a slower tail.
+In the plots run the model bench runs at every corner. The worst difference in VOUT is 0.0009 mV
+there (ss_cold and sf_hot), but the specification compares the model with the transistors at tt
+only, and only there is it a row (model_match). The model's settling time is 15 % short of the
+transistors' at tt, and 2 % (sf_hot) to 24 % (ff_hot) short over the corners of the plots run. Its
+core has two poles, and it does not carry the drive of fb besides the string or the overshoot after
+slewing. At 1 MHz the model reads 3.1 dB high at tt. It takes the core's own supply coupling at 0.1
+Hz, which is smaller than at 1 MHz (doc/circuit.rst, Model).
 
 Trim procedure
 --------------
 
-Each part is trimmed once, at 27 C and AVDD = 3.3 V with VIN at 1.000 V. VOUT is read at code 0
-and at code 63, and the two readings are written to a CSV file. ``make trim MEAS=codes.csv`` (or
-``python3 -m refbuf.trim codes.csv``) runs refbuf/trim.py on them and prints the code to program
-on trim5..trim0, with the VOUT and the error that it predicts. The procedure solves the ratio law of
-the string, VOUT(k) = VOUT(0)/(1 - k r) with r the ratio of one trim segment to the string's
-resistance under the code-0 tap, from the two readings, so no reading at another code is needed.
-The option ``--target`` sets another target than 1.500 V.
+Each part is trimmed once, at 27 C and AVDD = 3.3 V with VIN at 1.000 V. VOUT is read at code 0 and
+at code 63, and the two readings are written to a CSV file.
+``make trim MEAS=codes.csv READING_NOISE_UV=300`` (or
+``python3 -m refbuf.trim codes.csv --reading-noise-uv 300``) runs refbuf/trim.py on them. It prints the code to program on trim5..trim0, the VOUT and the error that
+it predicts, and the spread of that error from the tester's reading noise. The procedure solves the
+ratio law of the string, VOUT(k) = VOUT(0)/(1 - k r) with r the ratio of one trim segment to the
+string's resistance under the code-0 tap, from the two readings, so no reading at another code is
+needed. The option ``--target`` sets another target than 1.500 V. A target that lies outside V0 to
+V63 by less than half the end step is given the end code.
 
 The file has the header ``code,vout_v`` and one row for each of codes 0 and 63, in either order,
-with VOUT in volts. These are the readings of the trim bench at tt in the plots run:
+with VOUT in volts. It may begin with a UTF-8 byte-order mark. Codes are plain ASCII digits, and
+readings plain decimals (sign, digits, point and exponent). These are the readings of the trim bench
+at tt in the sign-off run:
 
 .. code-block:: text
 
    code,vout_v
-   0,1.4567542
-   63,1.5441601
+   0,1.4567898
+   63,1.5441824
 
-For them the procedure prints:
+With a reading noise of 300 uVrms the procedure prints:
 
 .. code-block:: text
 
    code = 32
-   predicted_vout_v = 1.499878
-   predicted_error_mv = -0.1223
+   predicted_vout_v = 1.499907
+   predicted_error_mv = -0.0931
+   predicted_error_sigma_mv = 0.2125
+
+predicted_error_sigma_mv is the standard deviation of the predicted VOUT when each reading carries
+independent noise of the given rms. It equals the noise at codes 0 and 63 and is about 0.71 times
+the noise at mid codes. A neighbouring code chosen because of the noise is not part of it. Without
+READING_NOISE_UV (or ``--reading-noise-uv``) the noise is taken as 0 and the line reads 0.0000. The
+two readings must carry less than about 300 uVrms of noise each (see Yield).
 
 The trim corrects the buffer's offset and the string's ratio at the VIN that the part sees while it
 is read. An error of the reference itself moves VOUT by 1.5 times that error.
-The two readings must carry less than about 300 uVrms of noise each (see Yield).
 
 A part or a file that the procedure cannot use is refused. It then prints a line that starts with
 "trim: refused:" on standard error and exits with code 2. ``make trim`` without MEAS also exits
@@ -463,7 +498,7 @@ with code 2.
      - Meaning
    * - The file cannot be read, or its first line is not ``code,vout_v``.
      - Not a tester file.
-   * - A row has other than two fields, a code other than 0 or 63, a reading that is not a finite number, or a code given twice.
+   * - A row has other than two fields, a code other than 0 or 63, a code or reading that is not a plain decimal (such as ``1_455``, ``1.455 V``, ``nan`` or digits of another script), a reading too large to be finite, or a code given twice.
      - A garbled file.
    * - The reading of code 0 or of code 63 is missing.
      - Two readings are needed.
@@ -471,19 +506,34 @@ with code 2.
      - Trim pins exchanged, a stuck level or a dead part.
    * - The span V63/V0 - 1 lies outside 6.0 % +- 0.15 %.
      - Not a part of this design.
-   * - The target lies outside V0 to V63.
+   * - The target lies outside V0 to V63 by half the end step or more.
      - Out of the trim range.
 
 Layout
 ------
 
-Only the core, refbuf_core (ztc_bias, fc_stage and cs_output), is drawn. It measures 243.7 um x
-108.6 um (26472 um2) and is drawn by layout/refbuf_core.py from the kit's PCells (``make layout``).
-fb_trim is not drawn yet, so the macro has no layout of its own, and vin, fb and the trim pins do
-not yet exist as drawn pins. In the core, vin enters as inp and the tap of fb_trim as inn.
+Both leaf cells are drawn from the kit's PCells by ``make layout``, refbuf_core (ztc_bias, fc_stage
+and cs_output) by layout/refbuf_core.py and fb_trim by layout/fb_trim.py. The macro that joins them
+is not assembled yet, so it has no layout, no top-level pins and no abstract of its own, and vin,
+fb and the trim pins exist only as ports of the two cells. In the core, vin enters as inp and the
+tap of fb_trim as inn. Neither cell holds metal or active fill, which the level above adds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 62
+
+   * - Cell
+     - Size
+     - Checks
+   * - refbuf_core
+     - 273.7 um x 108.6 um (29728 um2)
+     - The kit's KLayout DRC deck, Magic and netgen LVS, the extraction and the locked row core_dc_gain (98.4 dB worst, at ff_hot), all passed in the core run
+   * - fb_trim
+     - 75.4 um x 200.2 um (15089 um2)
+     - DRC, LVS (432 devices, 10 ports), the extraction and the locked row fb_gain_c32 (1.500035 to 1.500036), all passed in the fb_trim run
 
 The core's ports are labelled on Metal4 tracks, in the coordinates of build/gds/refbuf_core.gds,
-whose bounding box runs from (-2.0, -7.0) to (241.7, 101.6) um.
+whose bounding box runs from (-2.0, -7.0) to (271.7, 101.6) um.
 
 .. list-table::
    :header-rows: 1
@@ -503,26 +553,69 @@ whose bounding box runs from (-2.0, -7.0) to (241.7, 101.6) um.
      - 4 um Metal4 across the whole width, below the blocks
    * - inp
      - vin
-     - (137.2, 92.1)
+     - (157.9, 92.1)
      - 1 um Metal4 above the avdd track
    * - inn
-     - none (fb_trim's tap)
-     - (138.7, 95.1)
+     - none (fb_trim's fb)
+     - (159.4, 95.1)
      - 1 um Metal4 above the avdd track
    * - vout
      - vout
-     - (232.8, 101.1)
+     - (262.8, 101.1)
      - 1 um Metal4, the top track
 
-In the sign-off run the core passes the kit's KLayout DRC deck, Magic and netgen LVS (152 devices, 5
-ports) and the extraction (``signoff run signoff/refbuf_core.toml --release``), and the project's
-own measure of LU.b and the wide-metal spacing finds no violation (``make rules`` at the same
-commit).
+fb_trim's ports are pads of about 1.1 um x 1.0 um of Metal3, labelled at their centres in the
+coordinates of build/gds/fb_trim.gds, whose bounding box runs from (-1.2, 0.3) to (74.2, 200.4) um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 24 46
+
+   * - Port
+     - Macro pin
+     - Label at (um)
+     - Place
+   * - vout
+     - vout
+     - (10.8, 195.7)
+     - top of the string, upper left
+   * - avdd
+     - avdd
+     - (16.8, 156.7)
+     - supply of the gate rail's filter, above the trim column
+   * - fb
+     - none (the core's inn)
+     - (71.2, 98.2)
+     - right edge, beside the last level of the tree
+   * - avss
+     - avss
+     - (71.2, 44.2)
+     - right edge, on the plate under the tree
+   * - trim0 .. trim5
+     - trim0 .. trim5
+     - (31.6, 1.3), (37.2, 1.3), (43.7, 1.3), (49.6, 1.3), (56.1, 1.3), (62.9, 1.3)
+     - bottom edge, each under its inverters
+
+Each tap of the drawn string carries 7.71 to 8.86 fF of wiring capacitance (7.74 fF on average,
+8.86 fF on tap0 and 8.08 fF on tap63), fb 2.76 fF and the gate rail vq 21.5 fF. The figures include
+coupling and sum every capacitor on the net (``signoff extract signoff/fb_trim.toml`` at 94c7b80).
+
+layout/resistors.py finds the string's three sections as the generator writes them (69, 63 and 143
+units, with 6, 2 and 13 dummies), and the project's own measure of LU.b and the wide-metal spacing
+(layout/rules.py) finds no violation in either cell. Both were run on the GDS that the layout
+scripts draw at 94c7b80.
 
 .. figure:: plots/refbuf_core.png
    :width: 100 %
 
    refbuf_core as drawn, ztc_bias, fc_stage and cs_output from left to right (``make layout``).
+
+.. figure:: plots/fb_trim.png
+   :width: 50 %
+
+   fb_trim as drawn (``make layout``). The string runs up the left side (bottom units, the trim
+   column and the top units), the pass tree stands right of the trim column with the gate drivers
+   under it, and the rail filter and its two cmims lie over the top of the trim column and the tree.
 
 Plots
 -----
@@ -581,6 +674,11 @@ and evaluated over 3.0, 3.3 and 3.6 V and -40, 27 and 85 C. A part passes when i
 with seed 1 and no reading noise, run at commit b6a2f14 on 2026-12-25 (995 s with three model bench
 runs at a time).
 
+These figures predate the layout of fb_trim. The model bench then took the string from fb_trim's
+netlist with estimated wire loads and its widths before they were put on the layout grid. They also
+predate the procedure's present rules (the end code within half a step, the byte-order mark and
+plain decimals only).
+
 ======= ======= ======= ======== ========= ========== ==============
 corner  parts   refused yield    mean (mV) sigma (mV) worst (mV)
 ======= ======= ======= ======== ========= ========== ==============
@@ -612,9 +710,12 @@ reading noise     yield    worst (mV) refused
 The readings at codes 0 and 63 must therefore be taken with less than about 300 uVrms of noise, by
 averaging where the tester needs it.
 
-Over the mismatch samples the span averages 5.961 % against 6.000 % without mismatch. The run draws
-each part about the samples' own mean, so this shift of the mean is left out. It uses 0.04 % of the
-span's 0.15 % tolerance.
+Over the mismatch samples the span averages 5.961 % against 6.000 % without mismatch, which uses
+0.04 % of the span's 0.15 % tolerance. The trim bench's readings in the sign-off run give the same
+mean over their 16 samples (5.954 to 5.970 %). The yield run draws each part about the nominal
+record of its corner with the samples' spread, so this shift of the mean is left out. Its parts sit
+further from the edge of the span window than real parts would, and the refused fractions under
+reading noise above are optimistic.
 
 Not met and not built
 ---------------------
@@ -622,11 +723,12 @@ Not met and not built
 The power-down with a defined wake-up time, which the specification names as the next step, is not
 built and stands in signoff/pending.
 
-fb_trim has no layout, so every row of the whole buffer runs with fb_trim from its netlist and
-estimated wire loads, and signoff labels those rows "met on the schematic".
+The macro is not assembled. It has no layout of its own, so the wires of refbuf between the two
+drawn cells stay estimates in every row of the whole buffer (15 fF on fb and 50 fF on vout).
 
-Every row of the specification that has been judged is met. The project's stretch row for the pole
-of the feedback network is missed (34.0 MHz at sf_hot against 60 MHz), and the design misses these
+Every row of the specification that has been judged is met, and the sign-off run's two failed checks
+are described under Electrical characteristics. The project's stretch row for the pole
+of the feedback network is missed (43.0 MHz at sf_hot against 60 MHz), and the design misses these
 block budgets of its architecture, with the rows that they serve still met:
 
 .. list-table::
@@ -637,10 +739,10 @@ block budgets of its architecture, with the rows that they serve still met:
      - Target
      - Worst (corner)
      - Source and run
-   * - Capacitance on the feedback taps
+   * - Capacitance on the feedback taps (cfb_ff)
      - 300 fF
-     - 747 fF (tt)
-     - ratio bench, schematic, ``signoff sim`` of 2026-12-25
+     - 650 fF (ss_cold)
+     - ratio bench, extracted, sign-off run
    * - GBW spread against tt
      - +-15 %
      - -23 % (sf_hot)
@@ -648,22 +750,22 @@ block budgets of its architecture, with the rows that they serve still met:
    * - gm of the input device
      - 0.25 mS
      - 0.245 mS (sf_hot)
-     - margin bench, schematic, ``signoff run`` of 2026-12-25
+     - margin bench, extracted, sign-off run
    * - gm of the output driver
      - 3 mS
      - 2.99 mS (sf_hot)
-     - margin bench, schematic, ``signoff run`` of 2026-12-25
+     - margin bench, extracted, sign-off run
    * - Input-referred white noise of the core at 1 MHz
      - 18 nV/rtHz
      - 18.5 nV/rtHz (sf_hot)
-     - core_ac bench, extracted, ``signoff sim`` of 2026-12-25
+     - core_ac bench, extracted, core run
    * - 1/f corner of the core
      - 20 kHz
-     - 89.0 kHz (ss_cold)
-     - core_ac bench, extracted, ``signoff sim`` of 2026-12-25
+     - 89.1 kHz (ss_cold)
+     - core_ac bench, extracted, core run
    * - Slew rate up, by the steepest slope of VOUT
      - 20 V/us
-     - 7.26 V/us (sf_hot)
+     - 7.24 V/us (sf_hot)
      - settle bench, extracted, sign-off run
 
 Their analysis is in doc/circuit.rst.
