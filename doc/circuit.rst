@@ -664,9 +664,10 @@ by the row model_match. The string's values come from codes 0 and 63 alone, so a
 bit to the wrong level moves codes 1 and 2 by a whole step (about 1.4 mV at VOUT) while the model
 does not follow. The planted fault tree_bits_swapped does exactly that.
 
-At tt the model agrees with the whole buffer within 0.0004 mV at every one of the eight codes, and
-within 0.0012 mV at the other corners (model bench, extracted core, ``make plots`` at commit
-a3f4cf8). Its other figures are printed beside the transistors' and gate nothing.
+At tt the model agrees with the whole buffer within 0.0012 mV at every one of the eight codes
+(``signoff run signoff/refbuf.toml`` at commit 1e96b30, both leaves extracted), and within
+0.0009 mV at the other corners (the plots run at 94c7b80). Its other figures are printed beside the
+transistors' and gate nothing.
 
 ======= ================== ============= ================= ============
 corner  10 kHz transistors 10 kHz model  1 MHz transistors 1 MHz model
@@ -677,17 +678,22 @@ ff_hot  69.2               69.3          59.5              62.2
 
 The table gives PSRR from AVDD in dB at code 32, from ``signoff sim signoff/refbuf.toml model psrr
 --corner tt,ff_hot --samples 0`` at commit ad2a7f4. The transistor figures are from the psrr bench
-on the schematic of fb_trim with the extracted core. The rows below are from the ``make plots`` run
-at a3f4cf8, before fb_trim had its rail.
+on the schematic of fb_trim with the extracted core. The rows below are from the sign-off run at
+1e96b30 with both leaves extracted.
 
 ======================== ============ ===== ==========================
 Figure at tt             Transistors  Model Transistor bench
 ======================== ============ ===== ==========================
-noise, 100 Hz-10 MHz     85.3         86.2  noise
+PSRR at 10 kHz (dB)      77.0         77.5  psrr
+PSRR at 1 MHz (dB)       62.7         65.8  psrr
+noise, 100 Hz-10 MHz     84.2         84.9  noise
 (uVrms)
-settling to 1 mV (ns)    86.2         60.1  settle
-phase margin (deg)       69.9         71.2  loop
+settling to 1 mV (ns)    85.0         72.5  settle
+phase margin (deg)       71.9         73.4  loop
 ======================== ============ ===== ==========================
+
+On the extracted fb_trim the model reads 3.1 dB high at 1 MHz, because the rail's notch near
+2 MHz, fitted on fb_trim alone, is deeper in the model than in the whole buffer (doc/plots/psrr.png).
 
 The model shows where AVDD enters. The tree's conducting devices have their gates on vq, because
 either the bit or its complement is high at every level, and their gate capacitance couples vq into
@@ -698,9 +704,10 @@ core's own coupling (abs(s0) = 4.7e-5 at tt, referred to its input) and the coup
 core deck gives as 4.6e-4 at tt and 6.1e-4 at ff_hot, 10 and 3 times its value at 0.1 Hz. The model
 carries s0 as a constant, so it reads 2.0 dB (tt) and 2.7 dB (ff_hot) high at 1 MHz. With the
 core's coupling at 1 MHz in place of s0 it lands within 0.4 dB of the transistors at both corners.
-The model's settling time is about 30 % short of the transistors'. Its core has two poles and no
-pole-zero doublet, while the transistors' step has a slower tail. The source of that tail was not
-traced.
+The model's settling time is 15 % short of the transistors' at tt. The transistors' tail after
+the 300 mV step is about 0.1 mV, so no slow doublet sets their figure. It is set by an overshoot of
+about 11.5 mV after slewing, and v(fb)/v(vout) departs from the string's one-pole beta above 5 MHz.
+Neither is in the model's equations yet.
 
 Layout
 ------
