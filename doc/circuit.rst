@@ -692,8 +692,7 @@ settling to 1 mV (ns)    85.0         72.5  settle
 phase margin (deg)       71.9         73.4  loop
 ======================== ============ ===== ==========================
 
-On the extracted fb_trim the model reads 3.1 dB high at 1 MHz, because the rail's notch near
-2 MHz, fitted on fb_trim alone, is deeper in the model than in the whole buffer (doc/plots/psrr.png).
+On both extracted leaves the model reads 3.1 dB high at 1 MHz, for the reason given below.
 
 The model shows where AVDD enters. The tree's conducting devices have their gates on vq, because
 either the bit or its complement is high at every level, and their gate capacitance couples vq into
