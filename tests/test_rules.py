@@ -7,6 +7,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from boxes import write_gds
+
 ROOT = Path(__file__).parent.parent
 SCRIPT = ROOT / "layout" / "rules.py"
 
@@ -23,14 +25,7 @@ KIT = {
 
 
 def gds(path, shapes, top="TOP"):
-    """Write boxes given as (layer, x1, y1, x2, y2) in um, in the order given."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(top)
-    for layer, *box in shapes:
-        cell.shapes(layout.layer(*KIT[layer])).insert(db.DBox(*box))
-    layout.write(str(path))
-    return path
+    return write_gds(path, shapes, KIT, top)
 
 
 def counts(path, topcell=None):

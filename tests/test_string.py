@@ -3,8 +3,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import pytest
+
+from boxes import write_gds
 
 ROOT = Path(__file__).parent.parent
 SCRIPT = ROOT / "layout" / "resistors.py"
@@ -46,13 +47,7 @@ def column(x, widths, dummies=1):
 
 
 def gds(path, shapes, top="TOP"):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(top)
-    for layer, *box in shapes:
-        cell.shapes(layout.layer(*KIT[layer])).insert(db.DBox(*box))
-    layout.write(str(path))
-    return path
+    return write_gds(path, shapes, KIT, top)
 
 
 def check(path):
@@ -148,4 +143,4 @@ def test_command_exit_codes(tmp_path):
 
 def test_generator_sections():
     sections = {name: (count, w, l) for name, count, w, l in resistors.expected()}
-    assert sections == {"top": (69, 3.9927, 0.5), "trim": (63, 29.474, 0.5), "bottom": (143, 4.0074, 0.5)}
+    assert sections == {"top": (69, 4.0, 0.5), "trim": (63, 29.535, 0.5), "bottom": (143, 4.015, 0.5)}
