@@ -126,11 +126,13 @@ the four corners, or over the fixed-seed mismatch samples at tt where the parame
 the corner or sample given beside each. The plots run, at a later commit with the same cells and
 benches, repeated every figure that it shares with the sign-off run to the printed digits.
 
-Every specification row of the sign-off run was met (13 of 13), but the run ended SIGNOFF FAIL on
-two checks that judge no figure. The rebuilt check found ip/fb_trim.spice different from the build's
-copy of the generator's output, although ip/gen_fb_trim.py at that commit writes the committed
-netlist exactly when it is run again. The planted fault tree_bits_swapped was not applied, because
-its patch no longer matched the generator. The patch was remade at 7f3c269, after the run.
+Every specification row of the sign-off run was met (13 of 13), but that run ended SIGNOFF FAIL on
+two checks that judge no figure. Its build's copy of the generator's output was stale, and the
+planted fault tree_bits_swapped did not apply, because its patch no longer matched the generator.
+The patch was remade at 7f3c269. The clean-clone CI run at commit e45b359 (``bash .ci/run``,
+2026-12-25) ran all three configurations again and each ended SIGNOFF PASS, with every figure of
+the sign-off run repeated to the printed digits except the noise, which moved by at most
+0.005 uVrms when the noise deck took its own node shunt.
 
 .. list-table::
    :header-rows: 1

@@ -379,7 +379,7 @@ operating point's gmin stepping. The psrr, loop, margin and ratio decks and the 
 deck now use KLU (8 s for psrr at tt, same figures). The noise decks must stay on Sparse, and there
 the operating point alone took 4.5 minutes at ss_cold, twice (once for the deck's own check and once
 inside ``noise``). With the shunt on every node at 1e12 Ohm instead of the sign-off's 1e15 Ohm, the
-operating point takes 20 s, and the noise at the four corners moved by at most 0.002 uVrms. The
+operating point takes 20 s, and the noise at the four corners moved by at most 0.005 uVrms. The
 noise decks set that shunt for themselves.
 
 Gain at code 32 moved by the layout grid
