@@ -22,7 +22,7 @@ LAYERS = {
 CONDUCTORS = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
               "Via4", "Metal5"]
 
-# the drawn widths are on the kit's 5 nm grid, so they may differ from the netlist by 2.5 nm
+# under the 5 nm grid step, so a width one step off is caught
 TOLERANCE = 0.003
 
 
