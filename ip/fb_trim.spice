@@ -6,6 +6,8 @@
 * 200 khz take 25 db off at 1 mhz and leave a power-up tail of a few microseconds
 XMQ1 vq1 avss avdd avdd sg13_hv_pmos w=0.5u l=10.0u
 XCQ1 vq1 avss cap_cmim w=40.0u l=40.0u
+* wells of xmq2 on avdd with xmq1's; their capacitance passes avdd onto vq again above
+* about 2 mhz, at about -36 db
 XMQ2_0 vq1_1 avss vq1 avdd sg13_hv_pmos w=0.3u l=15.0u
 XMQ2_1 vq avss vq1_1 avdd sg13_hv_pmos w=0.3u l=15.0u
 XCQ2 vq avss cap_cmim w=13.0u l=13.0u

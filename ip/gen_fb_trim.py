@@ -90,6 +90,8 @@ def netlist():
     emit("* 200 khz take 25 db off at 1 mhz and leave a power-up tail of a few microseconds")
     emit(f"XMQ1 vq1 avss avdd avdd sg13_hv_pmos w={Q1_W}u l={Q1_L}u")
     emit(f"XCQ1 vq1 avss cap_cmim w={Q1_C}u l={Q1_C}u")
+    emit("* wells of xmq2 on avdd with xmq1's; their capacitance passes avdd onto vq again above")
+    emit("* about 2 mhz, at about -36 db")
     nodes = ["vq1"] + [f"vq1_{i}" for i in range(1, Q2_N)] + ["vq"]
     for i in range(Q2_N):
         emit(f"XMQ2_{i} {nodes[i+1]} avss {nodes[i]} avdd sg13_hv_pmos w={Q2_W}u l={Q2_L}u")
