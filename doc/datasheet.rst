@@ -129,7 +129,7 @@ benches, repeated every figure that it shares with the sign-off run to the print
 Every specification row of the sign-off run was met (13 of 13), but that run ended SIGNOFF FAIL on
 two checks that judge no figure. Its build's copy of the generator's output was stale, and the
 planted fault tree_bits_swapped did not apply, because its patch no longer matched the generator.
-The patch was remade at 7f3c269. The clean-clone CI run at commit 619ed31 (``bash .ci/run``,
+The patch was remade at 7f3c269. The clean-clone CI run at commit 5cffb5a (``bash .ci/run``,
 2026-12-25) ran all three configurations again and each ended SIGNOFF PASS, with every figure of
 the sign-off run repeated to the printed digits except the noise, which moved by at most
 0.005 uVrms when the noise deck took its own node shunt.

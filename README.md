@@ -132,7 +132,7 @@ mismatch samples' mean, so its refusal figure is optimistic. It has not been mad
 
 ### Release
 
-In the clean-clone CI run at commit 619ed31 (below), `signoff run` ended SIGNOFF PASS on all
+In the clean-clone CI run at commit 5cffb5a (below), `signoff run` ended SIGNOFF PASS on all
 three configurations, signoff/refbuf.toml, signoff/refbuf_core.toml and signoff/fb_trim.toml, with
 the figures of the table above. Every row of the specification is built and met on both extracted
 leaves, and every planted fault is caught. No `--release` run was made at that commit. These items stay open in
@@ -177,8 +177,8 @@ code 32 for 300 uVrms). A neighbouring code chosen because of the noise is not c
 
 While designing, `signoff sim signoff/refbuf.toml BENCH --corner tt` prints one bench at one corner.
 
-A whole `.ci/run` on a clean clone of commit 619ed31 beside a copy of the shared folder, with an empty
-HOME, took 628 s (10.5 minutes) on 8 cores on 2026-12-25. All three configurations ended SIGNOFF
+A whole `.ci/run` on a clean clone of commit 5cffb5a beside a copy of the shared folder, with an empty
+HOME, took 667 s (11.1 minutes) on 8 cores on 2026-12-25. All three configurations ended SIGNOFF
 PASS, and 217 tests passed. On 2 cores expect about four times as long.
 
 ## Tools it needs
