@@ -18,7 +18,7 @@ XR15 r14 r15 sub rppd w=0.5u l=1.5u
 XR16 r15 b   sub rppd w=0.5u l=1.5u
 .ends ztc_bias_rbar
 
-.subckt ztc_bias avdd avss vbp vbn
+.subckt ztc_bias avdd avss pd vbp vbn
 
 * ztc core
 XM1 na nx avss avss sg13_hv_nmos w=2u l=2u
@@ -58,10 +58,20 @@ XN4C vbp na n4 avss sg13_hv_nmos w=2u l=2u
 XP4  vbp vbp avdd avdd sg13_hv_pmos w=4u l=2u
 
 * start-up
-* 50u long, so only about 1 uA stays once the loop holds
-XS1 ns avss avdd avdd sg13_hv_pmos w=0.3u l=50u
+* 50u long, so only about 1 uA stays once the loop holds; off in power-down
+XS1 ns pd avdd avdd sg13_hv_pmos w=0.3u l=50u
 XS2 ns nx avss avss sg13_hv_nmos w=2u l=2u
 XS3 avdd ns na avss sg13_hv_nmos w=1u l=1u
+
+* power-down
+XPDP pdb pd avdd avdd sg13_hv_pmos w=1u l=0.5u
+XPDN pdb pd avss avss sg13_hv_nmos w=0.5u l=0.5u
+* ns low, or XS3 drives na against its clamp
+XQS ns pd avss avss sg13_hv_nmos w=0.5u l=1u
+XQA na pd avss avss sg13_hv_nmos w=0.5u l=1u
+XQC nc pdb avdd avdd sg13_hv_pmos w=0.5u l=1u
+XQP vbp pdb avdd avdd sg13_hv_pmos w=1u l=1u
+XQN vbn pd avss avss sg13_hv_nmos w=1u l=1u
 
 * decoupling, 3 pF each
 * vbp is decoupled to avdd so that it follows avdd

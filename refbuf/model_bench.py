@@ -21,7 +21,7 @@ XPKG vsup avdd fx_pkg
 XRS vsrc vin 0 fx_rs
 VIM vin vinp 0
 XTRIM vsup t5 t4 t3 t2 t1 t0 0 fx_trim code=32
-XCORE avdd 0 vinp inn vout refbuf_core
+XCORE avdd 0 0 vinp inn vout refbuf_core
 XFB avdd 0 vout fb t5 t4 t3 t2 t1 t0 fb_trim
 XCW1 fb 0 cparasitic c=15f
 XCW2 vout 0 cparasitic c=50f

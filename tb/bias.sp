@@ -6,7 +6,7 @@ Vsup vs 0 DC {vdd} PWL(0 0 2u {vdd})
 Rpk vs vp 1
 Lpk vp avdd 2n
 
-XDUT avdd 0 vbp vbn ztc_bias
+XDUT avdd 0 0 vbp vbn ztc_bias
 
 * one contract device on each line, 1.0 V across it
 XLP dp vbp avdd avdd sg13_hv_pmos w=4u l=2u

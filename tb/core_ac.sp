@@ -7,7 +7,7 @@ VREF vsrc 0 DC 1.0 AC 1
 XPKG vsup avdd fx_pkg
 XRS vsrc vin 0 fx_rs
 XTRIM vsup t5 t4 t3 t2 t1 t0 0 fx_trim code=32
-XCORE avdd 0 vin inn vout refbuf_core
+XCORE avdd 0 0 vin inn vout refbuf_core
 XFB avdd 0 vout fb t5 t4 t3 t2 t1 t0 fb_trim
 XLINE vout vfar 0 fx_line
 

@@ -59,7 +59,17 @@ R1 s1 t1 1k
 R0 s0 t0 1k
 .ends fx_trim
 
-.subckt fx_bench vsup vsrc vout vfar code=32 agg=0 td=5u
+* pd pin: level pd, the other level from pdon for pdw, then high from pd2on for pd2w, 1 ns edges
+* the default 1e3 s moves the edges out of the run, as for the aggressor; a high level follows the
+* supply, as a cmos gate on avdd would drive it
+.subckt fx_pd vsup pd avss pd=0 pdon=1e3 pdw=1 pd2on=1e3 pd2w=1
+VPDC pdc avss PULSE({pd} {1 - pd} {pdon} 1n 1n {pdw} 1e4)
+VPDC2 pdc2 avss PULSE(0 1 {pd2on} 1n 1n {pd2w} 1e4)
+BPD spd avss V = v(vsup, avss)*(v(pdc, avss) + v(pdc2, avss))
+RPD spd pd 1k
+.ends fx_pd
+
+.subckt fx_bench vsup vsrc vout vfar code=32 agg=0 td=5u pd=0 pdon=1e3 pdw=1 pd2on=1e3 pd2w=1
 XPKG vsup pad fx_pkg
 * aggressor on the package side of the pin
 XAGG pad 0 fx_aggr agg={agg} td={td}
@@ -67,6 +77,7 @@ XAGG pad 0 fx_aggr agg={agg} td={td}
 VIPIN pad avdd 0
 XRS vsrc vin 0 fx_rs
 XTRIM vsup t5 t4 t3 t2 t1 t0 0 fx_trim code={code}
-XDUT avdd 0 vin vout t5 t4 t3 t2 t1 t0 refbuf
+XPD vsup pd 0 fx_pd pd={pd} pdon={pdon} pdw={pdw} pd2on={pd2on} pd2w={pd2w}
+XDUT avdd 0 vin vout pd t5 t4 t3 t2 t1 t0 refbuf
 XLINE vout vfar 0 fx_line
 .ends fx_bench

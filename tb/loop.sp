@@ -12,7 +12,7 @@ XPKG vsup avdd fx_pkg
 XAGG avdd 0 fx_aggr agg=0
 XRS vsrc vin 0 fx_rs
 XTRIM vsup t5 t4 t3 t2 t1 t0 0 fx_trim code=32
-XCORE avdd 0 vin y vout refbuf_core
+XCORE avdd 0 0 vin y vout refbuf_core
 XFB avdd 0 vout x t5 t4 t3 t2 t1 t0 fb_trim
 XLINE vout vfar 0 fx_line
 
