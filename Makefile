@@ -1,5 +1,5 @@
 CONFIG  := signoff/refbuf.toml
-BENCHES := function startup supply loop psrr settle noise bias ratio margin trim
+BENCHES := function startup wake wake_modes supply loop psrr settle noise bias ratio margin trim
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 YIELD_JOBS ?= 3
@@ -29,7 +29,7 @@ crossings:
 
 # datasheet curves at four corners
 plots:
-	signoff sim $(CONFIG) loop psrr noise settle trim model --corner tt,ss_cold,ff_hot,sf_hot --samples 0 -j 3 --out build/plots
+	signoff sim $(CONFIG) loop psrr noise settle wake trim model --corner tt,ss_cold,ff_hot,sf_hot --samples 0 -j 3 --out build/plots
 	$(PYTHON) doc/plots.py build/plots
 
 trim:

@@ -229,6 +229,29 @@ def plot_step(run, path):
     save(fig, path)
 
 
+def plot_wake(run, path):
+    fig, (full, close) = figure(rows=2)
+    for corner in run.corners:
+        time, (vout, pd) = read_columns(run.file("wake", corner, "wake.txt"), 2)
+        falling = numpy.flatnonzero((pd[:-1] > 1.5) & (pd[1:] <= 1.5))
+        if len(falling) != 1:
+            raise PlotError(f"wake at {corner}: {len(falling)} falling edges of pd, expected one")
+        since = (time - time[falling[0]]) * 1e6
+        inside = (since >= -1.0) & (since <= 4.0)
+        if since[0] > -1.0 or since[-1] < 4.0:
+            raise PlotError(f"wake at {corner}: wake.txt does not cover -1 to 4 us about pd falling")
+        full.plot(since[inside], vout[inside], color=COLOURS[corner], label=corner)
+        close.plot(since[inside], (vout[inside] - 1.5) * 1e3, color=COLOURS[corner])
+    full.set_ylabel("VOUT (V)")
+    close.set_ylabel("VOUT - 1.5 V (mV)")
+    close.set_ylim(-20, 25)
+    close.set_xlabel("Time from pd falling (us)")
+    for axis in (full, close):
+        axis.grid(True, alpha=0.3)
+    full.legend(fontsize=8, loc="upper left")
+    save(fig, path)
+
+
 def plot_loop(run, path):
     fig, (magnitude, phase) = figure(rows=2)
     for corner in run.corners:
@@ -276,7 +299,7 @@ def plot_transfer(run, path):
 
 
 PLOTS = {"trim_vout": plot_trimmed, "psrr": plot_psrr, "noise": plot_noise, "step": plot_step,
-         "loop_gain": plot_loop, "trim_transfer": plot_transfer}
+         "loop_gain": plot_loop, "trim_transfer": plot_transfer, "wake": plot_wake}
 
 
 def main(argv=None):

@@ -13,6 +13,7 @@ XB vsup vsrc vout vfar fx_bench code=32 pd=0 pdon=12u pdw=20u
 
 .control
 run
+wrdata wake.txt v(vout) v(xb.pd)
 
 * operating point before pd rises
 meas tran vout_op avg v(vout) from=10u to=12u
