@@ -43,6 +43,11 @@ Pins
      - input
      - 0 or AVDD, static
      - Trim code, trim0 the LSB. Code 0 gives the lowest VOUT, 63 the highest and 32 the nominal.
+   * - pd
+     - input
+     - 0 or AVDD, static
+     - Power-down, asserted high. The bias, both stages and the string's current are off, and VOUT
+       is pulled to avss through the string.
 
 Operating conditions
 --------------------

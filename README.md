@@ -12,12 +12,14 @@ it, so rejection of AVDD is its main figure.
             +------+------+  vbp   |                       |                  |
             |  ztc_bias   +--------+-------------+         |                  |
             | ZTC core +  |  vbn   |             |         |                  |
-            |  start-up   +----+   |             |         |                  |
-            +-------------+    | +-+-------------+-+ out1 ++------------+     |
- VIN -Rs- vin -----------------+-+inp  fc_stage    +----->+in cs_output +-----+- vout -+- VOUT pin - line
-                               +-+inn  (out falls  |      | NMOS CS,    |              |  10 x (rsil + cmim)
-                     fb ------->+    as inp rises) |      | PMOS load,  |              |
-                      ^          +-----------------+      | Miller Rz+Cc|              |
+ PD ---pd---+>start-up,   +----+   |             |         |                  |
+         |  | pd switches |    |   |             |         |                  |
+         |  +-------------+    | +-+-------------+-+ out1 ++------------+     |
+ VIN -Rs-|vin -----------------+-+inp  fc_stage    +----->+in cs_output +-----+- vout -+- VOUT pin - line
+         |                     +-+inn  (out falls  |      | NMOS CS,    |              |  10 x (rsil + cmim)
+         |           fb ------->+    as inp rises) |      | PMOS load,  |              |
+         |            ^          +-----------------+      | Miller Rz+Cc|              |
+         +------------|-------------------------------pd->+ out1 clamp  |              |
                       |                                   +-------------+              |
                 +-----+---------------------------------------------------------+      |
  TRIM[5:0] ---->| fb_trim: rppd string vout -> AVSS, 64 taps, 6-level NMOS      +------+
@@ -34,6 +36,7 @@ it, so rejection of AVDD is its main figure.
 | vin | input | 1.000 V | reference input (a MOS gate; the bench drives it through 1 kOhm) |
 | vout | output | 1.500 V | reference line, 10 pF of rsil/cmim line |
 | trim5..trim0 | input | 0 / AVDD, static | trim code, trim0 the LSB; code 0 lowest VOUT, 63 highest, 32 nominal |
+| pd | input | 0 / AVDD, static | power-down, asserted high; every current off and VOUT at avss |
 
 ## Key parameters
 
