@@ -34,7 +34,7 @@ def draw(layout, labels=True):
     for drain in strips[1::2]:
         via(cell, drain, yp + 4.75, "Metal1", "Metal2", 1, 4)
     rect(cell, "Metal2", strips[1] - 0.15, yp + 3.95, 43.4, yp + 5.55)
-    rect(cell, "ThickGateOx", x0 - 0.27, yn - 0.52, strips[-1] + 0.85, top + 0.62)
+    rect(cell, "ThickGateOx", 0.6, yn - 0.52, strips[-1] + 0.85, top + 0.62)
 
     # out spine joins both drain bars and Rz
     rect(cell, "Metal2", 42.6, yn + 4.2, 43.4, yp + 5.55)
@@ -59,6 +59,15 @@ def draw(layout, labels=True):
     via(cell, 2.1, 26.9, "Metal2", "Metal5", 2, 2)
     rect(cell, "Metal5", 1.75, 26.6, 2.45, 28.0)
     ports["in"] = pad(cell, 2.1, 21.0, "Metal2")
+
+    # power-down pull-down on in
+    strips, gates, pd_bar = mos(cell, "nmosHV", 0.9, in_bar - 2.2, 1, 1, gate="bottom",
+                                metal="contacts")
+    rect(cell, "Metal1", strips[1] - 0.1, in_bar - 1.2, strips[1] + 0.1, in_bar)
+    rect(cell, "Metal1", strips[0] - 0.1, 1.8, strips[0] + 0.1, in_bar - 2.2)
+    via(cell, gates[0], pd_bar, "Metal1", "Metal2")
+    rect(cell, "Metal2", -1.0, pd_bar - 0.15, gates[0], pd_bar + 0.15)
+    ports["pd"] = pad(cell, -1.0, pd_bar, "Metal2")
 
     # bias and supply pads
     rect(cell, "Metal1", 0.15, vbp_bar - 0.15, load_gates[0], vbp_bar + 0.15)

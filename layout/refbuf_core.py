@@ -27,8 +27,9 @@ NETS = {
     "inn": {"fc_stage": "inn"},
     "out1": {"fc_stage": "out", "cs_output": "in"},
     "vout": {"cs_output": "out"},
+    "pd": {"ztc_bias": "pd", "cs_output": "pd"},
 }
-PORTS = ["avdd", "avss", "inp", "inn", "vout"]
+PORTS = ["avdd", "avss", "pd", "inp", "inn", "vout"]
 BELOW = ["avss"]
 
 

@@ -14,6 +14,7 @@ RING = (31.6, 0.5, 54.1, 24.3)
 SEGMENT_PITCH = 0.9
 SEGMENTS = 56
 EXTBLOCK = (111, 0)
+PD_X = 56.3
 
 
 def draw(layout, labels=True):
@@ -38,11 +39,11 @@ def draw(layout, labels=True):
             rect(cell, "Metal1", x - 0.1, min(y, edge), x + 0.1, max(y, edge))
 
     # short gate bars, so that the strips of one finger pass them
-    def pmos(x, w, ng=1):
-        return kit.mos(cell, "pmosHV", x, PMOS_BOTTOM, w, 2, ng, "bottom", metal="contacts")
+    def pmos(x, w, ng=1, l=2, metal="contacts"):
+        return kit.mos(cell, "pmosHV", x, PMOS_BOTTOM, w, l, ng, "bottom", metal=metal)
 
-    def nmos(x, w, l):
-        return kit.mos(cell, "nmosHV", x, NMOS_TOP - w, w, l, metal="contacts")
+    def nmos(x, w, l, metal="contacts"):
+        return kit.mos(cell, "nmosHV", x, NMOS_TOP - w, w, l, metal=metal)
 
     # pmos row, gates to the channel below
     xp5b, gate_5b, bar = pmos(2.0, 2)
@@ -131,13 +132,14 @@ def draw(layout, labels=True):
     for strips, _, _ in (mirror[0], mirror[-1]):
         rect(cell, "Metal1", strips[1] - 0.1, PMOS_BOTTOM + 2, strips[1] + 0.1, 21.0)
 
-    # start-up pull-up XS1, gate to the ring, its own tap row above
+    # start-up pull-up XS1, gate out to the pd pad, its own tap row above
     ys = 25.6
     xs1 = kit.device(layout, "pmosHV", w="0.3u", l="50u", ng=1)
     kit.place(cell, xs1, 0.8, ys)
-    rect(cell, "GatPoly", 35.85, ys - 0.6, 36.15, ys - 0.18)
-    via(cell, 36.0, ys - 0.45, "GatPoly", "Metal1")
-    rect(cell, "Metal1", 35.9, y2, 36.1, ys - 0.4)
+    rect(cell, "GatPoly", 50.35, ys - 0.6, 50.65, ys - 0.18)
+    via(cell, 50.5, ys - 0.45, "GatPoly", "Metal2")
+    rect(cell, "Metal1", 50.3, ys - 0.65, 50.7, ys - 0.25)
+    rect(cell, "Metal2", 50.35, ys - 0.6, PD_X, ys - 0.3)
     tap(cell, "n", 0.8, 26.4, 53.6, 27.4)
     rect(cell, "NWell", 0.18, 24.92, 54.22, 28.02)
     rect(cell, "ThickGateOx", 0.0, y2 + 0.3, 54.3, 27.7)
@@ -174,7 +176,9 @@ def draw(layout, labels=True):
     rect(cell, "Metal1", last + 0.8, rows[1] - 0.43, last + 1.1, rows[0] + 1.93)
     rect(cell, "Metal1", last + 0.02, rows[1] - 0.43, last + 1.1, rows[1] - 0.13)
     rect(cell, "Metal1", x0 + 0.02, y1 + 1.0, x0 + 0.48, rows[1] - 0.13)
-    stub(x0 + 0.25, rows[0] + 1.93, "nx")
+    # on metal2, so the switches' tie row can pass on metal1
+    via(cell, x0 + 0.25, rows[0] + 1.78, "Metal1", "Metal2")
+    riser(x0 + 0.25, "nx", rows[0] + 1.78)
     tap(cell, "p", x2 + 0.6, y1, last + 1.5, y1 + 1.0)
     rect(cell, "Metal1", x2, y1, x2 + 0.6, y1 + 1.0)
 
@@ -182,7 +186,7 @@ def draw(layout, labels=True):
     plate = 28.8
     kit.place(cell, kit.device(layout, "cmim", w="45u", l="45u"), 0.9, plate + 0.6)
     kit.place(cell, kit.device(layout, "cmim", w="45u", l="45u"), 48.3, plate + 0.6)
-    vbp_x = x2 + 7.3
+    vbp_x = x2 + 12.0
     for x, net in ((26.5, "vbn"), (vbp_x, "vbp")):
         riser(x, net, 27.5)
         via(cell, x, 27.5, "Metal2", "TopMetal1", 2, 2)
@@ -194,6 +198,58 @@ def draw(layout, labels=True):
     via(cell, 53.0, 26.9, "Metal1", "Metal5", 2, 2)
     rect(cell, "Metal5", 52.65, 26.6, 53.35, plate + 0.1)
 
+    # power-down switches right of the ring: the inverter as one column, then the clamps
+    # pdb runs in the row that vcp leaves free here
+    track["pdb"], span["pdb"] = track["vcp"], []
+    xpdn, _, nbar = nmos(PD_X + 0.5, 0.5, 0.5, metal="")
+    xqn, _, _ = nmos(PD_X + 2.2, 1, 1, metal="")
+    xqa, _, _ = nmos(PD_X + 4.3, 0.5, 1, metal="")
+    xqs, gate_qs, _ = nmos(PD_X + 6.4, 0.5, 1, metal="")
+    xpdp, gate_pdp, pbar = pmos(PD_X + 0.5, 1, l=0.5, metal="")
+    xqc, gate_qc, _ = pmos(PD_X + 2.3, 0.5, l=1, metal="")
+    xqp, gate_qp, _ = pmos(PD_X + 4.6, 1, l=1, metal="")
+
+    # pd on one poly bar over the nmos row and one under xpdp, joined on metal1
+    rect(cell, "GatPoly", PD_X - 0.15, nbar - 0.2, gate_qs[0] + 0.5, nbar + 0.2)
+    rect(cell, "GatPoly", PD_X - 0.15, pbar - 0.2, gate_pdp[0], pbar + 0.2)
+    for y in (nbar, pbar):
+        via(cell, PD_X, y, "GatPoly", "Metal1")
+    rect(cell, "Metal1", PD_X - 0.1, nbar, PD_X + 0.1, pbar)
+    via(cell, PD_X, nbar + 0.23, "Metal1", "Metal3", 2, 2)
+    rect(cell, "Metal3", PD_X - 0.3, nbar + 0.23, PD_X + 0.3, ys - 0.45)
+
+    # pdb: the inverter's drains across the channel, the clamps' gates on one bar
+    rect(cell, "Metal1", xpdn[1] - 0.1, NMOS_TOP, xpdn[1] + 0.1, PMOS_BOTTOM)
+    stub(xpdn[1], NMOS_TOP, "pdb")
+    rect(cell, "GatPoly", gate_qc[0] - 0.5, pbar - 0.2, gate_qp[0] + 0.5, pbar + 0.2)
+    contact = (xqc[1] + xqp[0]) / 2
+    via(cell, contact, pbar, "GatPoly", "Metal1")
+    stub(contact, pbar, "pdb")
+
+    stub(xqs[1], NMOS_TOP, "ns")
+    stub(xqa[1], NMOS_TOP, "na")
+    stub(xqn[1], NMOS_TOP, "vbn")
+    stub(xqc[0], PMOS_BOTTOM, "nc")
+    stub(xqp[1], PMOS_BOTTOM, "vbp")
+
+    # sources: nmos down to a tie row off the ring, pmos up to their own well tap
+    tie_top = NMOS_TOP - 1.5
+    tap(cell, "p", x2, tie_top - 0.5, xqs[1] + 0.4, tie_top, pcell=False)
+    for source in (xpdn[0], xqn[0], xqa[0], xqs[0]):
+        rect(cell, "Metal1", source - 0.1, tie_top, source + 0.1, NMOS_TOP - 0.4)
+    well_tap = PMOS_BOTTOM + 1.5
+    tap(cell, "n", xpdp[0] - 0.15, well_tap, xqp[1] + 0.15, well_tap + 1.0)
+    rect(cell, "NWell", xpdp[0] - 0.77, PMOS_BOTTOM - 0.62, xqp[1] + 0.77, well_tap + 1.62)
+    for source in (xpdp[0], xqc[1], xqp[0]):
+        rect(cell, "Metal1", source - 0.1, PMOS_BOTTOM + 0.4, source + 0.1, well_tap)
+    # one implant over the row, the devices' own leave 0.26 um gaps
+    rect(cell, "pSD", xpdp[0] - 0.33, PMOS_BOTTOM - 0.4, xqp[1] + 0.33, PMOS_BOTTOM + 1.4)
+    rect(cell, "ThickGateOx", x2 + 0.2, tie_top - 0.8, xqs[1] + 0.8, y2 + 0.3)
+
+    # well tap to avdd along the start-up's tap row
+    rect(cell, "Metal1", 53.6, 26.4, xqc[0] + 0.2, 27.4)
+    rect(cell, "Metal1", xqc[0] - 0.2, well_tap + 1.0, xqc[0] + 0.2, 26.4)
+
     # channel tracks
     for net, xs in span.items():
         rect(cell, "Metal2", min(xs) - 0.2, track[net] - 0.15, max(xs) + 0.2, track[net] + 0.15)
@@ -203,6 +259,7 @@ def draw(layout, labels=True):
     ports["avdd"] = [pad(cell, 3.0, 26.9, "Metal1")]
     ports["vbn"] = pad(cell, 26.5, 23.5, "Metal2")
     ports["vbp"] = pad(cell, vbp_x, 20.0, "Metal2")
+    ports["pd"] = pad(cell, PD_X, ys - 0.45, "Metal2")
 
     if labels:
         kit.label_ports(cell, ports)
