@@ -391,3 +391,23 @@ section's rose, which moved the ratio by -370 ppm. The generator now chooses the
 the grid together, nearest the aim of both the gain and the span (4.0u, 29.535u and 4.015u give
 1.500034 and 5.999 % by its formula), and the layout draws them as written. The extraction gives
 1.500035 at tt.
+
+Small PMOS clamps side by side failed pSD.b
+-------------------------------------------
+The first drawing of the power-down clamps in ztc_bias failed DRC pSD.b between neighbouring PMOS
+devices. Each small pmosHV cell's p-implant extends 0.18 um past its diffusion, so devices 0.62 um
+apart left gaps of 0.26 um against the 0.31 um rule. One p-implant rectangle now covers the whole
+row.
+
+Notch at the pd gate contact
+----------------------------
+DRC reported an M1.b notch at the pd gate contact of the clamps. The single contact's Metal1 pad
+(0.26 um wide) sat under a 0.2 um strap, with a two-by-two via stack 0.13 um above it. The stack is
+now placed over the contact's pad.
+
+Planted start-up fault broke LVS in its copy
+--------------------------------------------
+The first startup_ungated patch failed LVS in the patched copy ("port pd lacks 2 sg13_hv_nmos
+gate"), because cutting XQS out of the middle of the shared pd gate bar left the clamps beyond it
+floating. XQS is now the last device on the bar, so the patch only shortens the bar and ties XQS's
+gate to its source.

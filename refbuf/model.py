@@ -30,6 +30,8 @@ class Params:
     f_rail2_hz: float
     f_notch_hz: float
     q_notch: float
+    rail_kick: float
+    f_kick_hz: float
     # bench source
     r_source_ohm: float
     # core
@@ -38,14 +40,27 @@ class Params:
     f_p2_hz: float
     vos_v: float
     supply_coupling: float
+    c_in_f: float
     en_white_v_rthz: float
     f_corner_hz: float
+    flicker_slope: float
     slew_up_v_per_s: float
     slew_down_v_per_s: float
+    recovery_up_s: float
+    recovery_down_s: float
+    # wake-up
+    restart_s: float
+    bn_swing_v: float
+    bn_rate_v_per_s: float
+    bp_swing_v: float
+    bp_rate_v_per_s: float
+    sink_swing_v: float
+    sink_rate_v_per_s: float
 
 
-# fields that may be signed or zero; every other one must be positive
+# fields that may be signed or zero, and fields that may be zero; every other one must be positive
 SIGNED = {"temp_c", "vos_v", "supply_coupling", "fb_supply_tau_s"}
+NOT_NEGATIVE = {"rail_kick", "recovery_up_s", "recovery_down_s", "restart_s"}
 # the dc fields that the block runs also give over supply and temperature
 GRID_FIELDS = ("temp_c", "vdd_v", "vos_v", "a0", "r_total_ohm", "r_bottom0_ohm", "r_unit_ohm")
 
@@ -64,7 +79,9 @@ def check(fields, names):
             value = math.inf
         if not math.isfinite(value):
             raise ParamError(f"parameter {name} is not finite")
-        if name not in SIGNED and value <= 0.0:
+        if name in NOT_NEGATIVE and value < 0.0:
+            raise ParamError(f"parameter {name} must not be negative, got {value}")
+        if name not in SIGNED | NOT_NEGATIVE and value <= 0.0:
             raise ParamError(f"parameter {name} must be positive, got {value}")
         values[name] = value
     extra = set(fields) - set(names)
@@ -162,6 +179,21 @@ def loop_gain(p, f, code=CODE_NOMINAL):
     return core_gain(p, f) * feedback(p, f, code)
 
 
+def input_feedforward(p, f):
+    """x_in(f), VIN onto fb through the input pair's gates and their common source."""
+    return 2j * math.pi * f * p.c_in_f * r_fb_ohm(p) / (1 + 1j * f / p.f_fb_hz)
+
+
+def closed_loop_gain(p, f, code=CODE_NOMINAL):
+    """VOUT/VIN = A(f) (1 - x_in(f)) / (1 + T(f))."""
+    return core_gain(p, f) * (1 - input_feedforward(p, f)) / (1 + loop_gain(p, f, code))
+
+
+def fb_ratio(p, f, code=CODE_NOMINAL):
+    """v(fb)/v(VOUT) in the closed loop, the string's share and the input's."""
+    return feedback(p, f, code) + input_feedforward(p, f) / closed_loop_gain(p, f, code)
+
+
 def phase_margin_deg(p, code=CODE_NOMINAL):
     low, high = p.f_p1_hz, 1e12
     for _ in range(200):
@@ -212,7 +244,7 @@ def r_fb_ohm(p, code=CODE_NOMINAL):
 
 def input_noise_density(p, f, code=CODE_NOMINAL):
     """Core, source and fb resistance at the input, V/rtHz."""
-    core = p.en_white_v_rthz ** 2 * (1.0 + p.f_corner_hz / f)
+    core = p.en_white_v_rthz ** 2 * (1.0 + (p.f_corner_hz / f) ** p.flicker_slope)
     resistors = thermal_density(p.r_source_ohm + r_fb_ohm(p, code), p.temp_c)
     return math.sqrt(core + resistors)
 
@@ -231,47 +263,108 @@ def noise_rms(p, f_low=100.0, f_high=10e6, code=CODE_NOMINAL, points_per_decade=
     return math.sqrt(float(numpy.sum(0.5 * (power[1:] + power[:-1]) * numpy.diff(freqs))))
 
 
-# settling
+# settling and wake-up
 
-def closed_loop_poles(p, code=CODE_NOMINAL):
-    """Poles of A/(1 + A beta) with the two core poles and the fb pole, rad/s."""
-    w1, w2, wf = (2 * math.pi * f for f in (p.f_p1_hz, p.f_p2_hz, p.f_fb_hz))
-    open_poles = numpy.poly([-w1, -w2, -wf])
-    loop = p.a0 * beta(p, code) * w1 * w2 * wf
-    return numpy.roots(open_poles + numpy.array([0.0, 0.0, 0.0, loop]))
+STEP_S = 50e-12
 
 
-def step_error(p, t, code=CODE_NOMINAL):
-    """Remaining error of the linear closed loop, a fraction of the step, at times t."""
-    poles = closed_loop_poles(p, code)
-    w1, w2, wf = (2 * math.pi * f for f in (p.f_p1_hz, p.f_p2_hz, p.f_fb_hz))
-    # H(s) = A0 w1 w2 (s + wf) / prod(s - poles), normalised to 1 at dc
-    gain = p.a0 * w1 * w2
-    final = gain * wf / numpy.prod(-poles)
-    error = numpy.zeros_like(t, dtype=complex)
-    for k, pole in enumerate(poles):
-        others = numpy.prod([pole - q for j, q in enumerate(poles) if j != k])
-        residue = gain * (pole + wf) / (pole * others)
-        error += residue * numpy.exp(pole * numpy.asarray(t))
-    return -error.real / final.real
+def expm(matrix):
+    """exp(M), its Taylor series after scaling, then squared back."""
+    norm = float(numpy.max(numpy.sum(numpy.abs(matrix), axis=1)))
+    squarings = max(0, int(math.ceil(math.log2(norm / 0.25)))) if norm > 0.0 else 0
+    scaled = matrix / 2.0 ** squarings
+    term = numpy.eye(len(matrix))
+    result = term.copy()
+    for order in range(1, 18):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
 
 
-def linear_settling_s(p, step_v, tol_v, code=CODE_NOMINAL, t_max=5e-6, points=50001):
-    """Last time the linear response to step_v lies tol_v or more from its final value."""
-    t = numpy.linspace(0.0, t_max, points)
-    outside = numpy.nonzero(numpy.abs(step_error(p, t, code)) * step_v >= tol_v)[0]
+def kick_gain(p):
+    """k_t = k_q tau w_k, the rail's pull on fb per volt of VOUT while vq relaxes."""
+    return p.rail_kick * p.fb_supply_tau_s * 2 * math.pi * p.f_kick_hz
+
+
+def loop_matrices(p, vin, code=CODE_NOMINAL, dt=STEP_S):
+    """One step's transition of (x, VOUT, fb, z, 1) with the stage linear, slewing up and slewing down."""
+    w1, w2, wf, wk = (2 * math.pi * f for f in (p.f_p1_hz, p.f_p2_hz, p.f_fb_hz, p.f_kick_hz))
+    b, kt = beta(p, code), kick_gain(p)
+    rows = numpy.zeros((5, 5))
+    rows[1, [0, 1]] = w2, -w2
+    rows[2, [1, 2, 3]] = wf * (b - kt), -wf, wf * kt
+    rows[3, [1, 3]] = wk, -wk
+    linear = rows.copy()
+    linear[0, [0, 2, 4]] = -w1, -p.a0 * w1, p.a0 * w1 * vin
+    up = rows.copy()
+    up[0, 4] = p.slew_up_v_per_s
+    down = rows.copy()
+    down[0, 4] = -p.slew_down_v_per_s
+    return [expm(m * dt) for m in (linear, up, down)]
+
+
+def at_rest(p, vin, code=CODE_NOMINAL):
+    """The loop's state at rest with vin at the input."""
+    vout = p.a0 * vin / (1 + p.a0 * beta(p, code))
+    return numpy.array([vout, vout, beta(p, code) * vout, vout, 1.0])
+
+
+def loop_transient(p, vin, state, t_end, code=CODE_NOMINAL, dt=STEP_S):
+    """VOUT at each step of dt from state, the stage slewing when the demand exceeds its rate.
+
+    The stage stays at its limit for the recovery time after the demand last exceeded it, because
+    the folding node and the mirror of the idle side must first return from where slewing left them.
+    """
+    linear, up, down = loop_matrices(p, vin, code, dt)
+    w1, gain = 2 * math.pi * p.f_p1_hz, p.a0 * 2 * math.pi * p.f_p1_hz
+    state = numpy.array(state, dtype=float)
+    count = int(math.ceil(t_end / dt))
+    vout = numpy.empty(count)
+    held, hold_until = linear, -1.0
+    for k in range(count):
+        now = k * dt
+        demand = gain * (vin - state[2]) - w1 * state[0]
+        if demand >= p.slew_up_v_per_s:
+            held, hold_until = up, now + p.recovery_up_s
+        elif demand <= -p.slew_down_v_per_s:
+            held, hold_until = down, now + p.recovery_down_s
+        state = (held if now < hold_until else linear) @ state
+        vout[k] = state[1]
+    return dt * numpy.arange(1, count + 1), vout
+
+
+def last_exit_s(t, vout, final, tol_v):
+    """Last time VOUT lies tol_v or more from final."""
+    outside = numpy.nonzero(numpy.abs(vout - final) >= tol_v)[0]
     if len(outside) == 0:
         return 0.0
-    if outside[-1] == points - 1:
-        raise ParamError(f"the loop does not settle to {tol_v} V within {t_max} s")
+    if outside[-1] == len(t) - 1:
+        raise ParamError(f"the loop does not settle to {tol_v} V within {t[-1]} s")
     return float(t[outside[-1] + 1])
 
 
-def settling_s(p, step_v=0.3, tol_v=1e-3, code=CODE_NOMINAL):
-    """Slew at the worse of the two rates, then the closed-loop poles to tol_v, for an output step."""
-    w_loop = 2 * math.pi * p.a0 * p.f_p1_hz * beta(p, code)
+def settling_s(p, step_v=0.3, tol_v=1e-3, code=CODE_NOMINAL, t_end=1e-6):
+    """The slower of a rising and a falling output step of step_v, each to within tol_v."""
+    low = p.vin_v
+    high = low + step_v * (beta(p, code) + 1 / p.a0)
     times = []
-    for rate in (p.slew_up_v_per_s, p.slew_down_v_per_s):
-        linear_v = min(step_v, rate / w_loop)
-        times.append((step_v - linear_v) / rate + linear_settling_s(p, linear_v, tol_v, code))
+    for start, end in ((low, high), (high, low)):
+        final = at_rest(p, end, code)[1]
+        t, vout = loop_transient(p, end, at_rest(p, start, code), t_end, code)
+        times.append(last_exit_s(t, vout, final, tol_v))
     return max(times)
+
+
+def bias_chain_s(p):
+    """Restart of the reference, then vbn, vbp and the sinks' gates, each charged at its rate."""
+    return (p.restart_s + p.bn_swing_v / p.bn_rate_v_per_s + p.bp_swing_v / p.bp_rate_v_per_s
+            + p.sink_swing_v / p.sink_rate_v_per_s)
+
+
+def wake_s(p, tol_v=1e-3, code=CODE_NOMINAL, t_end=2e-6):
+    """The bias chain, then VOUT from AVSS to within tol_v of its operating point."""
+    final = at_rest(p, p.vin_v, code)[1]
+    t, vout = loop_transient(p, p.vin_v, [0.0, 0.0, 0.0, 0.0, 1.0], t_end, code)
+    return bias_chain_s(p) + last_exit_s(t, vout, final, tol_v)

@@ -6,9 +6,11 @@ import sys
 
 TARGET_V = 1.500
 CODE_MAX = 63
-# designed span VOUT(63)/VOUT(0) - 1 and the tolerance that holds every simulated corner and sample
-SPAN_PCT = 6.0
-SPAN_TOL_PCT = 0.15
+# span window of VOUT(63)/VOUT(0) - 1. Simulated parts lie within 5.94 .. 6.02 % (corners at 6.00 %
+# and mismatch samples at 5.96 %, each widened by 4 sigma of the samples' 0.005 %), and readings
+# with 300 uVrms of noise each add 4 sigma of 0.03 % on either side.
+SPAN_LOW_PCT = 5.82
+SPAN_HIGH_PCT = 6.14
 # plain decimals only, because float() and int() also take "1_455", "inf", "nan" and the digits of
 # other scripts
 READING = re.compile(r"[+-]?[0-9]+(\.[0-9]+)?([eE][+-]?[0-9]+)?")
@@ -74,8 +76,8 @@ def choose(v0, v63, target=TARGET_V):
         raise TrimError(f"VOUT at code 63 ({v63:.6f} V) must exceed VOUT at code 0 ({v0:.6f} V), "
                         "both positive: pins exchanged, a stuck level or a dead part")
     span_pct = (v63 / v0 - 1.0) * 100.0
-    if abs(span_pct - SPAN_PCT) > SPAN_TOL_PCT:
-        raise TrimError(f"span {span_pct:.3f} % lies outside {SPAN_PCT} % +- {SPAN_TOL_PCT} %: "
+    if not SPAN_LOW_PCT <= span_pct <= SPAN_HIGH_PCT:
+        raise TrimError(f"span {span_pct:.3f} % lies outside {SPAN_LOW_PCT} .. {SPAN_HIGH_PCT} %: "
                         "not a part this procedure can trim")
     r = step_ratio(v0, v63)
 

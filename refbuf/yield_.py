@@ -27,7 +27,7 @@ TRIM_AT = (float(trim_bench.TRIM_POINT[0][0]), float(trim_bench.TRIM_POINT[1][0]
 
 # words of the procedure's messages and the reason each one stands for
 REASONS = (("finite", "reading_not_finite"), ("must exceed", "v63_not_above_v0"),
-           ("span", "span_outside_tolerance"), ("trim range", "target_outside_range"))
+           ("span", "span_outside_window"), ("trim range", "target_outside_range"))
 
 
 class YieldError(Exception):
@@ -79,12 +79,19 @@ def spread_fields(points):
                         for p in points])
 
 
-def deviations(samples):
-    """Each sample's spread fields about the samples' mean, scaled so that D.T @ D is their covariance."""
+def sample_statistics(samples):
+    """The samples' mean spread fields, and each sample's about that mean, scaled so that D.T @ D is
+    their covariance."""
     fields = numpy.array([spread_fields(points) for points in samples])
     if numpy.all(fields == fields[0]):
         raise YieldError("the mismatch samples are all alike: no mismatch in their records")
-    return (fields - fields.mean(axis=0)) / math.sqrt(len(samples) - 1)
+    mean = fields.mean(axis=0)
+    return mean, (fields - mean) / math.sqrt(len(samples) - 1)
+
+
+def span_pct(p):
+    """VOUT(63)/VOUT(0) - 1 of one point's Params, in percent."""
+    return (model.vout_v(p, trim.CODE_MAX) / model.vout_v(p, 0) - 1.0) * 100.0
 
 
 def read_limit_mv(path=LIMITS):
@@ -126,6 +133,7 @@ def corner_run(points, delta, noise_v):
         v63 = model.vout_v(at_trim, trim.CODE_MAX) + noise_v[:, 1]
 
     # product procedure
+    span = (v63 / v0 - 1.0) * 100.0
     codes = numpy.full(parts, -1)
     refused = {}
     for part in range(parts):
@@ -150,22 +158,27 @@ def corner_run(points, delta, noise_v):
             untrimmed = numpy.maximum(untrimmed, numpy.abs(model.vout_v(p, model.CODE_NOMINAL)
                                                            - trim.TARGET_V))
         trimmed = numpy.maximum(trimmed, numpy.where(kept, error, 0.0))
-    return dict(codes=codes, kept=kept, error=trimmed[kept], untrimmed=untrimmed, refused=refused)
+    return dict(codes=codes, kept=kept, error=trimmed[kept], untrimmed=untrimmed, refused=refused,
+                span_pct=span)
 
 
 def run(folder, parts, seed, reading_noise_v, limit_v):
     """Yield figures for the records under folder, by corner and over all corners."""
     corners = load_corners(Path(folder) / "corners")
     samples = load_samples(Path(folder) / "mismatch")
-    spread = deviations(samples)
+    mean, spread = sample_statistics(samples)
+
+    # Parts are drawn about the samples' own mean, and its shift from the tt record is kept at every
+    # corner, because the kit's mismatch sections move the span from 6.00 to 5.96 % in every sample.
+    shift = mean - spread_fields(corners[SAMPLE_CORNER])
 
     # Offset and ratios are drawn apart: they belong to different devices, and a sample's core and
     # string decks do not share their mismatch draws, so their correlation over the samples is chance.
     streams = numpy.random.SeedSequence(seed).spawn(len(GROUPS) + len(CORNERS))
-    delta = numpy.zeros((parts,) + spread.shape[1:])
+    delta = numpy.repeat(shift[numpy.newaxis], parts, axis=0)
     for group, stream in zip(GROUPS, streams):
         weights = numpy.random.default_rng(stream).standard_normal((parts, len(samples)))
-        delta[:, :, group] = numpy.einsum("ps,sjk->pjk", weights, spread[:, :, group])
+        delta[:, :, group] += numpy.einsum("ps,sjk->pjk", weights, spread[:, :, group])
 
     results = {}
     for name, stream in zip(CORNERS, streams[len(GROUPS):]):
@@ -176,7 +189,10 @@ def run(folder, parts, seed, reading_noise_v, limit_v):
 
     trim_index = POINTS.index(TRIM_AT)
     sigma = numpy.sqrt(numpy.sum(spread[:, trim_index, :] ** 2, axis=0))
-    return dict(samples=len(samples), sigma=sigma, corners=results)
+    spans = dict(corners=[span_pct(corners[name][trim_index]) for name in CORNERS],
+                 samples=[span_pct(points[trim_index]) for points in samples])
+    return dict(samples=len(samples), sigma=sigma, shift=shift[trim_index], spans=spans,
+                corners=results)
 
 
 def summary(results, parts):
@@ -201,6 +217,7 @@ def mv(volts):
 
 def report(figures, args, limit_v, started, elapsed):
     parts = args.parts
+    spans = figures["spans"]
     lines = [f"started_utc = {started}",
              f"seed = {args.seed}",
              f"parts = {parts}",
@@ -211,6 +228,14 @@ def report(figures, args, limit_v, started, elapsed):
              f"sigma_vos_uv = {figures['sigma'][0] * 1e6:.2f}",
              f"sigma_bottom_ratio_ppm = {figures['sigma'][1] * 1e6:.2f}",
              f"sigma_unit_ratio_ppm = {figures['sigma'][2] * 1e6:.3f}",
+             f"shift_vos_uv = {figures['shift'][0] * 1e6:.2f}",
+             f"shift_bottom_ratio_ppm = {figures['shift'][1] * 1e6:.2f}",
+             f"shift_unit_ratio_ppm = {figures['shift'][2] * 1e6:.3f}",
+             f"span_corners_pct = {min(spans['corners']):.4f} .. {max(spans['corners']):.4f}",
+             f"span_samples_pct = {min(spans['samples']):.4f} .. {max(spans['samples']):.4f}",
+             f"span_samples_mean_pct = {numpy.mean(spans['samples']):.4f}",
+             f"span_samples_sigma_pct = {numpy.std(spans['samples'], ddof=1):.4f}",
+             f"span_window_pct = {trim.SPAN_LOW_PCT} .. {trim.SPAN_HIGH_PCT}",
              "",
              "| corner | parts | refused | yield % | mean mV | sigma mV | worst mV | untrimmed worst mV |",
              "|---|---|---|---|---|---|---|---|"]

@@ -1,8 +1,10 @@
+import json
 import math
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 from refbuf import trim
@@ -64,10 +66,73 @@ def test_unequal_readings_in_both_orders_give_one_code():
     assert figures(a[1]) == figures(b[1])
 
 
-def test_span_inside_its_tolerance_is_trimmed():
-    # 6.10 %: inside 6.0 % +- 0.15 %
-    rc, out, err = run("span_inside_tolerance.csv")
+def span_of(case):
+    v0, v63 = readings(case)
+    return (v63 / v0 - 1) * 100
+
+
+@pytest.mark.parametrize("case, span", [("span_inside_tolerance.csv", 6.10),
+                                        ("span_mismatch_mean.csv", 5.96),
+                                        ("span_just_inside_low.csv", 5.83),
+                                        ("span_just_inside_high.csv", 6.13)])
+def test_span_inside_the_window_is_trimmed(case, span):
+    assert span_of(case) == pytest.approx(span, abs=1e-4)
+    rc, out, err = run(case)
     assert rc == 0, err
+    assert 0 <= figures(out)["code"] <= 63
+
+
+@pytest.mark.parametrize("case, span", [("span_just_outside.csv", 5.80),
+                                        ("span_just_outside_high.csv", 6.16),
+                                        ("span_one_width_low.csv", 5.51),
+                                        ("span_one_width_high.csv", 6.29)])
+def test_span_outside_the_window_is_refused_though_the_target_is_in_range(case, span):
+    v0, v63 = readings(case)
+    assert span_of(case) == pytest.approx(span, abs=1e-4)
+    assert v0 < 1.5 < v63
+    rc, out, err = run(case)
+    assert rc == 2
+    assert out == ""
+    assert f"span {span:.3f} % lies outside 5.82 .. 6.14 %" in err
+
+
+def span_refusals(case):
+    """Parts at each of the case's spans read with its noise, and the fraction refused at each."""
+    content = json.loads((CASES / case).read_text())
+    rng = numpy.random.default_rng(content["seed"])
+    noise_v = content["reading_noise_uv"] * 1e-6
+    v0 = content["v0_v"]
+    fractions = []
+    for span in content["spans_pct"]:
+        noise = rng.standard_normal((content["parts"], 2)) * noise_v
+        refused = 0
+        for n0, n63 in noise:
+            try:
+                trim.choose(v0 + n0, v0 * (1 + span / 100) + n63)
+            except trim.TrimError as error:
+                assert "span" in str(error)
+                refused += 1
+        fractions.append(refused / content["parts"])
+    return content, fractions
+
+
+def test_simulated_parts_read_with_300_uvrms_are_not_refused():
+    # spans of the corners and mismatch samples widened by 4 sigma of their spread
+    content, fractions = span_refusals("span_parts_at_simulated_extremes.json")
+    assert content["spans_pct"] == [5.94, 6.02]
+    assert all(fraction < 1e-3 for fraction in fractions)
+
+
+def test_refusals_one_sigma_inside_either_edge():
+    # one sigma of the measured span (0.03 % for 300 uVrms on each reading) inside the window
+    content, fractions = span_refusals("span_parts_one_sigma_inside_edges.json")
+    v0 = content["v0_v"]
+    for span, fraction in zip(content["spans_pct"], fractions):
+        sigma = 100 * content["reading_noise_uv"] * 1e-6 * math.hypot(1, 1 + span / 100) / v0
+        inside = min(span - trim.SPAN_LOW_PCT, trim.SPAN_HIGH_PCT - span)
+        assert inside / sigma == pytest.approx(1.0, abs=0.01)
+        expected = 0.5 * math.erfc(inside / sigma / math.sqrt(2))
+        assert fraction == pytest.approx(expected, rel=0.08)
 
 
 def test_ratio_law_is_not_a_straight_line():
@@ -110,9 +175,8 @@ def test_every_code_is_reachable_and_error_within_half_a_step():
     ("wrong_code.csv", "is not 0 or 63"),
     ("v63_not_above_v0.csv", "must exceed"),
     ("v63_equal_v0.csv", "must exceed"),
-    ("span_too_small.csv", "outside 6.0 %"),
-    ("span_too_large.csv", "outside 6.0 %"),
-    ("span_just_outside.csv", "outside 6.0 %"),
+    ("span_too_small.csv", "outside 5.82 .. 6.14 %"),
+    ("span_too_large.csv", "outside 5.82 .. 6.14 %"),
     ("target_below_span.csv", "outside the trim range"),
     ("target_above_span.csv", "outside the trim range"),
     ("target_below_span_beyond_half_step.csv", "outside the trim range"),

@@ -1,9 +1,13 @@
 import json
+import math
+from pathlib import Path
 
 import numpy
 import pytest
 
 from refbuf import model, trim, trim_bench, yield_
+
+CASES = Path(__file__).parent / "cases"
 
 PARAMS = dict(temp_c=27.0, vin_v=1.0, r_total_ohm=11000.0, r_bottom0_ohm=7550.0, r_unit_ohm=6.78,
               r_tree_ohm=3000.0, f_fb_hz=36e6, fb_supply_tau_s=1.2e-9, f_rail1_hz=160e3,
@@ -44,6 +48,33 @@ def make_records(tmp_path, spread_v=1e-6, spread_ratio=1e-7, samples=16, corners
                      bottom_ratio=7550.0 / 11000.0 + scale * spread_ratio,
                      unit_ratio=6.78 / 11000.0 + scale * spread_ratio / 100.0 * (number % 3 - 1)))
     return tmp_path
+
+
+def unit_ratio_for_span(bottom_ratio, span_pct):
+    """R_u/R_tot that gives R_b0/(R_b0 - 63 R_u) - 1 = span_pct."""
+    span = span_pct / 100.0
+    return bottom_ratio * span / ((1.0 + span) * trim.CODE_MAX)
+
+
+def case_record(entry):
+    """A record from a case entry: its span, offset and shift of R_b0/R_tot."""
+    bottom_ratio = 7550.0 / 11000.0 * (1.0 + entry["bottom_ppm"] * 1e-6)
+    return record(vos_v=entry["vos_uv"] * 1e-6, bottom_ratio=bottom_ratio,
+                  unit_ratio=unit_ratio_for_span(bottom_ratio, entry["span_pct"]))
+
+
+def case_records(tmp_path, case):
+    """Four corners alike and the case's mismatch samples, written as model records."""
+    content = json.loads((CASES / case).read_text())
+    for name in yield_.CORNERS:
+        write(tmp_path / "corners", name, case_record(content["corner"]))
+    for number, entry in enumerate(content["samples"], start=1):
+        write(tmp_path / "mismatch", f"tt_sample_{number}", case_record(entry))
+    return tmp_path, numpy.array([entry["span_pct"] for entry in content["samples"]])
+
+
+def phi(z):
+    return 0.5 * math.erfc(-z / math.sqrt(2.0))
 
 
 def nominal_points(content):
@@ -113,7 +144,7 @@ def test_refusals_are_counted_by_reason():
     delta[3, :, 0] = -0.2                           # and far below it
     noise[4, 0] = 1.0                               # a reading on the wrong pin
     result = yield_.corner_run(points, delta, noise)
-    assert result["refused"] == {"span_outside_tolerance": 1, "target_outside_range": 2,
+    assert result["refused"] == {"span_outside_window": 1, "target_outside_range": 2,
                                  "v63_not_above_v0": 1}
     assert list(result["codes"] >= 0) == [True, False, False, False, False]
     assert len(result["error"]) == 1
@@ -178,3 +209,44 @@ def test_samples_without_mismatch_fail(tmp_path, capsys):
     folder = make_records(tmp_path, spread_v=0.0, spread_ratio=0.0)
     assert run_main(folder) == 2
     assert "alike" in capsys.readouterr().err
+
+
+def test_parts_keep_the_samples_mean_span(tmp_path):
+    # samples at 5.96 %, the corners' records at 6.00 %, and the parts follow the samples everywhere
+    folder, spans = case_records(tmp_path, "yield_samples_shifted.json")
+    figures = yield_.run(folder, 2000, 1, 0.0, LIMIT_V)
+    assert figures["spans"]["corners"] == pytest.approx([6.0] * 4, abs=1e-4)
+    assert numpy.mean(figures["spans"]["samples"]) == pytest.approx(spans.mean(), abs=1e-4)
+    for result in figures["corners"].values():
+        assert result["refused"] == {}
+        assert numpy.mean(result["span_pct"]) == pytest.approx(spans.mean(), abs=1e-3)
+        assert numpy.std(result["span_pct"]) == pytest.approx(spans.std(ddof=1), rel=0.2)
+
+
+def test_refusals_near_the_window_edge_follow_the_reading_noise(tmp_path):
+    # samples 0.04 % above the window's low edge: with 300 uVrms on each reading the measured span
+    # falls below it in about 8 % of parts, and drawn about the corners' 6.00 % in none
+    folder, spans = case_records(tmp_path, "yield_samples_near_edge.json")
+    noise_v = 300e-6
+    assert yield_.run(folder, 2000, 1, 0.0, LIMIT_V)["corners"]["tt"]["refused"] == {}
+
+    figures = yield_.run(folder, 2000, 1, noise_v, LIMIT_V)
+    v0 = 1.0 / (7550.0 / 11000.0)
+    ratio = 1.0 + spans.mean() / 100.0
+    sigma_pct = math.hypot(100.0 * noise_v * math.hypot(1.0, ratio) / v0, spans.std(ddof=1))
+    expected = (phi((trim.SPAN_LOW_PCT - spans.mean()) / sigma_pct)
+                + phi((spans.mean() - trim.SPAN_HIGH_PCT) / sigma_pct))
+    assert 0.06 < expected < 0.11
+    results = list(figures["corners"].values())
+    refused = [result["refused"].get("span_outside_window", 0) for result in results]
+    assert sum(refused) / (2000 * len(refused)) == pytest.approx(expected, rel=0.12)
+    assert all(sum(result["refused"].values()) == count for result, count in zip(results, refused))
+
+
+def test_main_prints_the_spans_and_the_window(tmp_path, capsys):
+    folder, spans = case_records(tmp_path, "yield_samples_shifted.json")
+    assert run_main(folder) == 0
+    out = capsys.readouterr().out
+    assert "span_corners_pct = 6.0000 .. 6.0000" in out
+    assert f"span_samples_mean_pct = {spans.mean():.4f}" in out
+    assert f"span_window_pct = {trim.SPAN_LOW_PCT} .. {trim.SPAN_HIGH_PCT}" in out
