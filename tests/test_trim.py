@@ -85,7 +85,8 @@ def test_span_inside_the_window_is_trimmed(case, span):
 @pytest.mark.parametrize("case, span", [("span_just_outside.csv", 5.80),
                                         ("span_just_outside_high.csv", 6.16),
                                         ("span_one_width_low.csv", 5.51),
-                                        ("span_one_width_high.csv", 6.29)])
+                                        ("span_one_width_high.csv", 6.29),
+                                        ("span_stuck_trim2.csv", 5.5816)])
 def test_span_outside_the_window_is_refused_though_the_target_is_in_range(case, span):
     v0, v63 = readings(case)
     assert span_of(case) == pytest.approx(span, abs=1e-4)

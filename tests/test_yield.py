@@ -9,12 +9,10 @@ from refbuf import model, trim, trim_bench, yield_
 
 CASES = Path(__file__).parent / "cases"
 
-PARAMS = dict(temp_c=27.0, vin_v=1.0, r_total_ohm=11000.0, r_bottom0_ohm=7550.0, r_unit_ohm=6.78,
-              r_tree_ohm=3000.0, f_fb_hz=36e6, fb_supply_tau_s=1.2e-9, f_rail1_hz=160e3,
-              f_rail2_hz=440e3, f_notch_hz=2.1e6, q_notch=7.5, r_source_ohm=1000.0,
-              a0=200000.0, f_p1_hz=57.0, f_p2_hz=69e6, vos_v=-80e-6, supply_coupling=-5e-5,
-              en_white_v_rthz=1.5e-8, f_corner_hz=80e3, slew_up_v_per_s=9.7e6,
-              slew_down_v_per_s=10.4e6)
+# the model's good record with the string, offset and gain that the trim sees
+PARAMS = dict(json.loads((CASES / "model_good.json").read_text())["params"], temp_c=27.0, vin_v=1.0,
+              r_total_ohm=11000.0, r_bottom0_ohm=7550.0, r_unit_ohm=6.78, a0=200000.0,
+              vos_v=-80e-6)
 LIMIT_V = 3e-3
 
 
