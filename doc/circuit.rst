@@ -605,12 +605,65 @@ with the -3 dB points of the two sections (241 and 217 kHz at tt), follows the r
 model. With it, x_fb follows v(fb)/v(vsup) of fb_trim alone within 0.3 dB and 13 deg from 10 kHz to
 10 MHz at tt.
 
+f_fb is the pole that gives v(fb)/v(vout) of fb_trim alone its phase at the loop's crossing f_x, in
+the same way as f_p2 gives the core its phase there. The taps' capacitance is spread along the
+string, so the string lags more at f_x than its -3 dB point implies, and the pole that matches the
+phase is lower (40.0 MHz at tt). Besides the string, fb is driven by VIN. The common
+source of the input pair follows the mean of the two inputs, so the pair's gates tie fb to VIN
+through the core's input capacitance C_in (128 fF at tt):
+
+    x_in(f) = j 2 pi f C_in R_fb / (1 + jf/f_fb),
+    VOUT/VIN = A(f) (1 - x_in(f)) / (1 + T(f)),
+    v(fb)/v(VOUT) = beta(f) + x_in(f) VIN/VOUT.
+
+R_fb is the resistance at fb. x_in leaves the loop gain alone but takes v(fb)/v(VOUT) away from the
+string's one-pole ratio above about 5 MHz, from 0.624 to 0.559 at 15 MHz at tt. A 200 mV input step
+switches the pair fully, so the gate of the device that is off carries no charge onto fb, and x_in
+plays no part in the settling below.
+
 The output noise density is the input's density times abs(A/(1 + T)). The input density holds the
-core's own noise, e_w^2 (1 + f_c/f), and the thermal noise of the source resistor and of the
+core's own noise, e_w^2 (1 + (f_c/f)^a), and the thermal noise of the source resistor and of the
 resistance at fb (the string's two parts in parallel and the tree's path). The rms figure integrates
-it from 100 Hz to 10 MHz. Settling is a slew at the slower of the two rates down to the step at
-which the linear response's slope equals the slew rate, SR/(2 pi A0 f_p1 beta), followed by the
-step response of the three closed-loop poles to 1 mV.
+it from 100 Hz to 10 MHz. The slope a comes from the core's density S at f, r f and r^2 f (1 kHz,
+31.6 kHz and 1 MHz), where r^a = (S1 - S2)/(S2 - S3). It is 1.14 at every corner. A 1/f law
+through the densities at 1 kHz and 1 MHz would read 15 % low at 100 Hz and 14 % high at 10 kHz.
+
+Settling is a transient of four states, integrated in steps of 50 ps:
+
+    x' = min(max(A0 w1 (VIN - fb) - w1 x, -SR_dn), SR_up),
+    VOUT' = w2 d / (1 + w2 d/SR_2) for d = x - VOUT > 0, and w2 d otherwise,
+    fb' = w_fb ((beta - k_t) VOUT + k_t z - fb),
+    z' = w_k (VOUT - z),   k_t = k_q tau w_k.
+
+x is the first stage's output referred to VOUT. It slews whenever the linear demand exceeds a slew
+rate. VOUT follows x through the second pole. When VOUT rises, the driver turns down and its gm
+falls, so VOUT lags x further than w2 alone would leave it. SR_2 is set so that the lag while
+slewing up at SR_up equals VOUT's travel after the input of the open-loop core returns to balance
+from 20 ns of rising slew (72 mV at tt, against 22 mV from w2 alone). With that lag the stage slews
+on until fb is close to VIN, and VOUT then overshoots. A falling step turns the driver up, and the
+output stage is linear there, because a lag taken from a falling pulse made the model settle the
+falling step 5 to 11 % early at every corner on the schematics.
+
+The last two lines are the gate rail's share. The gates of the tree's conducting devices follow their
+channels in part, so a step of VOUT kicks vq by k_q of the step (0.33 at tt, above the corner f_k of
+vq/v(VOUT), 164 kHz). The kick decays through the rail's filter, and its slope reaches fb through the
+same gate capacitance as AVDD does (tau). Once the loop has settled, VOUT is left k_t/(beta - k_t) of
+the step past its final value, 0.17 mV after a 300 mV step at tt, and that decays in about 1 us. It
+has the sign of an overshoot on a rising step and of an undershoot on a falling one. The settling
+time is the later of a 300 mV rising and falling step's last exit from 1 mV.
+
+After pd falls, the bias chain restarts and then the output settles:
+
+    t_wake = t_0 + V_bn/r_bn + dV_bp/r_bp + dV_sb/r_sb + t_out.
+
+The reference restarts within t_0. vbn then charges from AVSS to V_bn at its line's current into
+XCN's 3 pF (r_bn = 3.2 V/us at tt), and vbp falls from AVDD into XCP's 3 pF and the gates of the load
+and the tail (2.3 V/us). The folding sinks' gates (nsb) start to charge once vbp has fallen far
+enough to turn XMB6 on, so dV_bp is vbp's fall at that moment (0.71 of its 1.25 V at tt). They float
+in power-down, and they charge from where they were left after 20 us of it (0.42 V at tt) to V_sb at
+the sink diode's 5 uA into about 7 pF of gate. At 0.69 V/us that is the slowest step, 0.62 us at tt.
+t_out is VOUT's rise from AVSS by the settling equations above, a slew onto the 10 pF line and the
+approach to 1 mV of its operating point.
 
 .. list-table::
    :header-rows: 1
@@ -623,8 +676,12 @@ step response of the three closed-loop poles to 1 mV.
      - R_tot, R_b0 and R_u
      - fb_trim alone with VOUT held at 1.5 V, operating points at codes 0 and 63
    * - r_tree_ohm, f_fb_hz
-     - the tree's path resistance and the fb pole at code 32
-     - the same deck, 1 A of AC into fb, and v(fb)/v(vout) with the core's input capacitance on fb
+     - the tree's path resistance, and the fb pole that gives the string's phase at f_x, code 32
+     - the same deck, 1 A of AC into fb, and v(fb)/v(vout) at f_x with the core's input
+       capacitance on fb
+   * - rail_kick, f_kick_hz
+     - k_q and f_k of vq/v(VOUT)
+     - the same deck, v(xfb.vq)/v(vout) from 1 kHz to 3 MHz, fitted as one high-pass corner
    * - fb_supply_tau_s
      - tau of the string's AVDD coupling onto fb
      - the same deck, AC on the supply at 1 kHz, where the rail is still flat
@@ -633,20 +690,33 @@ step response of the three closed-loop poles to 1 mV.
      - the same deck, v(xfb.vq)/v(avdd) from 1 kHz to 10 MHz, fitted by least squares on the
        relative error
    * - a0, f_p1_hz, f_p2_hz
-     - A0, the dominant pole and the second pole that gives the core's phase where abs(A) beta(32) = 1
+     - A0, the dominant pole and the second pole that gives the core's phase at f_x, where
+       abs(A) beta(32) = 1
      - the core with fb_trim and the line as its load, the loop open above a few nanohertz
+   * - c_in_f
+     - C_in, the core's input capacitance
+     - the same deck, AC current into inp at 1 MHz
    * - vos_v
      - input-referred offset, vout/A0 - (v(inp) - v(inn))
      - the same deck, operating point
    * - supply_coupling
      - s0, VOUT/AVDD of the open loop over A0
      - the same deck, AC on the supply at 0.1 Hz
-   * - en_white_v_rthz, f_corner_hz
-     - the core's input-referred noise at 1 MHz and its 1/f corner from the density at 1 kHz
-     - the same deck, .noise with the source resistor's own noise taken off
+   * - en_white_v_rthz, f_corner_hz, flicker_slope
+     - e_w, f_c and a of the core's input-referred noise
+     - the same deck, .noise at 1 kHz, 31.6 kHz and 1 MHz with the source resistor's own noise
+       taken off
    * - slew_up_v_per_s, slew_down_v_per_s
      - the output's mean slope from 1.55 to 1.75 V and back
      - the same deck, 200 mV input steps in open loop (KLU)
+   * - rise_lag_v
+     - VOUT's travel after 20 ns of rising slew, from which SR_2 follows
+     - the same deck, the input 200 mV up for 20 ns and then back
+   * - restart_s, bn_swing_v, bn_rate_v_per_s, bp_swing_v, bp_rate_v_per_s, sink_swing_v,
+       sink_rate_v_per_s
+     - t_0, and each line's swing and rate in the wake-up
+     - the same deck with pd high for 20 us, v(xcore.vbn), v(xcore.vbp) and v(xcore.xst1.nsb),
+       each rate from 20 to 80 % of the swing and each start found by running that line back
    * - r_source_ohm
      - the bench's 1 kOhm rppd source resistor
      - an operating point at 10 mV
@@ -667,7 +737,9 @@ does not follow. The planted fault tree_bits_swapped does exactly that.
 At tt the model agrees with the whole buffer within 0.0012 mV at every one of the eight codes
 (``signoff run signoff/refbuf.toml`` at commit 1e96b30, both leaves extracted), and within
 0.0009 mV at the other corners (the plots run at 94c7b80). Its other figures are printed beside the
-transistors' and gate nothing.
+transistors' and gate nothing. The bench also runs the settle and wake decks on the same cells and
+prints their t_settle_ns and t_wake_us beside model_t_settle_ns and model_t_wake_us, with
+model_t_bias_us for the bias chain alone. Under a mismatch sample neither deck is run.
 
 ======= ================== ============= ================= ============
 corner  10 kHz transistors 10 kHz model  1 MHz transistors 1 MHz model
@@ -686,10 +758,6 @@ Figure at tt             Transistors  Model Transistor bench
 ======================== ============ ===== ==========================
 PSRR at 10 kHz (dB)      77.0         77.5  psrr
 PSRR at 1 MHz (dB)       62.7         65.8  psrr
-noise, 100 Hz-10 MHz     84.2         84.9  noise
-(uVrms)
-settling to 1 mV (ns)    85.0         72.5  settle
-phase margin (deg)       71.9         73.4  loop
 ======================== ============ ===== ==========================
 
 On both extracted leaves the model reads 3.1 dB high at 1 MHz, for the reason given below.
@@ -703,10 +771,36 @@ core's own coupling (abs(s0) = 4.7e-5 at tt, referred to its input) and the coup
 core deck gives as 4.6e-4 at tt and 6.1e-4 at ff_hot, 10 and 3 times its value at 0.1 Hz. The model
 carries s0 as a constant, so it reads 2.0 dB (tt) and 2.7 dB (ff_hot) high at 1 MHz. With the
 core's coupling at 1 MHz in place of s0 it lands within 0.4 dB of the transistors at both corners.
-The model's settling time is 15 % short of the transistors' at tt. The transistors' tail after
-the 300 mV step is about 0.1 mV, so no slow doublet sets their figure. It is set by an overshoot of
-about 11.5 mV after slewing, and v(fb)/v(vout) departs from the string's one-pole beta above 5 MHz.
-Neither is in the model's equations yet.
+
+There is no slow doublet in the loop. The only slow part of a step is the gate rail's tail, a few
+tenths of a millivolt, and the 1 mV figure is set by the overshoot after slewing on a rising step
+and by the loop's own decay on a falling one. The overshoot grows with VOUT's lag behind the stage
+while it slews up. The departure of v(fb)/v(vout) from the string's ratio above 5 MHz is the
+input's feedforward x_in.
+
+======= ============ ============ =========== =========== ============ ============
+corner  t_settle     t_settle     t_wake      t_wake      100 Hz       10 kHz
+        model (ns)   trans. (ns)  model (us)  trans. (us) model/trans. model/trans.
+======= ============ ============ =========== =========== ============ ============
+tt      86.3         85.0         1.595       1.583       772.9/776.0  62.3/62.5
+ss_cold 83.6         85.0         1.715       1.693       676.1/679.1  54.1/54.3
+ff_hot  86.6         84.2         1.487       1.494       849.2/851.9  68.7/68.9
+sf_hot  103.9        102.7        1.901       1.840       851.9/854.5  70.1/70.3
+======= ============ ============ =========== =========== ============ ============
+
+The table is from ``signoff sim signoff/refbuf.toml model noise --corner
+tt,ss_cold,ff_hot,sf_hot`` with both leaves extracted from the layout of commit 2f5d412, and so are
+the figures at tt quoted above from f_fb onwards. The last two columns are the output noise density
+in nV/rtHz, the transistors' from the noise bench. The model's settling is within 3 % of the
+transistors' at every corner and its wake-up within 4 %. The rising step sets both settling figures
+at every corner. The model overshoots by more than the transistors (10.5 against 6.4 mV at tt, and
+5.1 to 14.3 against 2.5 to 8.2 mV over the corners), and its falling step is within 7 % of theirs. Over 100 Hz to 10 MHz the model gives 83.9, 70.8, 95.0
+and 96.4 uVrms against 84.2, 71.1, 95.5 and 96.6 uVrms.
+
+On the schematics of both leaves (the same command with ``--schematic``) the settling is within 3 %
+and the wake-up within 5 % as well. There the transistors overshoot by only 0.4 to 2.7 mV, and the
+falling step sets their figure at ss_cold and sf_hot. The model's rising step settles 28 % early at
+ss_cold on its own, where its overshoot is 0.3 mV against 1.4 mV.
 
 Layout
 ------

@@ -46,8 +46,7 @@ class Params:
     flicker_slope: float
     slew_up_v_per_s: float
     slew_down_v_per_s: float
-    recovery_up_s: float
-    recovery_down_s: float
+    rise_lag_v: float
     # wake-up
     restart_s: float
     bn_swing_v: float
@@ -58,9 +57,9 @@ class Params:
     sink_rate_v_per_s: float
 
 
-# fields that may be signed or zero, and fields that may be zero; every other one must be positive
+# fields that may take any sign and fields that may be zero, every other one positive
 SIGNED = {"temp_c", "vos_v", "supply_coupling", "fb_supply_tau_s"}
-NOT_NEGATIVE = {"rail_kick", "recovery_up_s", "recovery_down_s", "restart_s"}
+NOT_NEGATIVE = {"rail_kick", "restart_s"}
 # the dc fields that the block runs also give over supply and temperature
 GRID_FIELDS = ("temp_c", "vdd_v", "vos_v", "a0", "r_total_ohm", "r_bottom0_ohm", "r_unit_ohm")
 
@@ -268,69 +267,64 @@ def noise_rms(p, f_low=100.0, f_high=10e6, code=CODE_NOMINAL, points_per_decade=
 STEP_S = 50e-12
 
 
-def expm(matrix):
-    """exp(M), its Taylor series after scaling, then squared back."""
-    norm = float(numpy.max(numpy.sum(numpy.abs(matrix), axis=1)))
-    squarings = max(0, int(math.ceil(math.log2(norm / 0.25)))) if norm > 0.0 else 0
-    scaled = matrix / 2.0 ** squarings
-    term = numpy.eye(len(matrix))
-    result = term.copy()
-    for order in range(1, 18):
-        term = term @ scaled / order
-        result = result + term
-    for _ in range(squarings):
-        result = result @ result
-    return result
-
-
 def kick_gain(p):
-    """k_t = k_q tau w_k, the rail's pull on fb per volt of VOUT while vq relaxes."""
+    """k_t = k_q tau w_k, the pull of the relaxing rail on fb per volt of VOUT."""
     return p.rail_kick * p.fb_supply_tau_s * 2 * math.pi * p.f_kick_hz
 
 
-def loop_matrices(p, vin, code=CODE_NOMINAL, dt=STEP_S):
-    """One step's transition of (x, VOUT, fb, z, 1) with the stage linear, slewing up and slewing down."""
-    w1, w2, wf, wk = (2 * math.pi * f for f in (p.f_p1_hz, p.f_p2_hz, p.f_fb_hz, p.f_kick_hz))
-    b, kt = beta(p, code), kick_gain(p)
-    rows = numpy.zeros((5, 5))
-    rows[1, [0, 1]] = w2, -w2
-    rows[2, [1, 2, 3]] = wf * (b - kt), -wf, wf * kt
-    rows[3, [1, 3]] = wk, -wk
-    linear = rows.copy()
-    linear[0, [0, 2, 4]] = -w1, -p.a0 * w1, p.a0 * w1 * vin
-    up = rows.copy()
-    up[0, 4] = p.slew_up_v_per_s
-    down = rows.copy()
-    down[0, 4] = -p.slew_down_v_per_s
-    return [expm(m * dt) for m in (linear, up, down)]
+def output_rate_limit(p):
+    """SR_2, the output stage's own rate limit on a rising VOUT.
+
+    V' = w2 d/(1 + w2 d/SR_2) leaves VOUT the measured lag d behind the stage while it slews up.
+    A lag no larger than the linear one, SR_up/w2, leaves the output stage linear.
+    """
+    w2 = 2 * math.pi * p.f_p2_hz
+    if w2 * p.rise_lag_v <= p.slew_up_v_per_s:
+        return math.inf
+    return p.slew_up_v_per_s / (1 - p.slew_up_v_per_s / (w2 * p.rise_lag_v))
 
 
 def at_rest(p, vin, code=CODE_NOMINAL):
-    """The loop's state at rest with vin at the input."""
+    """(x, VOUT, fb, z) at rest with vin at the input."""
     vout = p.a0 * vin / (1 + p.a0 * beta(p, code))
-    return numpy.array([vout, vout, beta(p, code) * vout, vout, 1.0])
+    return (vout, vout, beta(p, code) * vout, vout)
 
 
 def loop_transient(p, vin, state, t_end, code=CODE_NOMINAL, dt=STEP_S):
-    """VOUT at each step of dt from state, the stage slewing when the demand exceeds its rate.
+    """VOUT at each step of dt from state (x, VOUT, fb, z), fourth-order Runge-Kutta.
 
-    The stage stays at its limit for the recovery time after the demand last exceeded it, because
-    the folding node and the mirror of the idle side must first return from where slewing left them.
+    x is the first stage's output referred to VOUT, its rate held within the slew rates. The output
+    stage follows it, with a rate limit of its own when VOUT rises. fb follows the string and the
+    rail's pull, and z is VOUT low-passed at the rail's corner.
     """
-    linear, up, down = loop_matrices(p, vin, code, dt)
-    w1, gain = 2 * math.pi * p.f_p1_hz, p.a0 * 2 * math.pi * p.f_p1_hz
-    state = numpy.array(state, dtype=float)
+    w1, w2, wf, wk = (2 * math.pi * f for f in (p.f_p1_hz, p.f_p2_hz, p.f_fb_hz, p.f_kick_hz))
+    gain, b, kt = p.a0 * w1, beta(p, code), kick_gain(p)
+    limit = output_rate_limit(p)
+    fastest = max(w2, wf, gain * b)
+    if fastest * dt > 0.5:
+        raise ParamError(f"a pole at {fastest / (2 * math.pi):.3g} Hz is too fast for {dt} s steps")
+
+    def rates(state):
+        x, vout, fb, z = state
+        stage = min(max(gain * (vin - fb) - w1 * x, -p.slew_down_v_per_s), p.slew_up_v_per_s)
+        lag = x - vout
+        output = w2 * lag / (1 + w2 * lag / limit) if lag > 0 else w2 * lag
+        return (stage, output, wf * ((b - kt) * vout + kt * z - fb), wk * (vout - z))
+
+    def ahead(state, slopes, h):
+        return tuple(value + h * slope for value, slope in zip(state, slopes))
+
+    # plain floats, because small numpy arrays would make this loop several times slower
+    state = tuple(float(value) for value in state)
     count = int(math.ceil(t_end / dt))
     vout = numpy.empty(count)
-    held, hold_until = linear, -1.0
     for k in range(count):
-        now = k * dt
-        demand = gain * (vin - state[2]) - w1 * state[0]
-        if demand >= p.slew_up_v_per_s:
-            held, hold_until = up, now + p.recovery_up_s
-        elif demand <= -p.slew_down_v_per_s:
-            held, hold_until = down, now + p.recovery_down_s
-        state = (held if now < hold_until else linear) @ state
+        k1 = rates(state)
+        k2 = rates(ahead(state, k1, 0.5 * dt))
+        k3 = rates(ahead(state, k2, 0.5 * dt))
+        k4 = rates(ahead(state, k3, dt))
+        state = tuple(value + dt / 6 * (s1 + 2 * s2 + 2 * s3 + s4)
+                      for value, s1, s2, s3, s4 in zip(state, k1, k2, k3, k4))
         vout[k] = state[1]
     return dt * numpy.arange(1, count + 1), vout
 
@@ -341,7 +335,7 @@ def last_exit_s(t, vout, final, tol_v):
     if len(outside) == 0:
         return 0.0
     if outside[-1] == len(t) - 1:
-        raise ParamError(f"the loop does not settle to {tol_v} V within {t[-1]} s")
+        raise ParamError(f"the loop does not settle to {tol_v} V within {t[-1]:.3g} s")
     return float(t[outside[-1] + 1])
 
 
@@ -351,20 +345,18 @@ def settling_s(p, step_v=0.3, tol_v=1e-3, code=CODE_NOMINAL, t_end=1e-6):
     high = low + step_v * (beta(p, code) + 1 / p.a0)
     times = []
     for start, end in ((low, high), (high, low)):
-        final = at_rest(p, end, code)[1]
         t, vout = loop_transient(p, end, at_rest(p, start, code), t_end, code)
-        times.append(last_exit_s(t, vout, final, tol_v))
+        times.append(last_exit_s(t, vout, at_rest(p, end, code)[1], tol_v))
     return max(times)
 
 
 def bias_chain_s(p):
-    """Restart of the reference, then vbn, vbp and the sinks' gates, each charged at its rate."""
+    """Restart of the reference, then vbn, vbp and the sinks' gates, each swung at its own rate."""
     return (p.restart_s + p.bn_swing_v / p.bn_rate_v_per_s + p.bp_swing_v / p.bp_rate_v_per_s
             + p.sink_swing_v / p.sink_rate_v_per_s)
 
 
 def wake_s(p, tol_v=1e-3, code=CODE_NOMINAL, t_end=2e-6):
     """The bias chain, then VOUT from AVSS to within tol_v of its operating point."""
-    final = at_rest(p, p.vin_v, code)[1]
-    t, vout = loop_transient(p, p.vin_v, [0.0, 0.0, 0.0, 0.0, 1.0], t_end, code)
-    return bias_chain_s(p) + last_exit_s(t, vout, final, tol_v)
+    t, vout = loop_transient(p, p.vin_v, (0.0, 0.0, 0.0, 0.0), t_end, code)
+    return bias_chain_s(p) + last_exit_s(t, vout, at_rest(p, p.vin_v, code)[1], tol_v)

@@ -88,18 +88,19 @@ NOISE_CONTROL = """
 .option rshunt=1e12
 .control
 * input-referred noise, the source resistor taken off
-noise v(vout) vref lin 2 1k 1meg
+noise v(vout) vref dec 2 1k 1meg
 setplot noise1
 let vin_sq = inoise_spectrum^2
-noise v(rn) vref lin 2 1k 1meg
+noise v(rn) vref dec 2 1k 1meg
 setplot noise3
 let core_sq = noise1.vin_sq - onoise_spectrum^2
-let f1 = frequency[0]
-let f2 = frequency[1]
-let n1 = core_sq[0]
-let n2 = core_sq[1]
-echo "NOISE $&f1 $&n1"
-echo "NOISE $&f2 $&n2"
+let i = 0
+while i < length(frequency)
+  let f = real(frequency[i])
+  let n = real(core_sq[i])
+  echo "NOISE $&f $&n"
+  let i = i + 1
+end
 .endc
 """
 
@@ -121,6 +122,40 @@ let dn = 0.2/(t_dn_lo - t_dn_hi)
 echo "SLEW $&up $&dn"
 .endc
 """
+
+# 20 ns of rising slew, then the input back at balance
+PULSE = """
+VSUP vsup 0 DC {vdd}
+VREF vsrc 0 PWL(0 1.0 100n 1.0 101n 1.2 121n 1.2 122n 1.0)
+""" + OPEN_LOOP + """
+.save v(vout)
+.option klu
+
+.control
+tran 0.1n 250n
+meas tran v_back find v(vout) at=122n
+meas tran v_end find v(vout) at=250n
+let travel = v_end - v_back
+echo "TRAVEL $&travel"
+.endc
+"""
+
+# running, 20 us of power-down as in the wake deck, then awake
+WAKE = """
+VSUP vsup 0 DC {vdd}
+VREF vsrc 0 DC 1.0
+VPD pd 0 PWL(0 0 2u 0 2.001u {vdd} 22u {vdd} 22.001u 0)
+""" + OPEN_LOOP.replace("XCORE avdd 0 0 ", "XCORE avdd 0 pd ") + """
+.save v(avdd) v(xcore.vbn) v(xcore.vbp) v(xcore.{sink})
+.option klu
+
+.control
+tran 5n 25u 0 5n
+wrdata bias_wake.txt v(avdd) v(xcore.vbn) v(xcore.vbp) v(xcore.{sink})
+.endc
+"""
+T_RUNNING = 1.9e-6
+T_WAKE = 22.0005e-6
 
 STRING = """
 .param code=0
@@ -153,11 +188,20 @@ let rth = real(v(fb))
 echo "RTH $&rth"
 alter itest acmag = 0
 alter vo acmag = 1
-ac dec 40 100k 10g
-let h = db(v(fb)/v(vout))
-let h3 = h[0] - 3
-meas ac f_fb when h=h3 fall=1
-echo "POLE $&f_fb"
+ac lin 1 {f_x} {f_x}
+let ph_fb = cph(v(fb)/v(vout))
+echo "POLE $&ph_fb"
+ac dec 20 1k 3meg
+let kick = v(xfb.vq)/v(vout)
+let count = length(frequency)
+let i = 0
+while i < count
+  let kf = real(frequency[i])
+  let kr = real(kick[i])
+  let ki = imag(kick[i])
+  echo "KICK $&kf $&kr $&ki"
+  let i = i + 1
+end
 alter vo acmag = 0
 alter vsup acmag = 1
 * at 1 khz, where the gate rail is still flat
@@ -211,19 +255,18 @@ def core_runs():
     (cin,) = one(spice.points(out, "CIN", 1), "CIN")
     f_p1, f_x, phase_x = one(spice.points(out, "POLES", 3), "POLES")
     (supply,) = one(spice.points(out, "SUPPLY", 1), "SUPPLY")
-    if [round(f) for f, _ in noise] != [1000, 1000000]:
-        raise spice.SpiceError("noise points at 1 kHz and 1 MHz not printed")
+    if len(noise) != 7 or round(noise[0][0]) != 1000 or round(noise[-1][0]) != 1000000:
+        raise spice.SpiceError("noise points from 1 kHz to 1 MHz, two a decade, not printed")
 
     # the second pole that gives the phase at the crossing, the first pole's lag taken off
     lag = -phase_x - math.atan(f_x / f_p1)
     if not 0.0 < lag < math.pi / 2:
         raise spice.SpiceError(f"the core's phase at {f_x:.3g} Hz does not fit two poles")
-    white_sq = noise[1][1]
+    en_white, f_corner, slope = fit_flicker([noise[k] for k in (0, 3, 6)])
     core = dict(a0=a0, f_p1_hz=f_p1, f_p2_hz=f_x / math.tan(lag),
                 vos_v=vout_op / a0 - vd_op,
-                supply_coupling=supply / a0,
-                en_white_v_rthz=math.sqrt(white_sq),
-                f_corner_hz=1e3 * (noise[0][1] - white_sq) / white_sq)
+                supply_coupling=supply / a0, c_in_f=cin,
+                en_white_v_rthz=en_white, f_corner_hz=f_corner, flicker_slope=slope)
 
     ops = {(t, v): (vo, vd) for t, v, vo, vd in spice.points(out, "GRIDOP", 4)}
     gains = {(t, v): a for t, v, a in spice.points(out, "GRIDA", 3)}
@@ -233,13 +276,35 @@ def core_runs():
     for point in grid:
         (vo, vd), a = ops[point], gains[point]
         dc[point] = dict(vos_v=vo / a - vd, a0=a)
-    return core, dc, cin
+    return core, dc, f_x
+
+
+def fit_flicker(points):
+    """White density, 1/f corner and slope from the core's density at f, r f and r^2 f.
+
+    With S(f) = S_w + K f^-a, the differences give r^a = (S1 - S2)/(S2 - S3).
+    """
+    (f1, s1), (f2, s2), (f3, s3) = points
+    ratio = f2 / f1
+    if not (s1 > s2 > s3 > 0.0) or not math.isclose(f3 / f2, ratio, rel_tol=1e-3):
+        raise spice.SpiceError("the core's noise does not fall from 1 kHz to 1 MHz")
+    slope = math.log((s1 - s2) / (s2 - s3)) / math.log(ratio)
+    if not 0.5 < slope < 2.0:
+        raise spice.SpiceError(f"the core's flicker slope {slope:.3f} lies outside 0.5..2")
+    flicker1 = (s1 - s2) / (1 - ratio ** -slope)
+    white = s1 - flicker1
+    if white <= 0.0:
+        raise spice.SpiceError("the core's noise leaves no white floor")
+    return math.sqrt(white), f1 * (flicker1 / white) ** (1 / slope), slope
 
 
 def slew_run():
+    """Slew rates, and how far VOUT travels on once the input returns after 20 ns of rising slew."""
     out = spice.run("slew", spice.deck("model bench: the core's slew", SLEW))
     up, down = one(spice.points(out, "SLEW", 2), "SLEW")
-    return dict(slew_up_v_per_s=up, slew_down_v_per_s=down)
+    pulse = spice.run("pulse", spice.deck("model bench: the core after slewing", PULSE))
+    (travel,) = one(spice.points(pulse, "TRAVEL", 1), "TRAVEL")
+    return dict(slew_up_v_per_s=up, slew_down_v_per_s=down, rise_lag_v=travel)
 
 
 def fit_rail(freqs, values, rounds=20):
@@ -271,7 +336,25 @@ def fit_rail(freqs, values, rounds=20):
     return poles[0], poles[1], f_notch, float(math.sqrt(b2) / b1)
 
 
-def string_runs(cin):
+def fit_kick(freqs, values):
+    """k and f_k of vq/VOUT = k (jf/f_k)/(1 + jf/f_k), least squares on the relative error."""
+    freqs = numpy.asarray(freqs, dtype=float)
+    values = numpy.asarray(values, dtype=complex)
+    # Q = jf a - jf c Q with a = k/f_k and c = 1/f_k
+    rows = numpy.column_stack([1j * freqs, -1j * freqs * values]) / values[:, None]
+    a, c = numpy.linalg.lstsq(numpy.vstack([rows.real, rows.imag]),
+                              numpy.concatenate([numpy.ones(len(freqs)), numpy.zeros(len(freqs))]),
+                              rcond=None)[0]
+    if a <= 0.0 or c <= 0.0:
+        raise spice.SpiceError("vq against VOUT does not fit one high-pass corner")
+    fitted = a * 1j * freqs / (1 + 1j * freqs * c)
+    miss = numpy.max(numpy.abs(fitted / values - 1.0))
+    if miss > RAIL_MISS:
+        raise spice.SpiceError(f"the fit of vq against VOUT misses by {miss:.3f}")
+    return float(a / c), float(1 / c)
+
+
+def string_runs(cin, f_x):
     """fb_trim alone: the string at codes 0 and 63 over the grid, the tree, fb pole and supply paths."""
     grid = [(t, v) for t in TEMPS for v in SUPPLIES]
     body = ["alterparam code=0", "reset", "option temp={t}", "alter vsup dc={v}", "op",
@@ -281,13 +364,22 @@ def string_runs(cin):
     temp, vdd = corner()
     here = points_lines([(temp, vdd)], body).replace("ENDS", "HERE")
     ends = points_lines(grid, body) + "\n" + here
-    control = STRING_CONTROL.replace("{ends}", ends)
+    control = STRING_CONTROL.replace("{ends}", ends).replace("{f_x}", f"{f_x:.6g}")
     deck = STRING.replace("{cin}", f"{cin:.6g}")
     out = spice.run("string", spice.deck("model bench: fb_trim alone", deck + ".option klu\n" + control))
 
     (r_source,) = one(spice.points(out, "SOURCE", 1), "SOURCE")
     (rth,) = one(spice.points(out, "RTH", 1), "RTH")
-    (f_fb,) = one(spice.points(out, "POLE", 1), "POLE")
+    (phase_fb,) = one(spice.points(out, "POLE", 1), "POLE")
+    if not -math.pi / 2 < phase_fb < 0.0:
+        raise spice.SpiceError(f"the string's phase at {f_x:.3g} Hz does not fit one pole")
+    # the pole that gives the string's phase where the loop crosses unity, as for the core's second
+    # pole, because the taps' spread capacitance lags more there than the -3 dB point implies
+    f_fb = f_x / math.tan(-phase_fb)
+    kick = spice.points(out, "KICK", 3)
+    if len(kick) < 60:
+        raise spice.SpiceError(f"{len(kick)} points of vq against VOUT, expected at least 60")
+    rail_kick, f_kick = fit_kick([f for f, _, _ in kick], [complex(re, im) for _, re, im in kick])
     (tau,) = one(spice.points(out, "TAU", 1), "TAU")
     rail = spice.points(out, "RAIL", 3)
     if len(rail) != 81:
@@ -318,8 +410,76 @@ def string_runs(cin):
     above = string["r_total_ohm"] - below
     string.update(r_tree_ohm=rth - above * below / string["r_total_ohm"], f_fb_hz=f_fb,
                   fb_supply_tau_s=tau, f_rail1_hz=f_rail1, f_rail2_hz=f_rail2,
-                  f_notch_hz=f_notch, q_notch=q_notch)
+                  f_notch_hz=f_notch, q_notch=q_notch, rail_kick=rail_kick, f_kick_hz=f_kick)
     return string, dc, r_source
+
+
+def crossing(t, v, level, after):
+    """First time past `after` at which v crosses level, by linear interpolation."""
+    start = numpy.searchsorted(t, after)
+    side = numpy.sign(v[start:] - level)
+    change = numpy.nonzero(side[1:] != side[:-1])[0]
+    if len(change) == 0:
+        raise spice.SpiceError(f"no crossing of {level:.4g} V after {after:.4g} s")
+    k = start + change[0]
+    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
+def ramp(t, v, start_v, end_v, after):
+    """Mean rate from 20 to 80 % of the way from start_v to end_v, and when it left start_v."""
+    t20 = crossing(t, v, start_v + 0.2 * (end_v - start_v), after)
+    t80 = crossing(t, v, start_v + 0.8 * (end_v - start_v), after)
+    rate = 0.6 * abs(end_v - start_v) / (t80 - t20)
+    return rate, t20 - 0.2 * abs(end_v - start_v) / rate
+
+
+def core_net(path):
+    """A net inside the core by its schematic path. An extracted core is one flat subcircuit, in
+    which signoff names xst1.nsb as xst1_nsb."""
+    netlist = spice.environment()[1].read_text()
+    flat = re.search(r"(?im)^\.subckt\s+fc_stage\b", netlist) is None
+    return path.replace(".", "_") if flat else path
+
+
+def wake_run():
+    """The bias chain of the core alone after 20 us of power-down: each line's swing and rate."""
+    deck = WAKE.replace("{sink}", core_net("xst1.nsb"))
+    spice.run("bias_wake", spice.deck("model bench: the bias chain waking", deck))
+    data = numpy.loadtxt(spice.environment()[2] / "bias_wake.txt")
+    t = data[:, 0]
+    avdd, vbn, vbp, sink = (data[:, 2 * k + 1] for k in range(4))
+    running = {name: float(numpy.interp(T_RUNNING, t, v))
+               for name, v in (("avdd", avdd), ("vbn", vbn), ("vbp", vbp), ("sink", sink))}
+    sink_pd = float(numpy.interp(T_WAKE, t, sink))
+
+    bn_rate, bn_start = ramp(t, vbn, 0.0, running["vbn"], T_WAKE)
+    bp_rate, _ = ramp(t, vbp, running["avdd"], running["vbp"], T_WAKE)
+    sink_rate, sink_start = ramp(t, sink, sink_pd, running["sink"], T_WAKE)
+    # the sinks' gates start to charge once vbp has fallen far enough to turn their bias device
+    # on, before vbp has settled
+    bp_needed = running["avdd"] - float(numpy.interp(sink_start, t, vbp))
+    if not 0.0 < bp_needed <= running["avdd"] - running["vbp"]:
+        raise spice.SpiceError(f"vbp had fallen {bp_needed:.3f} V when the sinks' gates started")
+    return dict(restart_s=bn_start - T_WAKE,
+                bn_swing_v=running["vbn"], bn_rate_v_per_s=bn_rate,
+                bp_swing_v=bp_needed, bp_rate_v_per_s=bp_rate,
+                sink_swing_v=running["sink"] - sink_pd, sink_rate_v_per_s=sink_rate)
+
+
+def transistor_figures(name, names):
+    """Figures that a deck under tb/ prints, run here on the same cells and corner."""
+    title, *lines = (spice.ROOT / "tb" / f"{name}.sp").read_text().splitlines()
+    # its own includes and end give way to those of spice.deck, as signoff's do
+    body = [line for line in lines
+            if not line.lower().startswith(".include") and line.strip().lower() != ".end"]
+    out = spice.run(f"{name}_transistors", spice.deck(f"model bench: {title}", "\n".join(body)))
+    figures = {}
+    for wanted in names:
+        found = re.findall(rf"^{wanted}\s*=\s*(\S+)", out, re.M)
+        if not found:
+            raise spice.SpiceError(f"tb/{name}.sp printed no {wanted}")
+        figures[wanted] = float(found[-1])
+    return figures
 
 
 def mismatch_sample():
@@ -331,12 +491,13 @@ def mismatch_sample():
 def main():
     folder = spice.environment()[2]
     temp, vdd = corner()
-    core, core_dc, cin = core_runs()
+    core, core_dc, f_x = core_runs()
     slew = slew_run()
-    string, string_dc, r_source = string_runs(cin)
+    string, string_dc, r_source = string_runs(core["c_in_f"], f_x)
+    wake = wake_run()
 
     params = model.from_dict(dict(temp_c=temp, vin_v=1.0, r_source_ohm=r_source,
-                                  **core, **slew, **string))
+                                  **core, **slew, **string, **wake))
     grid = [dict(temp_c=t, vdd_v=v, **core_dc[(t, v)], **string_dc[(t, v)])
             for t in TEMPS for v in SUPPLIES]
     record = dict(params=dataclasses.asdict(params), grid=grid)
@@ -346,7 +507,8 @@ def main():
 
     # the kit draws each device's mismatch as the netlist is read, so a deck with another netlist
     # is another part, and the comparison holds only without mismatch
-    if mismatch_sample():
+    sample = mismatch_sample()
+    if sample:
         print("model bench: a mismatch sample, so the whole buffer is not compared; "
               "the record serves the yield run", file=sys.stderr)
     else:
@@ -365,6 +527,13 @@ def main():
     print(f"model_psrr_1m_db = {model.psrr_db(params, 1e6):.2f}")
     print(f"model_vn_uvrms = {model.noise_rms(params) * 1e6:.2f}")
     print(f"model_t_settle_ns = {model.settling_s(params) * 1e9:.1f}")
+    print(f"model_t_bias_us = {model.bias_chain_s(params) * 1e6:.3f}")
+    print(f"model_t_wake_us = {model.wake_s(params) * 1e6:.3f}")
+    if not sample:
+        settle = transistor_figures("settle", ["t_settle_ns"])
+        wake = transistor_figures("wake", ["t_wake_us"])
+        print(f"t_settle_ns = {settle['t_settle_ns']:.1f}")
+        print(f"t_wake_us = {wake['t_wake_us']:.3f}")
     return 0
 
 

@@ -4,6 +4,7 @@ import json
 import math
 from pathlib import Path
 
+import numpy
 import pytest
 
 from refbuf import model, model_bench, spice
@@ -14,9 +15,12 @@ CASES = Path(__file__).parent / "cases"
 # R_b(32) = 8000 - 32 * 10 = 7680, beta(32) = 7680 / 12000 = 0.64
 BASE = dict(temp_c=27.0, vin_v=1.0, r_total_ohm=12000.0, r_bottom0_ohm=8000.0, r_unit_ohm=10.0,
             r_tree_ohm=1000.0, f_fb_hz=1e13, fb_supply_tau_s=0.0, f_rail1_hz=1e13, f_rail2_hz=1e13,
-            f_notch_hz=1e14, q_notch=1.0, r_source_ohm=1000.0,
-            a0=1e4, f_p1_hz=10.0, f_p2_hz=1e13, vos_v=0.0, supply_coupling=1e-4,
-            en_white_v_rthz=10e-9, f_corner_hz=1e-9, slew_up_v_per_s=1e12, slew_down_v_per_s=1e12)
+            f_notch_hz=1e14, q_notch=1.0, rail_kick=0.0, f_kick_hz=1e3, r_source_ohm=1000.0,
+            a0=1e4, f_p1_hz=10.0, f_p2_hz=1e13, vos_v=0.0, supply_coupling=1e-4, c_in_f=1e-30,
+            en_white_v_rthz=10e-9, f_corner_hz=1e-9, flicker_slope=1.0,
+            slew_up_v_per_s=1e12, slew_down_v_per_s=1e12, rise_lag_v=1e-12,
+            restart_s=0.0, bn_swing_v=1.0, bn_rate_v_per_s=1e6, bp_swing_v=1.0, bp_rate_v_per_s=1e6,
+            sink_swing_v=1.0, sink_rate_v_per_s=1e6)
 
 
 def params(**changes):
@@ -145,6 +149,21 @@ def test_rail_fit_gives_back_its_poles_and_notch(rail):
         assert math.isclose(value, expected, rel_tol=1e-6)
 
 
+@pytest.mark.parametrize("kick, corner", [(0.39, 180e3), (0.2, 40e3)])
+def test_kick_fit_gives_back_its_corner(kick, corner):
+    freqs = [1e3 * 10 ** (k / 20) for k in range(70)]
+    values = [kick * 1j * f / corner / (1 + 1j * f / corner) for f in freqs]
+    fitted = model_bench.fit_kick(freqs, values)
+    assert math.isclose(fitted[0], kick, rel_tol=1e-9)
+    assert math.isclose(fitted[1], corner, rel_tol=1e-9)
+
+
+def test_kick_fit_refuses_a_low_pass():
+    freqs = [1e3 * 10 ** (k / 20) for k in range(70)]
+    with pytest.raises(spice.SpiceError, match="vq against VOUT"):
+        model_bench.fit_kick(freqs, [0.4 / (1 + 1j * f / 180e3) for f in freqs])
+
+
 def test_rail_fit_refuses_three_poles():
     response = [1 / (1 + 1j * f / 200e3) ** 3 for f in RAIL_FREQS]
     with pytest.raises(spice.SpiceError, match="gate rail"):
@@ -179,10 +198,46 @@ def test_noise_density_below_the_corner():
     assert math.isclose(model.noise_density(p, 1e3), expected, rel_tol=1e-5)
 
 
+@pytest.mark.parametrize("f", [100.0, 1e3, 1e4])
+def test_flicker_slope_steeper_than_one_over_f(f):
+    # (1e4/f)^1.5 is 1000, 31.6 and 1 at the three points
+    p = params(f_corner_hz=1e4, flicker_slope=1.5, **WIDE_LOOP)
+    expected = math.sqrt(1e-16 * (1 + (1e4 / f) ** 1.5) + RESISTORS) / 0.64
+    assert math.isclose(model.noise_density(p, f), expected, rel_tol=1e-5)
+
+
+def densities(white, corner, slope, freqs):
+    return [(f, white ** 2 * (1 + (corner / f) ** slope)) for f in freqs]
+
+
+@pytest.mark.parametrize("corner, slope", [(47e3, 1.14), (80e3, 1.0), (5e3, 0.8)])
+def test_flicker_fit_gives_back_its_slope(corner, slope):
+    points = densities(15e-9, corner, slope, [1e3, 10 ** 4.5, 1e6])
+    white, fitted_corner, fitted_slope = model_bench.fit_flicker(points)
+    assert math.isclose(white, 15e-9, rel_tol=1e-9)
+    assert math.isclose(fitted_corner, corner, rel_tol=1e-9)
+    assert math.isclose(fitted_slope, slope, rel_tol=1e-9)
+
+
+def test_flicker_fit_refuses_a_rising_density():
+    points = [(1e3, 1e-15), (10 ** 4.5, 2e-15), (1e6, 1e-16)]
+    with pytest.raises(spice.SpiceError, match="does not fall"):
+        model_bench.fit_flicker(points)
+
+
+def test_flicker_fit_refuses_a_slope_out_of_range():
+    points = densities(15e-9, 1e5, 3.0, [1e3, 10 ** 4.5, 1e6])
+    with pytest.raises(spice.SpiceError, match="outside 0.5..2"):
+        model_bench.fit_flicker(points)
+
+
 # settling
 
-ONE_POLE = dict(a0=1e5, f_p1_hz=100.0, f_p2_hz=1e11, f_fb_hz=1e11)
-W_LOOP = 2 * math.pi * 1e5 * 100 * 0.64
+# loop crossing at 6.4 MHz and two poles at 1 GHz, which raise the closed-loop pole by a factor
+# 1 + W (tau_2 + tau_fb), 1.3 %
+ONE_POLE = dict(a0=1e5, f_p1_hz=100.0, f_p2_hz=1e9, f_fb_hz=1e9)
+CROSSING = 2 * math.pi * 1e5 * 100 * 0.64
+W_LOOP = CROSSING * (1 + CROSSING * 2 / (2 * math.pi * 1e9))
 
 
 def test_one_pole_settling():
@@ -197,6 +252,87 @@ def test_slew_takes_the_slower_rate(up, down):
     expected = (0.3 - linear) / 2e6 + math.log(linear / 1e-3) / W_LOOP
     p = params(slew_up_v_per_s=up, slew_down_v_per_s=down, **ONE_POLE)
     assert math.isclose(model.settling_s(p), expected, rel_tol=2e-3)
+
+
+def test_output_rate_limit_from_the_lag():
+    # w2 = 2 pi 100 MHz, so 10 V/us leaves a linear lag of 15.9 mV
+    w2 = 2 * math.pi * 1e8
+    linear = params(f_p2_hz=1e8, slew_up_v_per_s=10e6, rise_lag_v=10e6 / w2)
+    assert model.output_rate_limit(linear) == math.inf
+    limit = model.output_rate_limit(params(f_p2_hz=1e8, slew_up_v_per_s=10e6, rise_lag_v=0.05))
+    assert math.isclose(w2 * 0.05 / (1 + w2 * 0.05 / limit), 10e6, rel_tol=1e-12)
+
+
+def test_lag_carries_the_output_past_its_final_value():
+    # a loop like the buffer's: with VOUT held back while slewing, the stage slews on until fb is
+    # near VIN, and VOUT then overshoots
+    like = dict(a0=2e5, f_p1_hz=60.0, f_p2_hz=75e6, f_fb_hz=50e6, slew_up_v_per_s=10e6,
+                slew_down_v_per_s=10e6)
+    low, high = 1.0, 1.0 + 0.3 * 0.64
+    peaks = []
+    for lag in (1e-12, 0.1):
+        p = params(rise_lag_v=lag, **like)
+        _, vout = model.loop_transient(p, high, model.at_rest(p, low), 300e-9)
+        peaks.append(vout.max() - model.at_rest(p, high)[1])
+    assert peaks[0] < 1e-4 < 1e-3 < peaks[1]
+
+
+def test_rail_tail_after_a_step():
+    # a loop crossing at 64 MHz holds (beta - k_t) VOUT + k_t z at VIN, so VOUT is left
+    # k_t/(beta - k_t) of the step high, and that decays at w_k beta/(beta - k_t) as z follows
+    fast = dict(a0=1e5, f_p1_hz=1e3, f_p2_hz=1e9, f_fb_hz=1e9)
+    p = params(rail_kick=0.4, f_kick_hz=200e3, fb_supply_tau_s=1.2e-9, **fast)
+    kick = 0.4 * 1.2e-9 * 2 * math.pi * 200e3
+    assert math.isclose(model.kick_gain(p), kick, rel_tol=1e-12)
+    low, high = 1.0, 1.0 + 0.3 * (0.64 + 1e-5)
+    t, vout = model.loop_transient(p, high, model.at_rest(p, low), 600e-9)
+    final = model.at_rest(p, high)[1]
+    step = final - model.at_rest(p, low)[1]
+    rate = 2 * math.pi * 200e3 * 0.64 / (0.64 - kick)
+    # within 1 %, the loop's own lag
+    for time in (400e-9, 600e-9):
+        tail = kick / (0.64 - kick) * step * math.exp(-rate * time)
+        assert math.isclose(numpy.interp(time, t, vout) - final, tail, rel_tol=1e-2)
+
+
+def test_wake_is_the_chain_and_the_output():
+    chain = dict(restart_s=50e-9, bn_swing_v=1.0, bn_rate_v_per_s=4e6, bp_swing_v=1.2,
+                 bp_rate_v_per_s=2e6, sink_swing_v=0.5, sink_rate_v_per_s=1e6)
+    p = params(**chain, **ONE_POLE)
+    assert math.isclose(model.bias_chain_s(p), 50e-9 + 250e-9 + 600e-9 + 500e-9, rel_tol=1e-12)
+    # VOUT rises from AVSS to 1.5625 V without slewing
+    output = math.log(1.5625 / 1e-3) / W_LOOP
+    assert math.isclose(model.wake_s(p), 1.4e-6 + output, rel_tol=2e-3)
+
+
+def test_unsettled_loop_is_refused():
+    p = params(**ONE_POLE)
+    with pytest.raises(model.ParamError, match="does not settle"):
+        model.settling_s(p, t_end=50e-9)
+
+
+def test_pole_too_fast_for_the_step_is_refused():
+    with pytest.raises(model.ParamError, match="too fast"):
+        model.settling_s(params())
+
+
+# closed loop with the input's feedforward
+
+def test_without_input_capacitance_fb_follows_the_string():
+    p = params(a0=1e5, f_p1_hz=100.0, f_p2_hz=1e9, f_fb_hz=50e6)
+    assert abs(model.fb_ratio(p, 15e6) - model.feedback(p, 15e6)) < 1e-12
+
+
+def test_input_feedforward_at_low_frequency():
+    # 100 fF on R_fb = 4320 * 7680 / 12000 + 1000 = 3764.8 Ohm
+    p = params(a0=1e5, f_p1_hz=100.0, f_p2_hz=1e9, f_fb_hz=50e6, c_in_f=100e-15)
+    x = model.input_feedforward(p, 1e3)
+    assert math.isclose(x.imag, 2 * math.pi * 1e3 * 100e-15 * 3764.8, rel_tol=1e-3)
+
+    # deep inside the loop VOUT/VIN is 1/beta, so fb carries beta x_in on top of the string
+    extra = model.fb_ratio(p, 1e3) - model.feedback(p, 1e3)
+    assert abs(extra - 0.64 * x) < 1e-3 * abs(x)
+    assert math.isclose(abs(model.closed_loop_gain(p, 1e3)), 1 / 0.64, rel_tol=1e-3)
 
 
 # stability
@@ -286,6 +422,11 @@ def change_grid(record):
     (set_param("f_rail2_hz", -440e3), "f_rail2_hz must be positive"),
     (set_param("q_notch", -7.5), "q_notch must be positive"),
     (set_param("f_notch_hz", 200e3), "floor f_rail1_hz f_rail2_hz/f_notch_hz"),
+    (drop_param("rise_lag_v"), "parameter rise_lag_v is missing"),
+    (set_param("rail_kick", -0.1), "rail_kick must not be negative"),
+    (set_param("restart_s", -1e-9), "restart_s must not be negative"),
+    (set_param("sink_rate_v_per_s", 0.0), "sink_rate_v_per_s must be positive"),
+    (set_param("flicker_slope", math.nan), "flicker_slope is not finite"),
     (change_grid, "parameter a0 is missing"),
     (lambda record: record.update(grid={"temp_c": 27}), "'grid' is not a list"),
     (lambda record: record.pop("grid"), "exactly 'params' and 'grid'"),
