@@ -18,22 +18,22 @@ n-well to its tail).
      - Ports
      - Contains
    * - ztc_bias
-     - avdd avss vbp vbn
-     - ZTC-point core, start-up, cascode bias, output lines
+     - avdd avss pd vbp vbn
+     - ZTC-point core, start-up, cascode bias, output lines, pd inverter and clamps
    * - fc_stage
      - avdd avss inp inn out vbp vbn
      - input pair, folding sinks and cascodes, PMOS cascode mirror, cascode bias
    * - cs_output
-     - avdd avss in out vbp
-     - NMOS driver, PMOS load, Miller Rz and Cc
+     - avdd avss pd in out vbp
+     - NMOS driver, PMOS load, Miller Rz and Cc, driver's gate clamp
    * - fb_trim
      - avdd avss vout fb trim5 trim4 trim3 trim2 trim1 trim0
      - rppd string, 6-level pass tree, 12 inverters, gate rail filter
    * - refbuf_core
-     - avdd avss inp inn vout
+     - avdd avss pd inp inn vout
      - the three amplifier cells, drawn as one cell
    * - refbuf
-     - avdd avss vin vout trim5 trim4 trim3 trim2 trim1 trim0
+     - avdd avss vin vout pd trim5 trim4 trim3 trim2 trim1 trim0
      - refbuf_core and fb_trim, the macro
 
 Unless a table names another source, figures come from the whole sign-off run ``signoff run
@@ -98,6 +98,8 @@ decoupled to avdd and vbn to avss, so each follows its own rail.
      - A contract NMOS on vbn (V_DS about 0.9 V, close to the V_GS of XN3), cascoded from na (V_GS1 + V_GS2, independent of AVDD), feeds the vbp contract diode.
    * - XS1, XS2, XS3
      - The start-up, described below.
+   * - XPDP, XPDN, XQS, XQA, XQC, XQP, XQN
+     - The pd inverter and clamps, described under Power-down.
    * - XCP, XCN
      - 45u x 45u of cmim, 3.0 pF each.
 
@@ -106,7 +108,7 @@ current. XP2's V_SD follows AVDD because there is no room to cascode it (AVDD - 
 3.0 V, ss, -40 C), and its r_o error reaches I_R only through (I/gm_ref)/V_ZTC, about 0.2. The output
 branches are cascoded.
 
-With the loop off (nx at 0 V) the weak pull-up XS1 (0.3u/50u) holds ns at AVDD and XS3 injects
+With the loop off (nx at 0 V) the weak pull-up XS1 (0.3u/50u, gate on pd) holds ns at AVDD and XS3 injects
 current into na, which turns the follower on. Once nx passes about 0.7 V, XS2 (10 uA capacity) pulls
 ns to about 20 mV and XS3 is off by 2 V. Only XS1's current of about 1 uA stays.
 
@@ -406,14 +408,24 @@ cannot trim is refused with a message and exit code 2.
      - Two readings are needed.
    * - V63 <= V0, or V0 <= 0.
      - Pins exchanged, a stuck level or a dead part.
-   * - The span V63/V0 - 1 lies outside 6.0 % +- 0.15 %.
+   * - The span V63/V0 - 1 lies outside 5.82 to 6.14 %.
      - Not a part of this design.
    * - The target lies outside V0 .. V63 by half the end step or more.
      - Out of the trim range.
 
-The tolerance of the span covers every simulated part. The ratio bench gives 5.9989 to 5.9996 % over
-the four corners, and the trim bench's readings give 5.954 to 5.970 % over the 16 mismatch samples of
-the sign-off run.
+The span window holds every simulated part and the noise of the readings. The ratio bench gives
+5.9989 to 5.9996 % over the four corners. Every mismatch sample lies near 5.96 % instead
+(5.952 to 5.969 % over the 16 samples of the model bench, one sigma 0.005 %, and 5.954 to 5.970 %
+from the trim bench's readings in the sign-off run). The cause of that shift has not been traced in
+the kit's model code, so the window is built around both centres, each widened by four sigma of the
+samples' spread, which gives 5.94 to 6.02 %. Independent noise sigma_n on each reading spreads the
+measured span by sigma_n sqrt(1 + (V63/V0)^2)/V0, which is 0.03 % for the 300 uVrms that the
+readings may carry. Four sigma of that on either side gives 5.82 to 6.14 %. A narrower window
+refuses good parts read within the stated noise. This one still refuses a string drawn with one
+unit width throughout (5.51 or 6.29 %) and a part with a stuck pin among trim2 to trim5, because
+code 0 or code 63 then reads another code (5.58 % or less). A stuck trim1 reads 5.76 to 5.81 %,
+just below the window, so noise can pass it. A stuck trim0 reads 5.86 to 5.91 % and is not seen in
+the span.
 
 refbuf_core and refbuf
 ----------------------
@@ -458,6 +470,61 @@ device to the top of the string and the pin (about 300 um of wide Metal3).
      - input
      - 0 or AVDD, static
      - trim code with trim0 the LSB, code 0 lowest, 63 highest, 32 nominal
+   * - pd
+     - input
+     - 0 or AVDD, static
+     - power-down, asserted high
+
+Power-down
+----------
+
+pd is a static CMOS input at AVDD level, asserted high. An hv inverter in ztc_bias (XPDP, XPDN)
+makes its complement pdb. In power-down every bias line is clamped to the rail that turns its users
+off, and the start-up is disabled, so the only current left is leakage. VOUT then falls to AVSS
+through the string (11 kOhm with the 10 pF line, about 0.1 us).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Device
+     - Clamps
+     - Size and reason
+   * - XPDP (1u/0.5u), XPDN (0.5u/0.5u)
+     - pdb
+     - A short inverter that drives only the gates of XQC and XQP. The PMOS is twice as wide, so that the two edges are alike.
+   * - XS1 (0.3u/50u)
+     - gate on pd
+     - The start-up's pull-up, off in power-down. Its gate was on AVSS before, so normal mode is unchanged.
+   * - XQS (0.5u/1u)
+     - ns to AVSS
+     - Holds the start-up node low with XS1 off, so that XS3 never drives na against XQA.
+   * - XQA (0.5u/1u)
+     - na to AVSS
+     - Turns off the follower XM2 and the vbp cascode XN4C, whose gates are on na.
+   * - XQC (0.5u/1u, PMOS)
+     - nc to AVDD
+     - Turns off the core mirror and the vbn copy XP3.
+   * - XQP (1u/1u, PMOS)
+     - vbp to AVDD
+     - Turns off the output load XMP and the first stage's PMOS devices. Twice the width of the core clamps, because vbp carries XMP's gate (152u/2u) as well as XCP.
+   * - XQN (1u/1u)
+     - vbn to AVSS
+     - Turns off the folding sinks. It discharges XCN and the sinks' gates.
+   * - XQD (1u/1u), in cs_output
+     - out1 to AVSS
+     - Turns off the driver XMN, whose gate carries Cc (3.5 pF) and about 1 pF of its own.
+
+In normal mode each clamp has its gate and source on the same rail, so it adds only its junction
+and off-state leakage to the node it clamps. The whole sign-off was run again with the clamps in
+place and every row held (README, Results).
+
+When pd falls, XS1 pulls ns up and XS3 injects current into na, as at power-up, and the core
+restarts. The slowest step is the vbn line, which is charged by the vbn diode's copy of the bias
+current into XCN and the gates of the folding sinks. Then the output stage slews VOUT onto the
+line and the loop settles. The wake bench measures the time from pd's falling edge to VOUT's last
+entry into 1 mV of its operating point before pd rose, and the model computes it from these parts
+(see Model).
 
 Bench fixtures
 --------------
@@ -465,8 +532,9 @@ Bench fixtures
 tb/fixtures.spice holds the bench around the macro, which is shared by every deck and is no part of
 the IP. fx_bench joins the pieces. Its ports are the supply source node (vsup), the reference
 source node (vsrc), the macro's VOUT pin (vout) and the line's far end (vfar), and its parameters
-are the trim code (code, 32 by default), the aggressor's switch (agg, 0 by default) and the time of
-its first burst (td). Inside it, xb.pad is the package side of the AVDD pin, xb.avdd the pin and
+are the trim code (code, 32 by default), the aggressor's switch (agg, 0 by default), the time of
+its first burst (td) and the pd stimulus (pd, its level before pdon, and pdw, then a second pulse of
+pd2w at pd2on; pd stays 0 by default). Inside it, xb.pad is the package side of the AVDD pin, xb.avdd the pin and
 xb.vin the amplifier's input.
 
 .. list-table::
@@ -485,6 +553,8 @@ xb.vin the amplifier's input.
      - 10 segments of rsil (4u/10.2u, about 20 Ohm) and cmim (a 25.8 um square, 1 pF), 200 Ohm and 10 pF in all.
    * - fx_trim
      - Static levels of 0 or the supply source's voltage on each trim pin, through 1 kOhm.
+   * - fx_pd
+     - pd at 0 or the supply source's voltage through 1 kOhm, as a trim pin, with edges of 1 ns. It scales with the supply source, so pd held high stays at AVDD while AVDD ramps.
 
 A 0 V source, VIPIN, between pad and pin reads the macro's own current, i(v.xb.vipin), so the
 aggressor's current is never counted. With agg=0 both aggressor gates stay at 0 V, and the first edge
@@ -520,6 +590,12 @@ voids the run.
    * - startup
      - AVDD from 0 in {ramp} (2 us and 200 us), code 32.
      - t_ready_us (from AVDD at 2.9 V to VOUT's last entry into 1 mV of the operating point, 0 when VOUT is there first), vout_in_40mv_us (a measure that must succeed), vbn_end_mv and iavdd_end_pct (the end against the operating point).
+   * - wake
+     - Power-up at code 32, pd high from 12 to 32 us, then 12 us running.
+     - pd_current_ua (the mean pin current over the last 5 us of power-down, with whatever still charges floating nodes), vout_pd_mv (the highest VOUT there), t_wake_us (pd's falling edge to VOUT's last entry into 1 mV of its operating point before pd rose), t_wake_40mv_us (a measure that must succeed), wake_overshoot_mv.
+   * - wake_modes
+     - AVDD ramping from 0 in 2 us with pd high until 12 us, then a 50 ns pd pulse at 30 us, code 32.
+     - ramp_pd_current_ua, ramp_vout_pd_mv, t_wake_ramp_us and t_wake_ramp_40mv_us (from pd's first falling edge), t_pulse_recover_us (from the pulse's falling edge to VOUT back within 1 mV), pulse_dip_mv, pulse_iavdd_end_pct (the current at the end against the operating point).
    * - supply
      - A 12 us transient from power-up, aggressor off, code 32.
      - iavdd_ma, the mean pin current over the last 2 us.
@@ -549,7 +625,7 @@ voids the run.
      - code, predicted_error_mv, err_trimmed_mv, err_untrimmed_mv, err_trim_point_mv.
    * - model
      - The core alone, fb_trim alone and the whole buffer at codes 0, 1, 2, 4, 8, 16, 32 and 63 (see Model).
-     - max_err_mv, err_c0_mv to err_c63_mv, model_vout_c32_v, model_pm_deg, model_psrr_10k_db, model_psrr_1m_db, model_vn_uvrms, model_t_settle_ns.
+     - max_err_mv, err_c0_mv to err_c63_mv, model_vout_c32_v, model_pm_deg, model_psrr_10k_db, model_psrr_1m_db, model_vn_uvrms, model_t_settle_ns, model_t_bias_us, model_t_wake_us, and beside them t_settle_ns and t_wake_us from the settle and wake decks on the same cells.
 
 The loop bench's formula gives the return ratio T, with x the string's side of the probe, y the
 amplifier's input and i(Vi) the current from x through Vi into y. T is positive and real at DC for

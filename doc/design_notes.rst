@@ -411,3 +411,24 @@ The first startup_ungated patch failed LVS in the patched copy ("port pd lacks 2
 gate"), because cutting XQS out of the middle of the shared pd gate bar left the clamps beyond it
 floating. XQS is now the last device on the bar, so the patch only shortens the bar and ties XQS's
 gate to its source.
+
+Model's settling short of the transistors
+-----------------------------------------
+With both leaves extracted the model's settling time was 15 to 30 % short of the transistors', and
+on the schematics it was 7 % short to 13 % long. Its noise density was 15 % low at 100 Hz. The model
+slewed and then settled linearly from rest, with no lag of the output while slewing up, its fb pole
+came from the string's -3 dB point, it left out the gate rail's tail, and its flicker slope was fixed
+at 1/f. Settling is now a transient of four states with the rising lag taken from an open-loop pulse,
+the fb pole matches the string's phase at the loop's crossing, the rail's kick and relaxation are in
+it, and the slope comes from three densities. The model's settling is within 3 % of the
+transistors' at every corner.
+
+Yield run's refusals under reading noise too few
+------------------------------------------------
+With 500 uVrms on each reading the yield run refused 0.29 % of parts, but parts drawn as the
+mismatch samples lie were refused at 1.30 % (10,000 parts a corner, seed 1, schematic records of
+the model bench). The run drew its parts about each corner's nominal record, whose span is 6.00 %,
+while every mismatch sample centres the span at 5.96 %, and the procedure's window of 6.0 % +-
+0.15 % sat only 2.2 sigma of the measured span below the samples. The run now draws about the
+samples' own mean and keeps its shift at every corner, and the window is 5.82 to 6.14 %, the
+simulated parts' 5.94 to 6.02 % widened by four sigma of the span read with 300 uVrms.
