@@ -421,7 +421,10 @@ the kit's model code, so the window is built around both centres, each widened b
 samples' spread, which gives 5.94 to 6.02 %. Independent noise sigma_n on each reading spreads the
 measured span by sigma_n sqrt(1 + (V63/V0)^2)/V0, which is 0.03 % for the 300 uVrms that the
 readings may carry. Four sigma of that on either side gives 5.82 to 6.14 %. A narrower window
-refuses good parts read within the stated noise. This one still refuses a string drawn with one
+refuses good parts read within the stated noise. The window was set from the schematic records of
+the model bench. On both extracted leaves (``make yield`` at 3b72f0d) the samples span 5.948 to
+5.976 % (one sigma 0.0066 %), so the lowest sample lies 0.128 %, 4.2 sigma of the span read with
+300 uVrms, above the window's lower edge. This one still refuses a string drawn with one
 unit width throughout (5.51 or 6.29 %) and a part with a stuck pin among trim2 to trim5, because
 code 0 or code 63 then reads another code (5.58 % or less). A stuck trim1 reads 5.76 to 5.81 %,
 just below the window, so noise can pass it. A stuck trim0 reads 5.86 to 5.91 % and is not seen in
@@ -891,7 +894,7 @@ refbuf_core
 The three blocks are placed side by side, ztc_bias, fc_stage and cs_output from left to right, and
 joined by Metal4 tracks above them (avdd and the signals) and below them (avss), with a Metal3 drop
 from each block's port pad. The blocks use GatPoly, Metal1 and Metal2 inside, so Metal3 and Metal4
-belong to the wiring between them. The core is 273.7 um x 108.6 um.
+belong to the wiring between them. The core is 275.4 um x 111.6 um.
 
 .. image:: plots/refbuf_core.png
    :width: 100 %
@@ -910,7 +913,9 @@ belong to the wiring between them. The core is 273.7 um x 108.6 um.
        well, and both 45 um cmim decoupling capacitors lie on top. The core mirror XP1/XP2 is two 2u
        fingers of each device in one orientation, dummy a b b a dummy (a XP1, b XP2), with the
        dummies tied to avdd. XP3 is drawn in 2u fingers too, because a 4u finger copying the 2u
-       mirror moved the ZTC current over temperature (doc/design_notes.rst).
+       mirror moved the ZTC current over temperature (doc/design_notes.rst). The pd inverter and
+       clamps stand right of the guard ring in a channel of their own, the NMOS clamps on their own
+       substrate-tie row and the PMOS clamps in their own n-well.
    * - fc_stage
      - 101.8 x 63.2
      - The input pair is common-centroid (DABBAD over DBAABD, dummies on ntail) in one n-well tied to
@@ -919,9 +924,10 @@ belong to the wiring between them. The core is 273.7 um x 108.6 um.
        Both rows of the PMOS cascode mirror (XM7/XM8 over XM9/XM10) are dummy A B B A dummy. Every
        dummy has its gate, strips and bulk on its own rail.
    * - cs_output
-     - 49.8 x 76.6
+     - 51.5 x 76.6
      - The driver XMN is one 28-finger PCell over a substrate strip and the load XMP 16 fingers in
-       one n-well. Rz is one rppd and Cc one 48.3 um cmim on top.
+       one n-well. Rz is one rppd and Cc one 48.3 um cmim on top. The clamp XQD stands left of the
+       driver, its drain on the in strap.
 
 The sizes are the blocks' bounding boxes. The layout passes the kit's KLayout DRC deck, Magic and
 netgen LVS and the extraction in ``signoff run signoff/refbuf_core.toml`` at 94c7b80, which also

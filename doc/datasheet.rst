@@ -451,6 +451,104 @@ core has two poles, and it does not carry the drive of fb besides the string or 
 slewing. At 1 MHz the model reads 3.1 dB high at tt. It takes the core's own supply coupling at 0.1
 Hz, which is smaller than at 1 MHz (doc/circuit.rst, Model).
 
+Power-down
+----------
+
+With pd high the bias, both stages and the start-up are off, and VOUT is pulled to avss through the
+string. When pd falls, the bias restarts as at power-up, the output stage slews VOUT onto the line
+and the loop settles. The defined wake-up time is the worst of the three wake-up figures below over
+the four corners, 1.99 us (sf_hot, after a supply ramp with pd high). The line may be used once
+it has passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 13 9 13 7 8 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Supply current in power-down, mean of the last 5 us of 20 us
+     - 0.0179 (sf_hot)
+     - 0.0190
+     - 0.0221 (ff_hot)
+     - uA
+     - max 1
+     - sign-off, extracted
+   * - Supply current with pd high through the supply ramp, 7 to 12 us
+     - 0.0052 (ss_cold)
+     - 0.0053
+     - 0.0130 (sf_hot)
+     - uA
+     - max 1
+     - sign-off, extracted
+   * - Highest VOUT over the last 5 us of power-down
+     - -0.002 (tt)
+     - -0.002
+     - 0.005 (ff_hot)
+     - mV
+     -
+     - sign-off, extracted
+   * - Highest VOUT during the supply ramp with pd high
+     - 5.36 (sf_hot)
+     - 5.91
+     - 6.26 (ss_cold)
+     - mV
+     -
+     - sign-off, extracted
+   * - Wake-up, pd falling after 20 us of power-down to VOUT within 1 mV of its operating point
+     - 1.494 (ff_hot)
+     - 1.584
+     - 1.840 (sf_hot)
+     - us
+     - max 5
+     - sign-off, extracted
+   * - Wake-up as above, pd falling after a supply ramp with pd high
+     - 1.595 (ff_hot)
+     - 1.733
+     - 1.985 (sf_hot)
+     - us
+     - max 5
+     - sign-off, extracted
+   * - Recovery from a 50 ns pd pulse while running, to VOUT within 1 mV
+     - 1.086 (ff_hot)
+     - 1.184
+     - 1.279 (ss_cold)
+     - us
+     - max 5
+     - sign-off, extracted
+   * - Overshoot of VOUT above its operating point on wake-up
+     - 12.3 (sf_hot)
+     - 18.6
+     - 24.8 (ff_hot)
+     - mV
+     -
+     - sign-off, extracted
+   * - Dip of VOUT on a 50 ns pd pulse
+     - 1280 (sf_hot)
+     - 1412
+     - 1424 (ss_cold)
+     - mV
+     -
+     - sign-off, extracted
+
+The limits are the project's own rows (pd_current, pd_current_ramp, wake_time, wake_time_ramp and
+pulse_recovery), judged at every corner. The wake and wake_modes benches (doc/circuit.rst, Benches)
+hold pd high for 20 us, and the supply current includes whatever still charges nodes that float in
+power-down. A 50 ns pulse is long enough for the clamps to take the bias lines and the driver's gate
+to their rails, so VOUT falls most of the way to avss before the buffer restarts, and it recovers
+faster than a full wake-up, because the folding sinks' gates, which float in power-down, have had no
+time to discharge (doc/circuit.rst, Model).
+
+.. figure:: plots/wake.png
+   :width: 100 %
+
+   VOUT waking at the four corners, from pd's falling edge after 20 us of power-down, in full above
+   and about 1.500 V below. Wake bench, extracted, plots run.
+
 Trim procedure
 --------------
 
@@ -511,7 +609,7 @@ with code 2.
      - Two readings are needed.
    * - V63 <= V0, or V0 <= 0.
      - Trim pins exchanged, a stuck level or a dead part.
-   * - The span V63/V0 - 1 lies outside 6.0 % +- 0.15 %.
+   * - The span V63/V0 - 1 lies outside 5.82 to 6.14 %.
      - Not a part of this design.
    * - The target lies outside V0 to V63 by half the end step or more.
      - Out of the trim range.
@@ -533,14 +631,14 @@ tap of fb_trim as inn. Neither cell holds metal or active fill, which the level 
      - Size
      - Checks
    * - refbuf_core
-     - 273.7 um x 108.6 um (29728 um2)
+     - 275.4 um x 111.6 um (30735 um2)
      - The kit's KLayout DRC deck, Magic and netgen LVS, the extraction and the locked row core_dc_gain (98.4 dB worst, at ff_hot), all passed in the core run
    * - fb_trim
      - 75.4 um x 200.2 um (15089 um2)
      - DRC, LVS (432 devices, 10 ports), the extraction and the locked row fb_gain_c32 (1.500035 to 1.500036), all passed in the fb_trim run
 
 The core's ports are labelled on Metal4 tracks, in the coordinates of build/gds/refbuf_core.gds,
-whose bounding box runs from (-2.0, -7.0) to (271.7, 101.6) um.
+whose bounding box runs from (-2.0, -7.0) to (273.4, 104.6) um.
 
 .. list-table::
    :header-rows: 1
@@ -568,7 +666,11 @@ whose bounding box runs from (-2.0, -7.0) to (271.7, 101.6) um.
      - 1 um Metal4 above the avdd track
    * - vout
      - vout
-     - (262.8, 101.1)
+     - (264.5, 101.1)
+     - 1 um Metal4 above the inn track
+   * - pd
+     - pd
+     - (56.3, 104.1)
      - 1 um Metal4, the top track
 
 fb_trim's ports are pads of about 1.1 um x 1.0 um of Metal3, labelled at their centres in the
@@ -674,55 +776,56 @@ Yield
 ``make yield`` runs the model across 10,000 virtual parts at each corner. The model bench gives the
 parameter records at tt, ss_cold, ff_hot and sf_hot, and at 16 fixed-seed mismatch samples at tt.
 The spreads of the core's offset and of the string's two ratios (R_b0/R_tot and R_u/R_tot) are
-taken over the samples at each point of the supply and temperature grid and drawn for each part
-with a fixed seed. Each part is read at codes 0 and 63 at 27 C and 3.3 V, trimmed by refbuf/trim.py
-and evaluated over 3.0, 3.3 and 3.6 V and -40, 27 and 85 C. A part passes when its worst abs(VOUT -
-1.500 V) is within the specification's 3 mV. The figures below are from the model, ``make yield``
-with seed 1 and no reading noise, run at commit b6a2f14 on 2026-12-25 (995 s with three model bench
-runs at a time).
-
-These figures predate the layout of fb_trim. The model bench then took the string from fb_trim's
-netlist with estimated wire loads and its widths before they were put on the layout grid. They also
-predate the procedure's present rules (the end code within half a step, the byte-order mark and
-plain decimals only).
+taken over the samples at each point of the supply and temperature grid. Each part is drawn about
+the samples' own mean with that spread and a fixed seed, and the mean's shift from the tt record is
+kept at every corner, so that the parts' span centres at 5.96 % like the samples' rather than at
+the corners' 6.00 %. Each part is read at codes 0 and 63 at 27 C and 3.3 V, trimmed by
+refbuf/trim.py and evaluated over 3.0, 3.3 and 3.6 V and -40, 27 and 85 C. A part passes when its
+worst abs(VOUT - 1.500 V) is within the specification's 3 mV. The figures below are from the model,
+``make yield`` with seed 1 and no reading noise at commit 3b72f0d on 2026-12-26 (29.4 minutes with
+three model bench runs at a time, beside a sign-off run), with both leaves extracted in the model
+bench's records.
 
 ======= ======= ======= ======== ========= ========== ==============
 corner  parts   refused yield    mean (mV) sigma (mV) worst (mV)
 ======= ======= ======= ======== ========= ========== ==============
-tt      10000   0       100.00 % 0.4368    0.2044     0.9640
-ss_cold 10000   0       100.00 % 0.4217    0.2031     0.9074
-ff_hot  10000   0       100.00 % 0.4840    0.2114     1.0821
-sf_hot  10000   0       100.00 % 0.4294    0.2035     0.9368
-all     40000   0       100.00 % 0.4430    0.2070     1.0821
+tt      10000   0       100.00 % 0.4307    0.2045     0.9815
+ss_cold 10000   0       100.00 % 0.4202    0.2032     0.9248
+ff_hot  10000   0       100.00 % 0.4697    0.2105     1.0158
+sf_hot  10000   0       100.00 % 0.4259    0.2037     0.9542
+all     40000   0       100.00 % 0.4366    0.2064     1.0158
 ======= ======= ======= ======== ========= ========== ==============
 
-The samples give a spread (one sigma) of 1.01 mV in the offset, 357 ppm in R_b0/R_tot and 0.48 ppm
-in R_u/R_tot at 27 C and 3.3 V. Untrimmed, the worst error at code 32 reaches 7.0 mV.
+The samples give a spread (one sigma) of 1.27 mV in the offset, 207 ppm in R_b0/R_tot and 0.59 ppm
+in R_u/R_tot at 27 C and 3.3 V, and their mean lies 0.44 mV, -15.6 ppm and -3.75 ppm from the tt
+record. Untrimmed, the worst error at code 32 reaches 8.8 mV.
 
 The tester's reading noise is a parameter of the run (``make yield READING_NOISE_UV=N``). It moves
-the chosen code, and beyond a few hundred microvolts it pushes the measured span outside the
-procedure's 6.0 % +- 0.15 %, so that good parts are refused. Runs of ``python3 -m refbuf.yield_ build/yield
---reading-noise-uv N`` on the same records give these figures over all four corners:
+the chosen code and spreads the measured span, and above 300 uVrms it pushes some parts outside the
+procedure's span window of 5.82 to 6.14 % (doc/circuit.rst, Trim procedure), so that good parts are
+refused. Runs of ``python3 -m refbuf.yield_ build/yield --parts 10000 --seed 1 --reading-noise-uv N``
+on the records of the same ``make yield`` give these figures over all four corners:
 
-================= ======== ========== ============================
+================= ======== ========== ==============================
 reading noise     yield    worst (mV) refused
-================= ======== ========== ============================
-0                 100.00 % 1.082      none
-100 uVrms         100.00 % 1.121      none
-300 uVrms         100.00 % 1.767      none
-500 uVrms         99.70 %  2.113      0.30 %, span outside tolerance
-1 mVrms           86.37 %  3.497      13.6 %, span outside tolerance
-================= ======== ========== ============================
+================= ======== ========== ==============================
+0                 100.00 % 1.016      none
+100 uVrms         100.00 % 1.144      none
+300 uVrms         100.00 % 1.650      none
+500 uVrms         99.72 %  2.087      0.28 %, span outside window
+1 mVrms           88.42 %  4.393      11.57 %, span outside window
+================= ======== ========== ==============================
 
-The readings at codes 0 and 63 must therefore be taken with less than about 300 uVrms of noise, by
-averaging where the tester needs it.
+At 1 mVrms a further 0.01 % of the parts are trimmed but miss the 3 mV limit. The readings at codes
+0 and 63 must therefore carry at most 300 uVrms of noise each, by averaging where the tester needs
+it.
 
-Over the mismatch samples the span averages 5.961 % against 6.000 % without mismatch, which uses
-0.04 % of the span's 0.15 % tolerance. The trim bench's readings in the sign-off run give the same
-mean over their 16 samples (5.954 to 5.970 %). The yield run draws each part about the nominal
-record of its corner with the samples' spread, so this shift of the mean is left out. Its parts sit
-further from the edge of the span window than real parts would, and the refused fractions under
-reading noise above are optimistic.
+Over the 16 mismatch samples of that run the span is 5.948 to 5.976 % (mean 5.960 %, one sigma
+0.0066 %), and over the corners 5.999 %. The earlier run drew its parts about the nominal record
+and kept only the samples' spread, so its span centred at 6.00 % and its refusals under reading
+noise were too few for the window of that time (6.0 % +- 0.15 %). The window is now placed about
+both centres (doc/circuit.rst, Trim procedure), and at 500 uVrms the run with the samples' mean
+kept refuses 0.28 % of the parts.
 
 Not met and not built
 ---------------------

@@ -44,7 +44,7 @@ column are from the schematic, in the whole sign-off run ``signoff run signoff/r
      - medium
      - The procedure exits non-zero with a message for a missing, repeated or non-finite reading, V63 <= V0, a span outside 6.0 % +- 0.15 %, and 1.500 V outside the span.
      - trim tests, one tests/cases/ file for each refusal and a garbled CSV
-     - closed, every case refused with exit code 2
+     - closed, every case refused with exit code 2. The span window is 5.82 to 6.14 % since R5-2
    * - DR-4
      - A loop probe at the macro pin lies outside the loop, because the string joins VOUT inside refbuf. T(0) is A beta, not A, and abs(T) = 1 is the crossover near 8 MHz, not the 12 MHz GBW.
      - medium
@@ -134,7 +134,7 @@ column are from the schematic, in the whole sign-off run ``signoff run signoff/r
      - medium
      - ztc_bias and cs_output are redrawn with the pd devices, the core gets a labelled pd port, and the core_ac, loop and bias decks tie pd low.
      - refbuf_core lvs, wake rows on the extraction
-     - open, the power-down is not built yet
+     - closed for the core, whose LVS matches 160 devices and 6 ports (``signoff run signoff/refbuf_core.toml`` on the layout of 2f5d412), and the wake rows run on both extracted leaves. The macro's pin and LEF wait for the macro
    * - R4-3
      - Dropping refbuf's own wire loads once the macro is drawn would leave the whole-buffer rows with the top level neither estimated nor extracted, and the macro's settling row cannot stand in for the phase margin, because a 45 deg loop still settles 300 mV to 1 mV in about 265 ns.
      - medium
@@ -146,7 +146,7 @@ column are from the schematic, in the whole sign-off run ``signoff run signoff/r
      - low
      - "Final" is the operating point before pd rose, VOUT re-entering 1.500 V +- 40 mV must succeed, the ramp and pulse cases get rows, and the planted fault is the ungated start-up, caught by pd_current.
      - wake bench rows, planted fault
-     - open, the power-down is not built yet
+     - closed. Wake-up 1.84 us worst (sf_hot), 1.98 us from a ramp with pd high, 1.28 us after a 50 ns pulse, pd current 0.022 uA worst, and startup_ungated raises the pd current to 71 to 119 uA at the four corners, so pd_current fails on it
    * - R5-1
      - In the drawn core the PMOS cascode mirror XM7/XM8, XM9/XM10 was ABAB without dummies (centroids 2.28 um apart), the ZTC mirror XP1/XP2 mirrored with drains facing and no dummies, and the folding sinks' rows had no end dummies.
      - medium
@@ -158,7 +158,7 @@ column are from the schematic, in the whole sign-off run ``signoff run signoff/r
      - medium
      - The yield run keeps the samples' mean, and the procedure's span window is set from the spread of corners and samples plus the reading noise.
      - ``make yield`` with reading noise, trim tests
-     - open, with the power-down
+     - closed. The window is 5.82 to 6.14 %, and ``make yield`` at 3b72f0d with the samples' mean kept refuses 0.28 % at 500 uVrms and none at 300 uVrms
    * - R5-3
      - The trim procedure refused a part whose 1.500 V lies outside the span by less than half a step, refused a file with a UTF-8 byte-order mark, read "1_455" as 1455 V, and printed its residual with no word of the reading noise.
      - medium
@@ -170,13 +170,13 @@ column are from the schematic, in the whole sign-off run ``signoff run signoff/r
      - medium
      - The drive of fb besides the string and the overshoot after slewing go into the model's equations, aimed at 10 % of the transistors at every corner.
      - model bench (model_t_settle_ns beside t_settle_ns)
-     - open, with the power-down. At tt the model gives 72.5 ns against 85.0 ns
+     - closed. The model settles within 3 % of the transistors at every corner (86.3 against 85.0 ns at tt, 103.9 against 102.7 ns at sf_hot), ``signoff sim signoff/refbuf.toml model noise`` at the four corners on the layout of 2f5d412
    * - R5-5
      - The noise model fixes the flicker slope from two points, so its density is 10 % high at 100 kHz and 15 % low at 100 Hz.
      - low
      - The slope is fitted from a third point.
      - model bench
-     - open, with the power-down
+     - closed. The slope is 1.14 from 1 kHz, 31.6 kHz and 1 MHz, and the density is within 0.5 % at 100 Hz and 10 kHz at every corner (same run as R5-4)
    * - R5-6
      - PSRR at 1 MHz (37.6 to 38.5 dB) and the aggressor's peak at the line's far end (182 to 414 uV) were set by the tree's pass devices that are on, whose gates sat at AVDD and coupled it onto the taps and fb.
      - medium

@@ -54,7 +54,7 @@ doc/datasheet.rst gives every figure with its corner and source.
 | GBW (loop bench) | 8.96 | 11.63 | 11.95 | MHz |
 | PSRR at 1 MHz (psrr bench) | 59.9 | 62.7 | 63.5 | dB |
 | Bias unit current (bias bench) | 9.58 | 10.32 | 10.76 | uA |
-| Core area (drawn refbuf_core) | | 273.7 x 108.6 | | um |
+| Core area (drawn refbuf_core) | | 275.4 x 111.6 | | um |
 | fb_trim area (drawn) | | 75.4 x 200.2 | | um |
 
 ## Results
@@ -176,7 +176,7 @@ code 32 for 300 uVrms). A neighbouring code chosen because of the noise is not c
 | `make check` | builds netlists and layout, `signoff run` on every configuration in signoff/, then the rules and the drawn string's check against the generator (what CI runs) |
 | `make netlists` | ip/fb_trim.spice from its generator ip/gen_fb_trim.py, into build/gen/ |
 | `make yield` | the model bench at the four corners and at 16 mismatch samples at tt, then the model across 10,000 virtual parts a corner (`refbuf/yield_.py`; `PARTS`, `SEED` and `READING_NOISE_UV` set the run) |
-| `make plots` | the loop, psrr, noise, settle, trim and model benches at the four corners (`signoff sim`, build/plots), then doc/plots.py draws the datasheet's plots into doc/plots/ |
+| `make plots` | the loop, psrr, noise, settle, wake, trim and model benches at the four corners (`signoff sim`, build/plots), then doc/plots.py draws the datasheet's plots into doc/plots/ |
 
 While designing, `signoff sim signoff/refbuf.toml BENCH --corner tt` prints one bench at one corner.
 
