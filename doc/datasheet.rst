@@ -405,51 +405,63 @@ puts 31 to 45 mVpp on the avdd pin. The ripple figures are peak to peak over one
 reads 0 at every corner.
 
 The Python model (refbuf/model.py) takes its parameters from block runs of the model bench at each
-corner and predicts VOUT at every code, PSRR, noise, settling and phase margin. The table compares
-it with the transistors at tt, both from the sign-off run, whose model bench runs at tt alone. The
-model's settling time is the 300 mV output step as a slew at the slower of the two measured rates
-followed by the linear closed loop.
+corner and predicts VOUT at every code, PSRR, noise, settling, the wake-up time and phase margin.
+Its settling is a transient of the first stage's slew, the output's lag while slewing up, the
+string and the gate rail's tail, and its wake-up time is the bias chain's restart followed by that
+transient (doc/circuit.rst, Model). The table compares it with the transistors at the four corners,
+both from the plots run, in which the model bench runs at every corner and runs the settle and wake
+decks itself. The sign-off run's model bench runs at tt alone and printed the same figures there.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 34 16 16 16 18
 
-   * - Figure at tt
-     - Transistors, extracted
-     - Model
-     - Limit
-   * - Worst abs(VOUT) difference at codes 0, 1, 2, 4, 8, 16, 32 and 63 (model_match)
-     -
-     - 0.0012 mV
-     - max 0.5 mV
-   * - PSRR at 10 kHz
-     - 77.0 dB
-     - 77.5 dB
-     -
-   * - PSRR at 1 MHz
-     - 62.7 dB
-     - 65.8 dB
-     -
-   * - Output noise, 100 Hz to 10 MHz
-     - 84.2 uVrms
-     - 84.9 uVrms
-     -
-   * - Settling to 1 mV
-     - 85.0 ns
-     - 72.5 ns
-     -
-   * - Phase margin
-     - 71.9 deg
-     - 73.4 deg
-     -
+   * - Figure, transistors (extracted) / model
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+   * - Worst abs(VOUT) difference at codes 0, 1, 2, 4, 8, 16, 32 and 63 (mV)
+     - 0.0012
+     - 0.0009
+     - 0.0003
+     - 0.0009
+   * - PSRR at 10 kHz (dB)
+     - 77.0 / 77.5
+     - 77.5 / 78.1
+     - 69.2 / 69.3
+     - 76.2 / 76.7
+   * - PSRR at 1 MHz (dB)
+     - 62.3 / 65.8
+     - 62.6 / 64.9
+     - 59.5 / 63.4
+     - 63.5 / 71.4
+   * - Output noise, 100 Hz to 10 MHz (uVrms)
+     - 84.2 / 83.9
+     - 71.1 / 70.8
+     - 95.5 / 95.0
+     - 96.6 / 96.4
+   * - Settling to 1 mV (ns)
+     - 85.0 / 86.3
+     - 85.0 / 83.6
+     - 84.2 / 86.6
+     - 102.7 / 103.9
+   * - Wake-up after 20 us of power-down (us)
+     - 1.583 / 1.595
+     - 1.693 / 1.715
+     - 1.494 / 1.487
+     - 1.840 / 1.901
+   * - Phase margin (deg)
+     - 71.9 / 72.2
+     - 73.1 / 73.3
+     - 70.2 / 70.7
+     - 73.0 / 73.1
 
-In the plots run the model bench runs at every corner. The worst difference in VOUT is 0.0009 mV
-there (ss_cold and sf_hot), but the specification compares the model with the transistors at tt
-only, and only there is it a row (model_match). The model's settling time is 15 % short of the
-transistors' at tt, and 2 % (sf_hot) to 24 % (ff_hot) short over the corners of the plots run. Its
-core has two poles, and it does not carry the drive of fb besides the string or the overshoot after
-slewing. At 1 MHz the model reads 3.1 dB high at tt. It takes the core's own supply coupling at 0.1
-Hz, which is smaller than at 1 MHz (doc/circuit.rst, Model).
+The worst difference in VOUT is the specification's row model_match (0.5 mV), which it judges at tt
+alone. The other figures gate nothing. The model's settling is within 3 % of the transistors' and
+its wake-up within 4 % at every corner. At 1 MHz the model reads 3.5 dB (tt) to 8.0 dB (sf_hot) high,
+because it takes the core's own supply coupling at 0.1 Hz, which is smaller than at 1 MHz
+(doc/circuit.rst, Model).
 
 Power-down
 ----------
