@@ -432,3 +432,13 @@ while every mismatch sample centres the span at 5.96 %, and the procedure's wind
 0.15 % sat only 2.2 sigma of the measured span below the samples. The run now draws about the
 samples' own mean and keeps its shift at every corner, and the window is 5.82 to 6.14 %, the
 simulated parts' 5.94 to 6.02 % widened by four sigma of the span read with 300 uVrms.
+
+Fault builds broke each other in the kit's cell library
+-------------------------------------------------------
+The first whole sign-off with two layout faults failed the faults check, because one fault's
+``make layout`` stopped with FileNotFoundError on a file of the kit's cell library or on
+/tmp/via_stack_code_pre.py. signoff builds the faults side by side, and the kit's cell library
+writes each preprocessed module to a fixed name in the temp folder and deletes it after loading, so
+one build deleted the other's file. Eight imports of layout/kit.py at once failed once in eight.
+layout/kit.py now loads the library through a temp folder of its own in each process, and eight at
+once all passed.

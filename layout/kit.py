@@ -1,5 +1,7 @@
 import os
+import shutil
 import sys
+import tempfile
 
 _klayout = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
 TECH = os.path.join(_klayout, "tech")
@@ -7,7 +9,17 @@ _lib = os.path.join(_klayout, "python")
 sys.path += [_lib, os.path.join(_lib, "pycell4klayout-api/source/python")]
 
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+# The kit's cell library writes each preprocessed module to a fixed name in the temp folder and
+# deletes it after loading, so two layout builds at once delete each other's files. Each process
+# loads it through a temp folder of its own.
+_private = tempfile.mkdtemp(prefix="sg13g2-pycell-")
+tempfile.tempdir = _private
+try:
+    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+finally:
+    tempfile.tempdir = None
+    shutil.rmtree(_private, ignore_errors=True)
 
 UM = 1000
 
