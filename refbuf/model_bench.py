@@ -104,15 +104,13 @@ end
 .endc
 """
 
-SLEW = """
-VSUP vsup 0 DC {vdd}
-VREF vsrc 0 PWL(0 1.0 100n 1.0 101n 1.2 600n 1.2 601n 0.8)
-""" + OPEN_LOOP + """
-.save v(vout)
-.option klu
+def open_loop(source, control):
+    """The open-loop core driven from a PWL source at vsrc, with control lines of its own."""
+    return ("\nVSUP vsup 0 DC {vdd}\nVREF vsrc 0 PWL(" + source + ")\n" + OPEN_LOOP
+            + ".save v(vout)\n.option klu\n\n.control\n" + control + ".endc\n")
 
-.control
-tran 0.2n 1.1u
+
+SLEW = open_loop("0 1.0 100n 1.0 101n 1.2 600n 1.2 601n 0.8", """tran 0.2n 1.1u
 meas tran t_up_lo when v(vout)=1.55 rise=1 from=100n
 meas tran t_up_hi when v(vout)=1.75 rise=1 from=100n
 meas tran t_dn_hi when v(vout)=1.75 fall=1 from=600n
@@ -120,25 +118,15 @@ meas tran t_dn_lo when v(vout)=1.55 fall=1 from=600n
 let up = 0.2/(t_up_hi - t_up_lo)
 let dn = 0.2/(t_dn_lo - t_dn_hi)
 echo "SLEW $&up $&dn"
-.endc
-"""
+""")
 
 # 20 ns of rising slew, then the input back at balance
-PULSE = """
-VSUP vsup 0 DC {vdd}
-VREF vsrc 0 PWL(0 1.0 100n 1.0 101n 1.2 121n 1.2 122n 1.0)
-""" + OPEN_LOOP + """
-.save v(vout)
-.option klu
-
-.control
-tran 0.1n 250n
+PULSE = open_loop("0 1.0 100n 1.0 101n 1.2 121n 1.2 122n 1.0", """tran 0.1n 250n
 meas tran v_back find v(vout) at=122n
 meas tran v_end find v(vout) at=250n
 let travel = v_end - v_back
 echo "TRAVEL $&travel"
-.endc
-"""
+""")
 
 # running, 20 us of power-down as in the wake deck, then awake
 WAKE = """
@@ -192,16 +180,7 @@ ac lin 1 {f_x} {f_x}
 let ph_fb = cph(v(fb)/v(vout))
 echo "POLE $&ph_fb"
 ac dec 20 1k 3meg
-let kick = v(xfb.vq)/v(vout)
-let count = length(frequency)
-let i = 0
-while i < count
-  let kf = real(frequency[i])
-  let kr = real(kick[i])
-  let ki = imag(kick[i])
-  echo "KICK $&kf $&kr $&ki"
-  let i = i + 1
-end
+{kick}
 alter vo acmag = 0
 alter vsup acmag = 1
 * at 1 khz, where the gate rail is still flat
@@ -209,16 +188,7 @@ ac lin 1 1k 1k
 let x = imag(v(fb)/v(vsup))/(2*pi*1e3)
 echo "TAU $&x"
 ac dec 20 1k 10meg
-let rail = v(xfb.vq)/v(avdd)
-let count = length(frequency)
-let i = 0
-while i < count
-  let rf = real(frequency[i])
-  let rr = real(rail[i])
-  let ri = imag(rail[i])
-  echo "RAIL $&rf $&rr $&ri"
-  let i = i + 1
-end
+{rail}
 .endc
 """
 
@@ -226,6 +196,14 @@ end
 def points_lines(grid, body):
     """Control lines of body at each (temp, supply) of grid, restoring nothing."""
     return "\n".join(line.format(t=temp, v=supply) for temp, supply in grid for line in body)
+
+
+def echo_sweep(tag, expression):
+    """Control lines that echo each point of an ac sweep of expression as tag f re im."""
+    return "\n".join([
+        f"let sweep = {expression}", "let count = length(frequency)", "let i = 0",
+        "while i < count", "  let sf = real(frequency[i])", "  let sr = real(sweep[i])",
+        "  let si = imag(sweep[i])", f'  echo "{tag} $&sf $&sr $&si"', "  let i = i + 1", "end"])
 
 
 def corner():
@@ -364,7 +342,9 @@ def string_runs(cin, f_x):
     temp, vdd = corner()
     here = points_lines([(temp, vdd)], body).replace("ENDS", "HERE")
     ends = points_lines(grid, body) + "\n" + here
-    control = STRING_CONTROL.replace("{ends}", ends).replace("{f_x}", f"{f_x:.6g}")
+    control = (STRING_CONTROL.replace("{ends}", ends).replace("{f_x}", f"{f_x:.6g}")
+               .replace("{kick}", echo_sweep("KICK", "v(xfb.vq)/v(vout)"))
+               .replace("{rail}", echo_sweep("RAIL", "v(xfb.vq)/v(avdd)")))
     deck = STRING.replace("{cin}", f"{cin:.6g}")
     out = spice.run("string", spice.deck("model bench: fb_trim alone", deck + ".option klu\n" + control))
 
