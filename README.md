@@ -40,8 +40,8 @@ it, so rejection of AVDD is its main figure.
 
 ## Key parameters
 
-Over tt, ss_cold, ff_hot and sf_hot, from `signoff run signoff/refbuf.toml` at commit 1e96b30
-(2026-12-25), with refbuf_core and fb_trim both simulated from their extracted layouts (Magic,
+Over tt, ss_cold, ff_hot and sf_hot, from `signoff run signoff/refbuf.toml` in the clean-clone CI
+run at commit a5d510d (2026-12-26), with refbuf_core and fb_trim both simulated from their extracted layouts (Magic,
 capacitance only), except the bias bench, which runs ztc_bias alone from its netlist.
 doc/datasheet.rst gives every figure with its corner and source.
 
@@ -52,60 +52,76 @@ doc/datasheet.rst gives every figure with its corner and source.
 | Trim step at VOUT (fb_trim's values at typical) | 1.31 | | 1.47 | mV |
 | Supply current (supply bench, tt only) | | 0.534 | | mA |
 | GBW (loop bench) | 8.96 | 11.63 | 11.95 | MHz |
-| PSRR at 1 MHz (psrr bench) | 59.9 | 62.7 | 63.5 | dB |
+| PSRR at 1 MHz (psrr bench) | 59.5 | 62.3 | 63.5 | dB |
+| Supply current in power-down (wake bench) | 0.018 | 0.019 | 0.022 | uA |
+| Wake-up time, pd falling to VOUT within 1 mV (wake and wake_modes benches) | 1.49 | 1.58 | 1.98 | us |
 | Bias unit current (bias bench) | 9.58 | 10.32 | 10.76 | uA |
 | Core area (drawn refbuf_core) | | 275.4 x 111.6 | | um |
 | fb_trim area (drawn) | | 75.4 x 200.2 | | um |
 
 ## Results
 
-Two runs made these figures. The schematic column is `signoff run signoff/refbuf.toml` at commit
-9009cd0 (2026-12-25), before anything was drawn, with estimated wire loads on the core's nets and in
-fb_trim, and before fb_trim's gate rail (below). The extracted columns are `signoff run
-signoff/refbuf.toml` at commit 1e96b30 (2026-12-25), with refbuf_core and fb_trim both simulated
-from their extracted layouts. refbuf's own wire loads between the two (15 fF on fb, 50 fF on vout)
-are still estimates, because the macro is not assembled yet. "Worst" is over tt, ss_cold, ff_hot
-and sf_hot and, where the row has them, the fixed-seed mismatch samples. model_match compares the
-Python model with the extracted transistors at tt, as the specification asks. The yield figure
-comes from the model alone (`make yield`, below).
+Two runs made these figures, both `signoff run signoff/refbuf.toml` with refbuf_core and fb_trim
+simulated from their extracted layouts. The "before" column is the run at commit 1e96b30
+(2026-12-25), before the power-down. The other two columns are the clean-clone CI run at commit
+a5d510d (2026-12-26), with the pd inverter and clamps drawn in the core. refbuf's own wire loads
+between the two cells (15 fF on fb, 50 fF on vout) are still estimates, because the macro is not
+assembled yet. "Worst" is over tt, ss_cold, ff_hot and sf_hot and, where the row has them, the
+fixed-seed mismatch samples. model_match compares the Python model with the extracted transistors at
+tt, as the specification asks. The yield figure comes from the model alone (`make yield`, below).
 
-| Row | Limit | Schematic, worst (where) | Extracted, tt | Extracted, worst (where) | Status |
+| Row | Limit | Before power-down, worst (where) | Extracted, tt | Extracted, worst (where) | Status |
 |---|---|---|---|---|---|
 | dc_gain | >= 70 dB | 98.4 (ff_hot) | 106.6 | 98.4 (ff_hot) | met |
-| phase_margin | >= 55 deg | 68.5 (ff_hot) | 71.9 | 70.2 (ff_hot) | met |
-| psrr_10k | >= 55 dB | 69.5 (ff_hot) | 77.0 | 69.2 (ff_hot) | met |
-| psrr_10k_mismatch | >= 55 dB | 76.9 (sample 4) | | 76.8 (sample 3) | met |
-| settling | <= 300 ns | 108.7 (sf_hot) | 85.0 | 102.7 (sf_hot) | met |
-| trim_error | <= 3 mV | 0.349 (ff_hot) | 0.201 | 0.320 (ff_hot) | met |
-| trim_error_mismatch | <= 3 mV | 0.804 (sample 5) | | 0.785 (sample 15) | met |
-| noise | <= 150 uVrms | 98.7 (sf_hot) | 84.2 | 96.6 (sf_hot) | met |
+| phase_margin | >= 55 deg | 70.2 (ff_hot) | 71.9 | 70.2 (ff_hot) | met |
+| psrr_10k | >= 55 dB | 69.2 (ff_hot) | 77.0 | 69.2 (ff_hot) | met |
+| psrr_10k_mismatch | >= 55 dB | 76.8 (sample 3) | | 76.8 (sample 3) | met |
+| settling | <= 300 ns | 102.7 (sf_hot) | 85.0 | 102.7 (sf_hot) | met |
+| trim_error | <= 3 mV | 0.320 (ff_hot) | 0.201 | 0.320 (ff_hot) | met |
+| trim_error_mismatch | <= 3 mV | 0.785 (sample 15) | | 0.739 (sample 1) | met |
+| noise | <= 150 uVrms | 96.6 (sf_hot) | 84.2 | 96.6 (sf_hot) | met |
 | supply_current | <= 1.1 mA | 0.534 (tt) | 0.534 | 0.534 (tt) | met |
-| function_typ | <= 40 mV | 0.122 (tt) | 0.110 | 0.110 (tt) | met |
-| function | <= 40 mV | 0.349 (ff_hot) | 0.110 | 0.333 (ff_hot) | met |
-| startup, 2 us and 200 us ramps | <= 20 us | 1.18 (ss_cold, 2 us) | 1.08 (2 us) | 1.22 (ss_cold, 2 us) | met |
-| model_match (model against extracted) | <= 0.5 mV | | 0.0012 | 0.0012 (tt) | met |
-| psrr_1m (stretch) | >= 30 dB | 38.0 (sf_hot) | 62.7 | 59.9 (ff_hot) | met |
-| untrimmed_error (printed) | | 0.349 (ff_hot) | 0.201 | 0.320 (ff_hot) | printed |
+| function_typ | <= 40 mV | 0.110 (tt) | 0.109 | 0.109 (tt) | met |
+| function | <= 40 mV | 0.333 (ff_hot) | 0.109 | 0.332 (ff_hot) | met |
+| startup, 2 us and 200 us ramps | <= 20 us | 1.22 (ss_cold, 2 us) | 1.14 (2 us) | 1.27 (sf_hot, 2 us) | met |
+| model_match (model against extracted) | <= 0.5 mV | 0.0012 (tt) | 0.0012 | 0.0012 (tt) | met |
+| psrr_1m (stretch) | >= 30 dB | 59.9 (ff_hot) | 62.3 | 59.5 (ff_hot) | met |
+| untrimmed_error (printed) | | 0.320 (ff_hot) | 0.201 | 0.320 (ff_hot) | printed |
 | core_dc_gain (core alone) | >= 70 dB | 98.4 (ff_hot) | 106.6 | 98.4 (ff_hot) | met |
-| fb_gain_c32 (fb_trim alone) | 1.46 to 1.54 | | 1.500035 | 1.500036 (sf_hot) | met |
-| ztc_flatness (project, stretch) | <= 6 % | 0.82 (sf_hot) | 0.16 | 0.80 (sf_hot) | met |
-| ratio_drift (project, stretch) | <= 0.15 mV | 0.0025 (ff_hot) | 0.0024 | 0.0024 (ff_hot) | met |
+| fb_gain_c32 (fb_trim alone) | 1.46 to 1.54 | 1.500036 (sf_hot) | 1.500035 | 1.500036 (sf_hot) | met |
+| pd_current (project) | <= 1 uA | | 0.019 | 0.022 (ff_hot) | met |
+| wake_time (project) | <= 5 us | | 1.58 | 1.84 (sf_hot) | met |
+| pd_current_ramp (project) | <= 1 uA | | 0.0053 | 0.013 (sf_hot) | met |
+| wake_time_ramp (project) | <= 5 us | | 1.73 | 1.98 (sf_hot) | met |
+| pulse_recovery (project) | <= 5 us | | 1.18 | 1.28 (ss_cold) | met |
+| wake_overshoot (project, printed) | | | 18.6 mV | 24.8 mV (ff_hot) | printed |
+| vout_pd (project, printed) | | | -0.002 mV | 0.005 mV (ff_hot) | printed |
+| ztc_flatness (project, stretch) | <= 6 % | 0.80 (sf_hot) | 0.16 | 0.80 (sf_hot) | met |
+| ratio_drift (project, stretch) | <= 0.15 mV | 0.0024 (ff_hot) | 0.0024 | 0.0024 (ff_hot) | met |
 | stage1_margin (project, stretch) | >= 50 mV | 66.6 (ss_cold) | 75.5 | 66.6 (ss_cold) | met |
-| psrr_1m_gate_rail (project, stretch) | >= 50 dB | | 62.7 | 59.9 (ff_hot) | met |
-| far_end_peak (project, stretch) | <= 150 uV | | 72 | 73 (ff_hot) | met |
-| fb_pole (project, stretch) | >= 60 MHz | 34.0 (sf_hot) | 47.7 | 43.0 (sf_hot) | missed, printed |
+| psrr_1m_gate_rail (project, stretch) | >= 50 dB | 59.9 (ff_hot) | 62.3 | 59.5 (ff_hot) | met |
+| far_end_peak (project, stretch) | <= 150 uV | 73 (ff_hot) | 70 | 71 (ff_hot) | met |
+| fb_pole (project, stretch) | >= 60 MHz | 43.0 (sf_hot) | 47.7 | 43.0 (sf_hot) | missed, printed |
 
-core_dc_gain comes from `signoff run signoff/refbuf_core.toml` at 94c7b80 (core_ac bench; its
-schematic column from `signoff sim signoff/refbuf_core.toml core_ac --schematic`), which also passes
-the kit's DRC, LVS (152 devices, 5 ports) and the extraction, and catches the planted n-well fault.
-fb_gain_c32 comes from `signoff run signoff/fb_trim.toml` at 1e96b30, which passes DRC, LVS (432
+Every row held with the clamps in place. In normal mode each clamp has its gate and source on one
+rail, and the figures that moved are those of the redrawn core's extraction: PSRR at 1 MHz fell by
+0.3 to 0.4 dB, the start-up took 0.05 us longer, the aggressor's ripple and far-end peak fell by a
+few percent, and the rest repeated to the printed digits. The trim rows' mismatch samples are other
+parts than before. With the same two samples on the schematic, VOUT at code 0 moved by 2 to 3 mV
+between commits 5cffb5a and 3b72f0d while every corner figure repeated. The clamps are off in normal
+mode, so the move is taken to come from the samples' random draws, which change when the netlist
+gains devices (eight here). It was not traced further.
+
+core_dc_gain comes from `signoff run signoff/refbuf_core.toml` and fb_gain_c32 from `signoff run
+signoff/fb_trim.toml`, both in the same CI run. The core passes the kit's DRC, LVS (160 devices, 6
+ports) and the extraction, and catches the planted n-well fault. fb_trim passes DRC, LVS (432
 devices, 10 ports) and the extraction. In the sign-off of the whole buffer the Miller slip fails
-phase_margin at all four corners (-11.8 to -6.6 deg), and the exchanged tree bits fail model_match
-(1.31 mV at tt), in `signoff run signoff/refbuf.toml --only faults` at 7f3c269. The model's other figures at tt are 77.5 dB of PSRR at 10 kHz, 65.8 dB at
-1 MHz, 84.9 uVrms of noise, 72.5 ns of settling and 73.4 deg of phase margin, printed beside the
-transistors' and gating nothing. The block budgets that the design misses (fb pole, string
-capacitance, GBW spread, gm1, gm2, the core's white noise and 1/f corner, slew) stand in
-signoff/pending with their figures.
+phase_margin at all four corners (-11.8 to -6.6 deg), the exchanged tree bits fail model_match
+(1.31 mV at tt), and the start-up left ungated in power-down fails pd_current at all four corners
+(71 to 119 uA). The model bench prints the model's settling and wake-up beside the transistors' at
+every corner (86.3 against 85.0 ns and 1.595 against 1.583 us at tt), gating nothing. The block
+budgets that the design misses (fb pole, string capacitance, GBW spread, gm1, gm2, the core's white
+noise and 1/f corner, slew) stand in signoff/pending with their figures.
 
 The tree's gates are driven from a rail of fb_trim's own, fed from AVDD through two RC sections that
 carry no DC current. That took PSRR at 1 MHz from 37.6 to 59.9 dB at the worst corner and the
@@ -125,24 +141,22 @@ pins are at the bottom.
 
 ### Yield
 
-`make yield` at commit b6a2f14 (2026-12-25, 995 s) ran the model across 10,000 virtual parts at each
-of the four corners, with seed 1 and no tester reading noise. Every part met the specification's
-3 mV after trim (yield 100.00 %, none refused). The error after trim averaged 0.443 mV with a sigma
-of 0.207 mV, and the worst part reached 1.082 mV (ff_hot). With 500 uVrms of reading noise the
-procedure refused 0.30 % of the parts for their span. That run predates fb_trim's layout and the
-procedure's half-step rule, and it draws its parts about the nominal record rather than the
-mismatch samples' mean, so its refusal figure is optimistic. It has not been made again.
+`make yield` at commit 3b72f0d (2026-12-26, 29.4 minutes beside a sign-off run) ran the model across
+10,000 virtual parts at each of the four corners, with seed 1 and no tester reading noise, on model
+bench records of both extracted leaves. Each part is drawn about the 16 mismatch samples' own mean
+with their spread. Every part met the specification's 3 mV after trim (yield 100.00 %, none
+refused). The error after trim averaged 0.437 mV with a sigma of 0.206 mV, and the worst part
+reached 1.016 mV (ff_hot). On the same records, 300 uVrms of reading noise refused no part, 500
+uVrms refused 0.28 % for their span and 1 mVrms 11.57 % (doc/datasheet.rst, Yield).
 
 ### Release
 
-In the clean-clone CI run at commit 5cffb5a (below), `signoff run` ended SIGNOFF PASS on all
-three configurations, signoff/refbuf.toml, signoff/refbuf_core.toml and signoff/fb_trim.toml, with
-the figures of the table above. Every row of the specification is built and met on both extracted
-leaves, and every planted fault is caught. No `--release` run was made at that commit. These items stay open in
-signoff/pending, as the project's own rows, which signoff does not judge:
+In the clean-clone CI run at commit a5d510d (below), `signoff run` ended SIGNOFF PASS on all three
+configurations, signoff/refbuf.toml, signoff/refbuf_core.toml and signoff/fb_trim.toml, with the
+figures of the table above. Every row of the specification and the power-down's rows are met on both
+extracted leaves, and every planted fault is caught. No `--release` run was made at that commit.
+These items stay open in signoff/pending, as the project's own rows, which signoff does not judge:
 
-- The power-down with a defined wake-up time is not built. The specification names it as the next
-  step.
 - The project's stretch row fb_pole is missed (43.0 MHz at sf_hot against 60 MHz), and so are the
   block budgets listed above. The rows that they serve are met.
 
@@ -152,8 +166,10 @@ The macro is not assembled yet, so there is no top-level GDS, no pins at its edg
 
 `make trim MEAS=codes.csv` reads tester readings of VOUT at codes 0 and 63 (header `code,vout_v`)
 and prints the code, the predicted VOUT and the predicted residual error. A part whose 1.500 V lies
-outside its span by less than half a step gets the end code. Readings are plain decimals only, and a
-file that the procedure cannot use is refused with exit code 2. With `READING_NOISE_UV=N` it also
+outside its span by less than half a step gets the end code. A part whose span V63/V0 - 1 lies
+outside 5.82 to 6.14 % is refused, a window that holds every simulated corner and mismatch sample
+and 300 uVrms of noise on each reading (doc/circuit.rst, Trim procedure). Readings are plain decimals
+only, and a file that the procedure cannot use is refused with exit code 2. With `READING_NOISE_UV=N` it also
 prints `predicted_error_sigma_mv`, the spread of the residual that N uVrms of independent noise on
 each reading gives. That spread is N at codes 0 and 63 and about 0.71 N at mid codes (0.21 mV at
 code 32 for 300 uVrms). A neighbouring code chosen because of the noise is not counted in it.
@@ -180,9 +196,9 @@ code 32 for 300 uVrms). A neighbouring code chosen because of the noise is not c
 
 While designing, `signoff sim signoff/refbuf.toml BENCH --corner tt` prints one bench at one corner.
 
-A whole `.ci/run` on a clean clone of commit 5cffb5a beside a copy of the shared folder, with an empty
-HOME, took 667 s (11.1 minutes) on 8 cores on 2026-12-25. All three configurations ended SIGNOFF
-PASS, and 217 tests passed. On 2 cores expect about four times as long.
+A whole `.ci/run` on a clean clone of commit a5d510d beside a copy of the shared folder, with an
+empty HOME, took 996 s (16.6 minutes, 999 s by `time`) on 8 cores on 2026-12-26. All three
+configurations ended SIGNOFF PASS, and 253 tests passed. On 2 cores expect about four times as long.
 
 ## Tools it needs
 
