@@ -41,6 +41,8 @@ signoff/refbuf.toml`` at commit 1e96b30 (2026-12-25), with the bench named besid
 that run refbuf_core and fb_trim are both simulated from their extracted layouts, and refbuf's two
 wire loads between them are estimates. The bias bench runs ztc_bias alone from its netlist. The
 corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ff_hot (3.6 V, 85 C) and sf_hot (3.0 V, 85 C).
+The clean-clone CI run at commit a5d510d, with the power-down drawn, printed the same figures for
+every table here, except PSRR at 1 MHz and the start-up time (README, Results).
 
 ztc_bias
 --------
@@ -839,7 +841,8 @@ PSRR at 10 kHz (dB)      77.0         77.5  psrr
 PSRR at 1 MHz (dB)       62.7         65.8  psrr
 ======================== ============ ===== ==========================
 
-On both extracted leaves the model reads 3.1 dB high at 1 MHz, for the reason given below.
+On both extracted leaves the model read 3.1 dB high at 1 MHz at 1e96b30, and 3.5 dB high in the
+CI run at a5d510d (65.8 against 62.3 dB), for the reason given below.
 
 The model shows where AVDD enters. The tree's conducting devices have their gates on vq, because
 either the bit or its complement is high at every level, and their gate capacitance couples vq into

@@ -114,13 +114,13 @@ The figures of this section come from these runs.
    * - Run
      - Command
    * - sign-off
-     - ``signoff run signoff/refbuf.toml`` at commit 1e96b30 on 2026-12-25, every row at tt, ss_cold, ff_hot and sf_hot and the fixed-seed mismatch samples (16 for the trim rows, 8 for PSRR at 10 kHz)
+     - ``signoff run signoff/refbuf.toml`` in the clean-clone CI run (``bash .ci/run``) at commit a5d510d on 2026-12-26, every row at tt, ss_cold, ff_hot and sf_hot and the fixed-seed mismatch samples (16 for the trim rows, 8 for PSRR at 10 kHz), and the three planted faults, SIGNOFF PASS
    * - fb_trim
-     - ``signoff run signoff/fb_trim.toml`` at commit 1e96b30 (DRC, LVS, extraction and the ratio bench at the four corners, SIGNOFF PASS), and ``signoff extract signoff/fb_trim.toml`` at commit 94c7b80 for the capacitance of the taps
+     - ``signoff run signoff/fb_trim.toml`` in the same CI run (DRC, LVS, extraction and the ratio bench at the four corners, SIGNOFF PASS), and ``signoff extract signoff/fb_trim.toml`` at commit 94c7b80 for the capacitance of the taps
    * - core
-     - ``signoff run signoff/refbuf_core.toml`` at commit 94c7b80 (DRC, LVS, extraction, the core_ac bench at the four corners and the planted fault pair_well_to_avdd, SIGNOFF PASS)
+     - ``signoff run signoff/refbuf_core.toml`` in the same CI run (DRC, LVS, extraction, the core_ac bench at the four corners and the planted fault pair_well_to_avdd, SIGNOFF PASS)
    * - plots
-     - ``make plots`` at commit 94c7b80, which is ``signoff sim`` of the loop, psrr, noise, settle, trim and model benches at tt, ss_cold, ff_hot and sf_hot without mismatch, then doc/plots.py
+     - ``make plots`` at commit 70fbb64 on 2026-12-26, which is ``signoff sim`` of the loop, psrr, noise, settle, wake, trim and model benches at tt, ss_cold, ff_hot and sf_hot without mismatch, then doc/plots.py
 
 In the sign-off run both leaf cells, refbuf_core and fb_trim, are simulated from their extracted
 layouts (Magic, capacitance only). The wires of refbuf between them stay estimates (15 fF on fb and
@@ -128,16 +128,17 @@ layouts (Magic, capacitance only). The wires of refbuf between them stay estimat
 bench runs fb_trim alone from the same extraction. The bias bench runs ztc_bias alone from its
 netlist, which the column calls "schematic". Typical figures are at tt. Minimum and maximum are over
 the four corners, or over the fixed-seed mismatch samples at tt where the parameter names them, with
-the corner or sample given beside each. The plots run, at a later commit with the same cells and
-benches, repeated every figure that it shares with the sign-off run to the printed digits.
+the corner or sample given beside each. The plots run, at an earlier commit with the same cells and
+benches, printed every figure that it shares with the sign-off run to the same digits.
 
-Every specification row of the sign-off run was met (13 of 13), but that run ended SIGNOFF FAIL on
-two checks that judge no figure. Its build's copy of the generator's output was stale, and the
-planted fault tree_bits_swapped did not apply, because its patch no longer matched the generator.
-The patch was remade at 7f3c269. The clean-clone CI run at commit 5cffb5a (``bash .ci/run``,
-2026-12-25) ran all three configurations again and each ended SIGNOFF PASS, with every figure of
-the sign-off run repeated to the printed digits except the noise, which moved by at most
-0.005 uVrms when the noise deck took its own node shunt.
+Every row of the sign-off run was met (18 of 18, the specification's 13 and the power-down's 5), and
+every planted fault was caught. A whole sign-off at commit 3b72f0d, with the same cells, printed the
+same figures but failed the faults check, because two fault builds ran the kit's cell library at
+once and one deleted the other's file (doc/design_notes.rst). Compared with the sign-off at 1e96b30,
+before the power-down, PSRR at 1 MHz fell by 0.3 to 0.4 dB, the start-up took about 0.05 us longer,
+and the aggressor's ripple and peak fell by a few percent. Every other figure of the corners
+repeated to the printed digits. The trim rows' mismatch samples are other parts than before,
+because the samples' random draws change when the netlist gains devices (README, Results).
 
 .. list-table::
    :header-rows: 1
@@ -158,23 +159,23 @@ the sign-off run repeated to the printed digits except the noise, which moved by
      - max 3
      - sign-off, extracted
    * - VOUT error after trim, 16 mismatch samples
-     - 0.087 (sample 8)
+     - 0.213 (sample 3)
      -
-     - 0.785 (sample 15)
+     - 0.739 (sample 1)
      - mV
      - max 3
      - sign-off, extracted
    * - VOUT error at code 32 over supply and temperature, 16 mismatch samples
-     - 0.537 (sample 10)
+     - 0.217 (sample 8)
      -
-     - 3.70 (sample 3)
+     - 3.19 (sample 10)
      - mV
      -
      - sign-off, extracted
    * - abs(VOUT - 1.500 V) at code 32 from power-up, AVDD aggressor on
-     - 0.061 (ss_cold)
-     - 0.110
-     - 0.333 (ff_hot)
+     - 0.060 (ss_cold)
+     - 0.109
+     - 0.332 (ff_hot)
      - mV
      - max 40
      - sign-off, extracted
@@ -270,37 +271,37 @@ the sign-off run repeated to the printed digits except the noise, which moved by
      - min 55
      - sign-off, extracted
    * - PSRR from AVDD at 10 kHz, 8 mismatch samples
-     - 76.77 (sample 3)
+     - 76.76 (sample 3)
      -
-     - 77.08 (sample 7)
+     - 77.13 (sample 7)
      - dB
      - min 55
      - sign-off, extracted
    * - PSRR from AVDD at 1 MHz
-     - 59.9 (ff_hot)
-     - 62.7
+     - 59.5 (ff_hot)
+     - 62.3
      - 63.5 (sf_hot)
      - dB
      - min 30
      - sign-off, extracted
    * - Ripple at the VOUT pin, AVDD aggressor on
-     - 1.13 (sf_hot)
-     - 1.36
-     - 1.40 (ff_hot)
+     - 1.17 (sf_hot)
+     - 1.32
+     - 1.38 (ff_hot)
      - mVpp
      -
      - sign-off, extracted
    * - Ripple at the far end of the line, AVDD aggressor on
-     - 64 (sf_hot)
-     - 102
-     - 115 (ff_hot)
+     - 63 (sf_hot)
+     - 100
+     - 113 (ff_hot)
      - uVpp
      -
      - sign-off, extracted
    * - Peak at the far end of the line during a burst, from the quiet mean
-     - 54 (sf_hot)
-     - 72
-     - 73 (ff_hot)
+     - 52 (sf_hot)
+     - 70
+     - 71 (ff_hot)
      - uV
      - max 150
      - sign-off, extracted
@@ -326,9 +327,9 @@ the sign-off run repeated to the printed digits except the noise, which moved by
      -
      - sign-off, extracted
    * - Start-up from AVDD at 2.9 V to VOUT within 1 mV, 2 us ramp
-     - 0.96 (ff_hot)
-     - 1.08
-     - 1.22 (ss_cold)
+     - 1.02 (ff_hot)
+     - 1.14
+     - 1.27 (sf_hot)
      - us
      - max 20
      - sign-off, extracted
@@ -395,7 +396,7 @@ project's own stretch rows, and the gain at code 32 of fb_trim alone, which is t
 fb_trim's own sign-off. PSRR at 1 MHz is the specification's stretch row, and the project's stretch
 row psrr_1m_gate_rail holds it to 50 dB. The ratio benches of the sign-off and fb_trim runs are the
 same deck on the same extraction and printed the same figures. The trim procedure chose code 32 at
-every corner and codes 29 to 34 over the mismatch samples. The step of the trim code at VOUT follows
+every corner and codes 30 to 34 over the mismatch samples. The step of the trim code at VOUT follows
 from fb_trim's resistor values at typical and was not simulated.
 
 The AVDD aggressor is a bench fixture that sinks about 5 mA on the package side of the avdd pin,
@@ -723,8 +724,8 @@ coupling and sum every capacitor on the net (``signoff extract signoff/fb_trim.t
 
 layout/resistors.py finds the string's three sections as the generator writes them (69, 63 and 143
 units, with 6, 2 and 13 dummies), and the project's own measure of LU.b and the wide-metal spacing
-(layout/rules.py) finds no violation in either cell. Both were run on the GDS that the layout
-scripts draw at 94c7b80.
+(layout/rules.py) finds no violation in either cell. Both ran on the GDS that the layout scripts
+drew in the CI run at a5d510d.
 
 .. figure:: plots/refbuf_core.png
    :width: 100 %
@@ -842,14 +843,10 @@ kept refuses 0.28 % of the parts.
 Not met and not built
 ---------------------
 
-The power-down with a defined wake-up time, which the specification names as the next step, is not
-built and stands in signoff/pending.
-
 The macro is not assembled. It has no layout of its own, so the wires of refbuf between the two
 drawn cells stay estimates in every row of the whole buffer (15 fF on fb and 50 fF on vout).
 
-Every row of the specification that has been judged is met, and the sign-off run's two failed checks
-are described under Electrical characteristics. The project's stretch row for the pole
+Every row of the specification and every row of the power-down is met. The project's stretch row for the pole
 of the feedback network is missed (43.0 MHz at sf_hot against 60 MHz), and the design misses these
 block budgets of its architecture, with the rows that they serve still met:
 
