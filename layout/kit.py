@@ -10,9 +10,9 @@ sys.path += [_lib, os.path.join(_lib, "pycell4klayout-api/source/python")]
 
 import klayout.db as db
 
-# The kit's cell library writes each preprocessed module to a fixed name in the temp folder and
-# deletes it after loading, so two layout builds at once delete each other's files. Each process
-# loads it through a temp folder of its own.
+# the kit's cell library writes each preprocessed module to a fixed name in the temp folder and
+# deletes it after loading, so two layout builds at once delete each other's files; each process
+# loads it through a temp folder of its own
 _private = tempfile.mkdtemp(prefix="sg13g2-pycell-")
 tempfile.tempdir = _private
 try:

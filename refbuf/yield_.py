@@ -168,8 +168,8 @@ def run(folder, parts, seed, reading_noise_v, limit_v):
     samples = load_samples(Path(folder) / "mismatch")
     mean, spread = sample_statistics(samples)
 
-    # Parts are drawn about the samples' own mean, and its shift from the tt record is kept at every
-    # corner, because the kit's mismatch sections move the span from 6.00 to 5.96 % in every sample.
+    # drawn about the samples' own mean, its shift from the tt record kept at every corner, because
+    # every mismatch sample puts the span near 5.96 % where the corners' records give 6.00 %
     shift = mean - spread_fields(corners[SAMPLE_CORNER])
 
     # Offset and ratios are drawn apart: they belong to different devices, and a sample's core and
