@@ -811,7 +811,8 @@ all     40000   0       100.00 % 0.4366    0.2064     1.0158
 
 The samples give a spread (one sigma) of 1.27 mV in the offset, 207 ppm in R_b0/R_tot and 0.59 ppm
 in R_u/R_tot at 27 C and 3.3 V, and their mean lies 0.44 mV, -15.6 ppm and -3.75 ppm from the tt
-record. Untrimmed, the worst error at code 32 reaches 8.8 mV.
+record. Only the shift in R_u/R_tot, which sets the span, exceeds the uncertainty of a mean over 16
+samples. The other two are kept as they fall, and the trim removes the offset's share. Untrimmed, the worst error at code 32 reaches 8.8 mV.
 
 The tester's reading noise is a parameter of the run (``make yield READING_NOISE_UV=N``). It moves
 the chosen code and spreads the measured span, and above 300 uVrms it pushes some parts outside the
