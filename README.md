@@ -157,10 +157,10 @@ figures of the table above. Every row of the specification and the power-down's 
 extracted leaves, and every planted fault is caught. No `--release` run was made at that commit.
 These items stay open in signoff/pending, as the project's own rows, which signoff does not judge:
 
+- The assembled macro (refbuf_macro) is not built, so there is no top-level GDS, no pins at its
+  edge and no abstract, and its locked limits have no configuration yet.
 - The project's stretch row fb_pole is missed (43.0 MHz at sf_hot against 60 MHz), and so are the
   block budgets listed above. The rows that they serve are met.
-
-The macro is not assembled yet, so there is no top-level GDS, no pins at its edge and no abstract.
 
 ## Trim procedure
 
