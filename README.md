@@ -151,7 +151,7 @@ uVrms refused 0.28 % for their span and 1 mVrms 11.57 % (doc/datasheet.rst, Yiel
 
 ### Release
 
-In the clean-clone CI runs at commits a5d510d and 9137be2 (below), `signoff run` ended SIGNOFF PASS
+In the clean-clone CI runs at commits a5d510d and 1204ed3 (below), `signoff run` ended SIGNOFF PASS
 on all three configurations, signoff/refbuf.toml, signoff/refbuf_core.toml and signoff/fb_trim.toml, with the
 figures of the table above. Every row of the specification and the power-down's rows are met on both
 extracted leaves, and every planted fault is caught. No `--release` run was made at that commit.
@@ -196,8 +196,8 @@ code 32 for 300 uVrms). A neighbouring code chosen because of the noise is not c
 
 While designing, `signoff sim signoff/refbuf.toml BENCH --corner tt` prints one bench at one corner.
 
-A whole `.ci/run` on a clean clone of commit 9137be2 beside a copy of the shared folder, with an
-empty HOME, took 974 s (16.2 minutes, 976 s by `time`) on 8 cores on 2026-12-26. All three
+A whole `.ci/run` on a clean clone of commit 1204ed3 beside a copy of the shared folder, with an
+empty HOME, took 954 s (15.9 minutes, 956 s by `time`) on 8 cores on 2026-12-26. All three
 configurations ended SIGNOFF PASS, 253 tests passed, and every row printed the same figure as in the
 run at a5d510d that the tables above quote. On 2 cores expect about four times as long.
 
