@@ -11,10 +11,19 @@ CODE_MAX = 63
 # with 300 uVrms of noise each add 4 sigma of 0.03 % on either side.
 SPAN_LOW_PCT = 5.82
 SPAN_HIGH_PCT = 6.14
+# the window allows for this much reading noise. Noisier readings refuse good parts (0.28 % at
+# 500 uVrms), and at 700 uVrms, half the 1.39 mV step at 1.5 V, the noise outweighs the trim's own
+# error.
+NOISE_MAX_UV = 300.0
 # plain decimals only, because float() and int() also take "1_455", "inf", "nan" and the digits of
 # other scripts
 READING = re.compile(r"[+-]?[0-9]+(\.[0-9]+)?([eE][+-]?[0-9]+)?")
 CODE = re.compile(r"[0-9]+")
+# a pin read in volts lies between avss and the highest avdd (0 .. 3.6 V), widened here by 0.5 V for
+# one pulled past a rail. Readings in mV (about 1456 and 1544) or from another column fall outside,
+# while a real part too far off to trim is left to the span and range checks, which name its fault.
+READING_LOW_V = -0.5
+READING_HIGH_V = 4.1
 
 
 class TrimError(Exception):
@@ -48,6 +57,10 @@ def read_readings(path):
         volts = float(reading_text)
         if not math.isfinite(volts):
             raise TrimError(f"{path}:{number}: reading {reading_text} is not finite")
+        if not READING_LOW_V <= volts <= READING_HIGH_V:
+            raise TrimError(f"{path}:{number}: reading {reading_text} lies outside "
+                            f"{READING_LOW_V} .. {READING_HIGH_V} V: readings must be VOUT in "
+                            "volts, not mV or another column")
         if code in readings:
             raise TrimError(f"{path}:{number}: a second reading for code {code}")
         readings[code] = volts
@@ -101,10 +114,19 @@ def predicted_sigma(code, v0, v63, noise_v):
     return noise_v * predicted ** 2 * math.hypot((1.0 - share) / v0 ** 2, share / v63 ** 2)
 
 
+def decimal(text):
+    if not READING.fullmatch(text.strip(" \t")):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number")
+    return float(text)
+
+
 def microvolts(text):
-    value = float(text)
+    value = decimal(text)
     if not (math.isfinite(value) and value >= 0.0):
         raise argparse.ArgumentTypeError(f"'{text}' is not a finite noise of zero or more")
+    if value > NOISE_MAX_UV:
+        raise argparse.ArgumentTypeError(f"{text} uV exceeds the {NOISE_MAX_UV:g} uV that the span "
+                                         "window allows for: average the readings")
     return value
 
 
@@ -112,7 +134,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="refbuf.trim", description="Trim code of a part from its readings at codes 0 and 63.")
     parser.add_argument("csv", help="tester readings: header 'code,vout_v', rows for codes 0 and 63")
-    parser.add_argument("--target", type=float, default=TARGET_V, help="target VOUT in volts")
+    parser.add_argument("--target", type=decimal, default=TARGET_V, help="target VOUT in volts")
     parser.add_argument("--reading-noise-uv", type=microvolts, default=0.0,
                         help="rms noise of each tester reading in microvolts")
     args = parser.parse_args(argv)

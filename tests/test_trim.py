@@ -258,3 +258,72 @@ def test_reading_noise_must_be_finite_and_not_negative(noise):
     rc, out, err = run("known_code41_low_first.csv", "--reading-noise-uv", noise)
     assert rc == 2
     assert out == ""
+
+
+def test_readings_in_mv_are_refused_as_not_in_volts():
+    rc, out, err = run("readings_in_mv.csv")
+    assert rc == 2
+    assert out == ""
+    assert "reading 1456.914 lies outside -0.5 .. 4.1 V: readings must be VOUT in volts" in err
+    assert "trim range" not in err
+
+
+def test_readings_in_mv_are_a_part_that_trims_when_read_in_volts():
+    v0, v63 = readings("readings_in_mv.csv")
+    code, _, err = trim.choose(v0 / 1000, v63 / 1000)
+    assert 0 < code < 63
+    assert abs(err) < 1e-3
+
+
+@pytest.mark.parametrize("v0, v63, says", [("0.000", "0.000", "must exceed"),
+                                           ("-0.002", "0.001", "must exceed"),
+                                           ("3.600", "3.600", "must exceed"),
+                                           ("1.300", "1.378", "outside the trim range")])
+def test_dead_stuck_and_far_off_parts_keep_their_own_reason(tmp_path, v0, v63, says):
+    # a pin between its rails is never refused as a reading in the wrong unit
+    path = tmp_path / "part.csv"
+    path.write_text(f"code,vout_v\n0,{v0}\n63,{v63}\n")
+    p = subprocess.run([sys.executable, "-m", "refbuf.trim", str(path)],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 2
+    assert says in p.stderr
+    assert "in volts" not in p.stderr
+
+
+@pytest.mark.parametrize("noise, says", [("1_0", "'1_0' is not a number"),
+                                         ("1e9", "1e9 uV exceeds the 300 uV that the span window"),
+                                         ("301", "301 uV exceeds the 300 uV that the span window"),
+                                         ("7e2", "7e2 uV exceeds the 300 uV"),
+                                         ("0x10", "'0x10' is not a number"),
+                                         ("\uff13\uff10\uff10", "is not a number"),
+                                         ("", "'' is not a number")])
+def test_reading_noise_must_be_a_plain_decimal_within_the_window_noise(noise, says):
+    rc, out, err = run("known_code41_low_first.csv", "--reading-noise-uv", noise)
+    assert rc == 2
+    assert out == ""
+    assert says in err
+    assert "sigma" not in err
+
+
+def test_reading_noise_bound_is_the_noise_of_the_span_window():
+    for case in ("span_parts_at_simulated_extremes.json", "span_parts_one_sigma_inside_edges.json"):
+        assert json.loads((CASES / case).read_text())["reading_noise_uv"] == trim.NOISE_MAX_UV
+    rc, out, err = run("known_code41_low_first.csv", "--reading-noise-uv", "300")
+    assert rc == 0, err
+    assert 0.2 < figures(out)["predicted_error_sigma_mv"] < 0.25
+
+
+def test_reading_noise_bound_lies_well_inside_half_a_step():
+    # at half a step the noise would outweigh the trim's own error
+    v0, v63 = readings("known_code41_low_first.csv")
+    step_mv = (law(42, v0, v63) - law(41, v0, v63)) * 1e3
+    assert 1.35 < step_mv < 1.45
+    assert trim.NOISE_MAX_UV * 1e-3 < step_mv / 4
+
+
+@pytest.mark.parametrize("target", ["1.5_0", "\uff11.5", "inf"])
+def test_target_must_be_a_plain_decimal(target):
+    rc, out, err = run("known_code41_low_first.csv", "--target", target)
+    assert rc == 2
+    assert out == ""
+    assert "is not a number" in err
