@@ -265,7 +265,7 @@ def main(argv=None):
     parser.add_argument("folder", help="folder holding corners/ and mismatch/ of the model bench")
     parser.add_argument("--parts", type=int, default=10000)
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--reading-noise-uv", type=float, default=0.0,
+    parser.add_argument("--reading-noise-uv", type=trim.decimal, default=0.0,
                         help="rms noise of each tester reading, in microvolts")
     args = parser.parse_args(argv)
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
