@@ -442,3 +442,19 @@ writes each preprocessed module to a fixed name in the temp folder and deletes i
 one build deleted the other's file. Eight imports of layout/kit.py at once failed once in eight.
 layout/kit.py now loads the library through a temp folder of its own in each process, and eight at
 once all passed.
+
+Model's PSRR optimistic at 1 MHz
+--------------------------------
+The model bench gave PSRR at 1 MHz 3.1 to 3.5 dB above the transistors at tt and ff_hot, and
+71.4 dB against 63.5 dB at sf_hot, where the gate rail's fitted notch sits at 1.54 MHz. The rail
+was not the cause. In a trial deck on the same extracted cells at sf_hot, the string's own
+v(fb)/v(vsup) at code 32 agreed with the model's fb term within 1 % up to 1 MHz, notch included.
+The model took the core's supply coupling at 0.1 Hz and referred it to the input, and that coupling
+is 8 times larger at 1 MHz. Past the first stage the output stage has a gain of its own from AVDD
+to VOUT (-6.6 to -8.5 mV/V). It exceeds A(f) times the first stage's share above 60 to 310 kHz
+and sets the figure at 1 MHz. Above 1.5 MHz AVDD also reaches fb from the input pair's common
+source through the gates' capacitance (1.4 to 1.7 fF). The model now carries the output stage's
+gain behind a pole pair (1.2 to 1.7 MHz, Q 0.46 to 0.49) with a notch near 3 MHz, fitted to the
+open-loop core from 1 kHz to 5 MHz, and the tail's capacitance onto fb. With both leaves extracted
+it lies within 0.1 dB of the psrr deck at 10 kHz and 100 kHz and within 0.6 dB at 1 MHz at every
+corner, and within 1 dB up to 25 MHz at sf_hot.

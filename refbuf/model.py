@@ -40,6 +40,12 @@ class Params:
     f_p2_hz: float
     vos_v: float
     supply_coupling: float
+    output_supply_gain: float
+    f_output_supply_hz: float
+    q_output_supply: float
+    f_output_notch_hz: float
+    q_output_notch: float
+    c_tail_f: float
     c_in_f: float
     en_white_v_rthz: float
     f_corner_hz: float
@@ -58,7 +64,7 @@ class Params:
 
 
 # fields that may take any sign and fields that may be zero, every other one positive
-SIGNED = {"temp_c", "vos_v", "supply_coupling", "fb_supply_tau_s"}
+SIGNED = {"temp_c", "vos_v", "supply_coupling", "output_supply_gain", "fb_supply_tau_s"}
 NOT_NEGATIVE = {"rail_kick", "restart_s"}
 # the dc fields that the block runs also give over supply and temperature
 GRID_FIELDS = ("temp_c", "vdd_v", "vos_v", "a0", "r_total_ohm", "r_bottom0_ohm", "r_unit_ohm")
@@ -218,9 +224,25 @@ def fb_supply(p, f):
     return 2j * math.pi * f * p.fb_supply_tau_s / (1 + 1j * f / p.f_fb_hz) * gate_rail(p, f)
 
 
+def tail_supply(p, f, code=CODE_NOMINAL):
+    """x_tail(f), AVDD onto fb through the input pair's gates from their common source."""
+    return 2j * math.pi * f * p.c_tail_f * r_fb_ohm(p, code) / (1 + 1j * f / p.f_fb_hz)
+
+
+def output_supply(p, f):
+    """g(f), AVDD onto VOUT past the first stage: g_0 behind a pole pair, levelled by a notch."""
+    pair = 1 - (f / p.f_output_supply_hz) ** 2 + 1j * f / (p.q_output_supply * p.f_output_supply_hz)
+    notch = 1 - (f / p.f_output_notch_hz) ** 2 + 1j * f / (p.q_output_notch * p.f_output_notch_hz)
+    return p.output_supply_gain * notch / pair
+
+
 def supply_gain(p, f, code=CODE_NOMINAL):
-    """VOUT/AVDD: the core's input-referred coupling and the string's at fb, over 1 + T(f)."""
-    return core_gain(p, f) * (p.supply_coupling - fb_supply(p, f)) / (1 + loop_gain(p, f, code))
+    """VOUT/AVDD = (A(f) (s_in - x_fb(f) - x_tail(f)) + g(f)) / (1 + T(f)).
+
+    s_in is the first stage's coupling referred to its input, and g the output stage's own.
+    """
+    at_input = p.supply_coupling - fb_supply(p, f) - tail_supply(p, f, code)
+    return (core_gain(p, f) * at_input + output_supply(p, f)) / (1 + loop_gain(p, f, code))
 
 
 def psrr_db(p, f, code=CODE_NOMINAL):

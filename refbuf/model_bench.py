@@ -10,10 +10,14 @@ import numpy
 from refbuf import model, spice, trim_bench
 
 CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+PSRR_POINTS = (("10k", 10e3), ("100k", 100e3), ("1m", 1e6))
 TEMPS = trim_bench.TEMPS
 SUPPLIES = trim_bench.SUPPLIES
-# largest relative miss of the gate rail's fit
-RAIL_MISS = 0.25
+# largest relative miss of a fitted response
+FIT_MISS = 0.25
+# the core's supply sweep, 20 a decade from 1 kHz to 10 MHz, and the top of the output's fit
+SUPPLY_POINTS = 81
+OUTPUT_FIT_HZ = 5e6
 
 # the core loaded by fb_trim and the line, the loop closed for dc only
 OPEN_LOOP = """
@@ -27,7 +31,9 @@ XCW1 fb 0 cparasitic c=15f
 XCW2 vout 0 cparasitic c=50f
 XLINE vout vfar 0 fx_line
 RDC fb inn 1g
-CDC inn 0 1
+* the input pair's current into the dc hold
+VHOLD inn hold 0
+CDC hold 0 1
 """
 
 CORE = """
@@ -69,13 +75,15 @@ meas ac f_x when tm=1 fall=1
 meas ac ph_x find ap at=f_x
 echo "POLES $&f_p1 $&f_x $&ph_x"
 
+* supply paths against the gain, below the output's poles to above them
 alter vref acmag = 0
 alter vsup acmag = 1
-ac lin 1 0.1 0.1
-let s = real(v(vout)/v(vsup))
-echo "SUPPLY $&s"
+ac dec 20 1k 10meg
+{supply}
 alter vref acmag = 1
 alter vsup acmag = 0
+ac dec 20 1k 10meg
+{gain}
 
 {grid}
 .endc
@@ -222,7 +230,10 @@ def core_runs():
     body = ["option temp={t}", "alter vsup dc={v}", "op", "let vo = v(vout)",
             "let vd = v(vinp) - v(inn)", 'echo "GRIDOP {t} {v} $&vo $&vd"', "ac lin 1 0.1 0.1",
             "let a = abs(v(vout)/(v(vinp) - v(inn)))", 'echo "GRIDA {t} {v} $&a"']
-    control = CORE_CONTROL.replace("{grid}", points_lines(grid, body))
+    control = (CORE_CONTROL.replace("{grid}", points_lines(grid, body))
+               .replace("{supply}", echo_sweep("SUPPLY", "v(vout)/v(vsup)") + "\n"
+                        + echo_sweep("TAIL", "i(vhold)/v(vsup)"))
+               .replace("{gain}", echo_sweep("OPEN", "v(vout)/(v(vinp) - v(inn))")))
     out = spice.run("core", spice.deck("model bench: the core alone", CORE + ".option klu\n" + control))
     noise = spice.points(spice.run("core_noise", spice.deck("model bench: the core's noise",
                                                             CORE + NOISE_CONTROL)), "NOISE", 2)
@@ -232,7 +243,12 @@ def core_runs():
     a0 = abs(complex(a_re, a_im))
     (cin,) = one(spice.points(out, "CIN", 1), "CIN")
     f_p1, f_x, phase_x = one(spice.points(out, "POLES", 3), "POLES")
-    (supply,) = one(spice.points(out, "SUPPLY", 1), "SUPPLY")
+    supply = {tag: spice.points(out, tag, 3) for tag in ("OPEN", "SUPPLY", "TAIL")}
+    if any(len(rows) != SUPPLY_POINTS for rows in supply.values()):
+        raise spice.SpiceError(f"the core's supply sweep is not {SUPPLY_POINTS} points from 1 kHz")
+    freqs = numpy.array([f for f, _, _ in supply["OPEN"]])
+    gain, to_out, tail = (numpy.array([complex(re, im) for _, re, im in supply[tag]])
+                          for tag in ("OPEN", "SUPPLY", "TAIL"))
     if len(noise) != 7 or round(noise[0][0]) != 1000 or round(noise[-1][0]) != 1000000:
         raise spice.SpiceError("noise points from 1 kHz to 1 MHz, two a decade, not printed")
 
@@ -243,7 +259,7 @@ def core_runs():
     en_white, f_corner, slope = fit_flicker([noise[k] for k in (0, 3, 6)])
     core = dict(a0=a0, f_p1_hz=f_p1, f_p2_hz=f_x / math.tan(lag),
                 vos_v=vout_op / a0 - vd_op,
-                supply_coupling=supply / a0, c_in_f=cin,
+                c_in_f=cin, **supply_split(freqs, gain, to_out, tail),
                 en_white_v_rthz=en_white, f_corner_hz=f_corner, flicker_slope=slope)
 
     ops = {(t, v): (vo, vd) for t, v, vo, vd in spice.points(out, "GRIDOP", 4)}
@@ -285,14 +301,17 @@ def slew_run():
     return dict(slew_up_v_per_s=up, slew_down_v_per_s=down, rise_lag_v=travel)
 
 
-def fit_rail(freqs, values, rounds=20):
-    """Poles, notch and notch Q of the gate rail's response, least squares on the relative error."""
+def fit_biquad(freqs, values, rounds=20):
+    """(1 + b1 s + b2 s^2)/(1 + a1 s + a2 s^2) with s = jf/f_0, least squares on the relative error.
+
+    Returns f_0, (b1, b2, a1, a2) and the largest relative miss.
+    """
     freqs = numpy.asarray(freqs, dtype=float)
     values = numpy.asarray(values, dtype=complex)
     scale = math.sqrt(freqs[0] * freqs[-1])
     s = 1j * freqs / scale
 
-    # (1 + b1 s + b2 s^2)/(1 + a1 s + a2 s^2), linear in b and a once the last round weighs each point
+    # linear in b and a once the last round weighs each point
     weight = numpy.abs(values)
     for _ in range(rounds):
         rows = numpy.column_stack([s, s ** 2, -values * s, -values * s ** 2]) / weight[:, None]
@@ -302,16 +321,57 @@ def fit_rail(freqs, values, rounds=20):
                                             rcond=None)[0]
         weight = numpy.abs(1 + a1 * s + a2 * s ** 2) * numpy.abs(values)
 
+    fitted = (1 + b1 * s + b2 * s ** 2) / (1 + a1 * s + a2 * s ** 2)
+    miss = float(numpy.max(numpy.abs(fitted / values - 1.0)))
+    return scale, (float(b1), float(b2), float(a1), float(a2)), miss
+
+
+def fit_rail(freqs, values):
+    """Poles, notch and notch Q of the gate rail's response."""
+    scale, (b1, b2, a1, a2), miss = fit_biquad(freqs, values)
     if min(a1, a2, b1, b2) <= 0.0 or a1 ** 2 < 4 * a2:
         raise spice.SpiceError("the gate rail's response does not fit two real poles and a notch")
-    root = math.sqrt(a1 ** 2 - 4 * a2)
-    poles = sorted(float(scale * 2 / (a1 + sign * root)) for sign in (1, -1))
-    f_notch = float(scale / math.sqrt(b2))
-    fitted = (1 + b1 * s + b2 * s ** 2) / (1 + a1 * s + a2 * s ** 2)
-    miss = numpy.max(numpy.abs(fitted / values - 1.0))
-    if miss > RAIL_MISS:
+    if miss > FIT_MISS:
         raise spice.SpiceError(f"the gate rail's fit misses its response by {miss:.3f}")
-    return poles[0], poles[1], f_notch, float(math.sqrt(b2) / b1)
+    root = math.sqrt(a1 ** 2 - 4 * a2)
+    poles = sorted(scale * 2 / (a1 + sign * root) for sign in (1, -1))
+    return poles[0], poles[1], scale / math.sqrt(b2), math.sqrt(b2) / b1
+
+
+def fit_output(freqs, values):
+    """Pole pair and notch, each with its Q, of the output stage's supply gain over its first value.
+
+    The pair is not split into two real poles, because its Q lies close to 0.5 and crosses it
+    between corners.
+    """
+    scale, (b1, b2, a1, a2), miss = fit_biquad(freqs, values)
+    if min(a1, a2, b1, b2) <= 0.0:
+        raise spice.SpiceError("the output stage's supply gain does not fit a pole pair and notch")
+    if miss > FIT_MISS:
+        raise spice.SpiceError(f"the output stage's supply fit misses its gain by {miss:.3f}")
+    return scale / math.sqrt(a2), math.sqrt(a2) / a1, scale / math.sqrt(b2), math.sqrt(b2) / b1
+
+
+def supply_split(freqs, gain, supply, tail):
+    """The core's supply paths from its open-loop sweeps against AVDD and against its input.
+
+    At the lowest point, far above the dominant pole and far below the output's poles, A is almost
+    imaginary and the output stage's own gain g almost real, so their imaginary parts give the first
+    stage's coupling s_in, and VOUT/AVDD - A s_in is g. g is fitted up to 5 MHz, because above its
+    notch it rises again towards the loop's crossing, which one notch does not follow. The tail's
+    capacitance onto the input pair's gates is read at 1 MHz, as the input capacitance is.
+    """
+    coupling = supply[0].imag / gain[0].imag
+    output = supply - gain * coupling
+    below = freqs <= OUTPUT_FIT_HZ
+    f_pair, q_pair, f_notch, q_notch = fit_output(freqs[below], output[below] / output[0].real)
+    at = int(numpy.argmin(numpy.abs(numpy.log(freqs / 1e6))))
+    if not math.isclose(freqs[at], 1e6, rel_tol=1e-3):
+        raise spice.SpiceError("the core's supply sweep has no point at 1 MHz")
+    return dict(supply_coupling=float(coupling), output_supply_gain=float(output[0].real),
+                f_output_supply_hz=f_pair, q_output_supply=q_pair,
+                f_output_notch_hz=f_notch, q_output_notch=q_notch,
+                c_tail_f=float(tail[at].imag / (2 * math.pi * freqs[at])))
 
 
 def fit_kick(freqs, values):
@@ -327,7 +387,7 @@ def fit_kick(freqs, values):
         raise spice.SpiceError("vq against VOUT does not fit one high-pass corner")
     fitted = a * 1j * freqs / (1 + 1j * freqs * c)
     miss = numpy.max(numpy.abs(fitted / values - 1.0))
-    if miss > RAIL_MISS:
+    if miss > FIT_MISS:
         raise spice.SpiceError(f"the fit of vq against VOUT misses by {miss:.3f}")
     return float(a / c), float(1 / c)
 
@@ -503,8 +563,8 @@ def main():
 
     print(f"model_vout_c32_v = {model.vout_v(params, 32):.6f}")
     print(f"model_pm_deg = {model.phase_margin_deg(params):.2f}")
-    print(f"model_psrr_10k_db = {model.psrr_db(params, 10e3):.2f}")
-    print(f"model_psrr_1m_db = {model.psrr_db(params, 1e6):.2f}")
+    for label, f in PSRR_POINTS:
+        print(f"model_psrr_{label}_db = {model.psrr_db(params, f):.2f}")
     print(f"model_vn_uvrms = {model.noise_rms(params) * 1e6:.2f}")
     print(f"model_t_settle_ns = {model.settling_s(params) * 1e9:.1f}")
     print(f"model_t_bias_us = {model.bias_chain_s(params) * 1e6:.3f}")
@@ -512,8 +572,13 @@ def main():
     if not sample:
         settle = transistor_figures("settle", ["t_settle_ns"])
         wake = transistor_figures("wake", ["t_wake_us"])
+        psrr = transistor_figures("psrr", [f"psrr_{label}_db" for label, _ in PSRR_POINTS])
         print(f"t_settle_ns = {settle['t_settle_ns']:.1f}")
         print(f"t_wake_us = {wake['t_wake_us']:.3f}")
+        for label, f in PSRR_POINTS:
+            simulated = psrr[f"psrr_{label}_db"]
+            print(f"psrr_{label}_db = {simulated:.2f}")
+            print(f"psrr_err_{label}_db = {model.psrr_db(params, f) - simulated:.2f}")
     return 0
 
 

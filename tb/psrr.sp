@@ -1,4 +1,4 @@
-psrr from avdd at 10 kHz and 1 MHz, code 32
+psrr from avdd at 10 kHz, 100 kHz and 1 MHz and its minimum between, code 32
 .include ip/refbuf_core.spice
 .include ip/refbuf.spice
 .include tb/fixtures.spice
@@ -30,9 +30,25 @@ else
 ac dec 20 100 100meg
 let psrr = -db(v(vout)/v(vsup))
 meas ac psrr_10k_db find psrr at=10k
+meas ac psrr_100k_db find psrr at=100k
 meas ac psrr_1m_db find psrr at=1meg
 * curve for the datasheet
 wrdata psrr_curve.txt psrr
+
+* minimum over 10 kHz to 1 MHz, on a finer grid
+ac dec 100 10k 1meg
+let band = -db(v(vout)/v(vsup))
+let psrr_min_db = vecmin(band)
+let k = 0
+let lowest = 0
+while k < length(band)
+  if band[k] le psrr_min_db
+    let lowest = k
+  end
+  let k = k + 1
+end
+let psrr_min_khz = real(frequency[lowest])/1e3
+print psrr_min_db psrr_min_khz
 let iavdd_ma = op1.iavdd_ma
 let vout_op = op1.vout_op
 print iavdd_ma vout_op

@@ -16,7 +16,9 @@ CASES = Path(__file__).parent / "cases"
 BASE = dict(temp_c=27.0, vin_v=1.0, r_total_ohm=12000.0, r_bottom0_ohm=8000.0, r_unit_ohm=10.0,
             r_tree_ohm=1000.0, f_fb_hz=1e13, fb_supply_tau_s=0.0, f_rail1_hz=1e13, f_rail2_hz=1e13,
             f_notch_hz=1e14, q_notch=1.0, rail_kick=0.0, f_kick_hz=1e3, r_source_ohm=1000.0,
-            a0=1e4, f_p1_hz=10.0, f_p2_hz=1e13, vos_v=0.0, supply_coupling=1e-4, c_in_f=1e-30,
+            a0=1e4, f_p1_hz=10.0, f_p2_hz=1e13, vos_v=0.0, supply_coupling=1e-4,
+            output_supply_gain=0.0, f_output_supply_hz=1e13, q_output_supply=1.0,
+            f_output_notch_hz=1e14, q_output_notch=1.0, c_tail_f=1e-30, c_in_f=1e-30,
             en_white_v_rthz=10e-9, f_corner_hz=1e-9, flicker_slope=1.0,
             slew_up_v_per_s=1e12, slew_down_v_per_s=1e12, rise_lag_v=1e-12,
             restart_s=0.0, bn_swing_v=1.0, bn_rate_v_per_s=1e6, bp_swing_v=1.0, bp_rate_v_per_s=1e6,
@@ -168,6 +170,89 @@ def test_rail_fit_refuses_three_poles():
     response = [1 / (1 + 1j * f / 200e3) ** 3 for f in RAIL_FREQS]
     with pytest.raises(spice.SpiceError, match="gate rail"):
         model_bench.fit_rail(RAIL_FREQS, response)
+
+
+# the core's own supply paths
+
+OUTPUT = dict(output_supply_gain=-8e-3, f_output_supply_hz=1.5e6, q_output_supply=0.5,
+              f_output_notch_hz=3e6, q_output_notch=1.2)
+
+
+def test_output_supply_at_its_pair_and_far_above():
+    # at the pair only j/Q is left of its denominator, and the notch gives 1 - 1/4 + j/2.4
+    p = params(**OUTPUT)
+    expected = -8e-3 * (0.75 + 1j / 2.4) / 2j
+    assert abs(model.output_supply(p, 1.5e6) - expected) < 1e-12
+
+    # far above, the floor g_0 (f_pair/f_notch)^2
+    assert math.isclose(model.output_supply(p, 1e12).real, -2e-3, rel_tol=1e-5)
+    assert math.isclose(model.output_supply(p, 1e-3).real, -8e-3, rel_tol=1e-9)
+
+
+def test_output_supply_passes_the_loop_alone():
+    # at 10 kHz 1 + T = 1 + 64000/(1 + 100j), abs 639.98, and the pair is still flat
+    p = params(a0=1e5, f_p1_hz=100.0, f_p2_hz=1e9, f_fb_hz=1e9, supply_coupling=0.0, **OUTPUT)
+    assert math.isclose(abs(model.supply_gain(p, 10e3)), 8e-3 / 639.98, rel_tol=1e-4)
+
+
+def test_tail_path_at_low_frequency():
+    # 2 fF onto R_fb = 3764.8 Ohm, so fb rises with AVDD and VOUT falls
+    p = params(a0=1e5, f_p1_hz=100.0, f_p2_hz=1e9, f_fb_hz=50e6, supply_coupling=0.0,
+               c_tail_f=2e-15)
+    x = model.tail_supply(p, 1e3)
+    assert math.isclose(x.imag, 2 * math.pi * 1e3 * 2e-15 * 3764.8, rel_tol=1e-4)
+    assert abs(x.real) < 1e-3 * abs(x)
+    gain = model.supply_gain(p, 1e3)
+    assert math.isclose(abs(gain), abs(x) / 0.64, rel_tol=1e-3)
+    assert gain.imag < 0
+
+
+def test_tail_and_string_add_at_fb():
+    like = dict(a0=1e5, f_p1_hz=100.0, f_p2_hz=1e9, f_fb_hz=1e9, supply_coupling=0.0)
+    both = params(fb_supply_tau_s=1e-9, c_tail_f=2e-15, **like)
+    alone = [params(fb_supply_tau_s=1e-9, **like), params(c_tail_f=2e-15, **like)]
+    total = sum(model.supply_gain(q, 10e3) for q in alone)
+    assert abs(model.supply_gain(both, 10e3) - total) < 1e-9 * abs(total)
+
+
+OUTPUT_FREQS = [f for f in RAIL_FREQS if f <= model_bench.OUTPUT_FIT_HZ]
+
+
+@pytest.mark.parametrize("pair, notch", [((1.5e6, 0.48), (3.2e6, 1.1)), ((1.2e6, 0.55), (2.9e6, 1.3)),
+                                         ((400e3, 2.0), (5e6, 0.7))])
+def test_output_fit_gives_back_its_pair_and_notch(pair, notch):
+    p = params(output_supply_gain=1.0, f_output_supply_hz=pair[0], q_output_supply=pair[1],
+               f_output_notch_hz=notch[0], q_output_notch=notch[1])
+    fitted = model_bench.fit_output(OUTPUT_FREQS, [model.output_supply(p, f) for f in OUTPUT_FREQS])
+    for value, expected in zip(fitted, pair + notch):
+        assert math.isclose(value, expected, rel_tol=1e-6)
+
+
+def test_output_fit_refuses_a_rising_gain():
+    response = [(1 + 1j * f / 200e3) ** 2 for f in OUTPUT_FREQS]
+    with pytest.raises(spice.SpiceError, match="output stage"):
+        model_bench.fit_output(OUTPUT_FREQS, response)
+
+
+def test_output_fit_refuses_three_poles():
+    response = [1 / (1 + 1j * f / 200e3) ** 3 for f in OUTPUT_FREQS]
+    with pytest.raises(spice.SpiceError, match="output stage"):
+        model_bench.fit_output(OUTPUT_FREQS, response)
+
+
+def test_supply_split_gives_back_each_path():
+    # a core like the buffer's: A s_in and g through the open-loop output, 1.6 fF from the tail
+    p = params(a0=1.6e5, f_p1_hz=58.0, f_p2_hz=50e6, supply_coupling=-5e-5, **OUTPUT)
+    freqs = numpy.array(RAIL_FREQS)
+    gain = numpy.array([model.core_gain(p, f) for f in freqs])
+    supply = gain * -5e-5 + numpy.array([model.output_supply(p, f) for f in freqs])
+    tail = 2j * math.pi * freqs * 1.6e-15
+    split = model_bench.supply_split(freqs, gain, supply, tail)
+
+    assert math.isclose(split["supply_coupling"], -5e-5, rel_tol=1e-4)
+    assert math.isclose(split["c_tail_f"], 1.6e-15, rel_tol=1e-9)
+    for name, value in OUTPUT.items():
+        assert math.isclose(split[name], value, rel_tol=1e-3), name
 
 
 # noise
@@ -422,6 +507,10 @@ def change_grid(record):
     (set_param("f_rail2_hz", -440e3), "f_rail2_hz must be positive"),
     (set_param("q_notch", -7.5), "q_notch must be positive"),
     (set_param("f_notch_hz", 200e3), "floor f_rail1_hz f_rail2_hz/f_notch_hz"),
+    (drop_param("output_supply_gain"), "parameter output_supply_gain is missing"),
+    (set_param("q_output_supply", 0.0), "q_output_supply must be positive"),
+    (set_param("f_output_notch_hz", -3e6), "f_output_notch_hz must be positive"),
+    (set_param("c_tail_f", -1.5e-15), "c_tail_f must be positive"),
     (drop_param("rise_lag_v"), "parameter rise_lag_v is missing"),
     (set_param("rail_kick", -0.1), "rail_kick must not be negative"),
     (set_param("restart_s", -1e-9), "restart_s must not be negative"),
