@@ -408,12 +408,20 @@ cannot trim is refused with a message and exit code 2.
      - A garbled file.
    * - A code is missing.
      - Two readings are needed.
+   * - A reading lies outside -0.5 to 4.1 V.
+     - Not VOUT in volts (a file in mV, or another column).
    * - V63 <= V0, or V0 <= 0.
      - Pins exchanged, a stuck level or a dead part.
    * - The span V63/V0 - 1 lies outside 5.82 to 6.14 %.
      - Not a part of this design.
    * - The target lies outside V0 .. V63 by half the end step or more.
      - Out of the trim range.
+   * - The reading noise or the target is not a plain decimal, or the noise exceeds 300 uV.
+     - The option parser's own refusal, with exit code 2.
+
+The window of a reading is the range that a pin can reach (0 to 3.6 V) widened by 0.5 V, so a file
+written in mV is refused as such, while a dead or stuck part keeps the reason of its own row below
+it. The bound on the reading noise is the noise that the span window was set for (below).
 
 The span window holds every simulated part and the noise of the readings. The ratio bench gives
 5.9989 to 5.9996 % over the four corners. Every mismatch sample lies near 5.96 % instead

@@ -599,7 +599,8 @@ predicted_error_sigma_mv is the standard deviation of the predicted VOUT when ea
 independent noise of the given rms. It equals the noise at codes 0 and 63 and is about 0.71 times
 the noise at mid codes. A neighbouring code chosen because of the noise is not part of it. Without
 READING_NOISE_UV (or ``--reading-noise-uv``) the noise is taken as 0 and the line reads 0.0000. The
-two readings must carry less than about 300 uVrms of noise each (see Yield).
+two readings must carry no more than 300 uVrms of noise each (see Yield), and the procedure refuses
+a larger figure, because the span window was set for it.
 
 The trim corrects the buffer's offset and the string's ratio at the VIN that the part sees while it
 is read. An error of the reference itself moves VOUT by 1.5 times that error.
@@ -620,12 +621,16 @@ with code 2.
      - A garbled file.
    * - The reading of code 0 or of code 63 is missing.
      - Two readings are needed.
+   * - A reading lies outside -0.5 to 4.1 V.
+     - Not VOUT in volts (readings in mV, or another column).
    * - V63 <= V0, or V0 <= 0.
      - Trim pins exchanged, a stuck level or a dead part.
    * - The span V63/V0 - 1 lies outside 5.82 to 6.14 %.
      - Not a part of this design.
    * - The target lies outside V0 to V63 by half the end step or more.
      - Out of the trim range.
+   * - ``--reading-noise-uv`` or ``--target`` is not a plain decimal, or the noise exceeds 300 uV.
+     - Refused by the option parser with exit code 2, before the file is read.
 
 Layout
 ------
