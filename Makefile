@@ -7,7 +7,7 @@ PARTS   ?= 10000
 SEED    ?= 1
 READING_NOISE_UV ?= 0
 
-.PHONY: typical corners mismatch crossings plots trim test check netlists layout rules yield clean
+.PHONY: typical corners mismatch crossings plots trim test check netlists layout rules wires yield clean
 
 # every bench at tt in one run, then the results table
 typical:
@@ -46,10 +46,19 @@ netlists:
 layout:
 	$(PYTHON) layout/refbuf_core.py
 	$(PYTHON) layout/fb_trim.py
+	$(PYTHON) layout/refbuf.py
+
+# top-level wires of the macro, its flat extraction less the leaves'
+wires: layout
+	signoff extract signoff/refbuf_core.toml refbuf_core
+	signoff extract signoff/fb_trim.toml fb_trim
+	signoff extract signoff/refbuf_macro.toml refbuf
+	$(PYTHON) layout/wires.py
 
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/refbuf_core.gds
 	$(PYTHON) layout/rules.py build/gds/fb_trim.gds
+	$(PYTHON) layout/rules.py build/gds/refbuf.gds
 
 # what CI runs: build from source, sign off every configuration, measure the two rules and the
 # drawn string
@@ -59,6 +68,7 @@ check: netlists layout
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' ; done
 	$(PYTHON) layout/rules.py build/gds/refbuf_core.gds
 	$(PYTHON) layout/rules.py build/gds/fb_trim.gds
+	$(PYTHON) layout/rules.py build/gds/refbuf.gds
 	$(PYTHON) layout/resistors.py build/gds/fb_trim.gds
 
 # model records at the four corners and at sixteen mismatch samples, then the virtual parts

@@ -620,7 +620,7 @@ voids the run.
      - The sink, cascode and mirror margins (V_DS - V_dsat), margin_mv, gm1_ms, gm2_ms, id2_ua.
    * - psrr
      - The whole buffer with AC 1 V on the supply source, code 32.
-     - psrr_10k_db, psrr_1m_db, iavdd_ma (DC).
+     - psrr_10k_db, psrr_100k_db, psrr_1m_db, psrr_min_db and psrr_min_khz (the lowest PSRR from 10 kHz to 1 MHz on a grid of 100 points a decade, and its frequency), iavdd_ma (DC).
    * - settle
      - Input steps of 200 mV with 1 ns edges, up at 1 us and down at 3 us, code 32.
      - t_settle_ns (the worse of rise and fall, from the edge to the last exit from 1 mV of the value just before the next edge), t_rise_ns, t_fall_ns.
@@ -638,7 +638,7 @@ voids the run.
      - code, predicted_error_mv, err_trimmed_mv, err_untrimmed_mv, err_trim_point_mv.
    * - model
      - The core alone, fb_trim alone and the whole buffer at codes 0, 1, 2, 4, 8, 16, 32 and 63 (see Model).
-     - max_err_mv, err_c0_mv to err_c63_mv, model_vout_c32_v, model_pm_deg, model_psrr_10k_db, model_psrr_1m_db, model_vn_uvrms, model_t_settle_ns, model_t_bias_us, model_t_wake_us, and beside them t_settle_ns and t_wake_us from the settle and wake decks on the same cells.
+     - max_err_mv, err_c0_mv to err_c63_mv, model_vout_c32_v, model_pm_deg, model_psrr_10k_db, model_psrr_100k_db, model_psrr_1m_db, model_vn_uvrms, model_t_settle_ns, model_t_bias_us, model_t_wake_us, and beside them psrr_10k_db, psrr_100k_db, psrr_1m_db, t_settle_ns and t_wake_us from the psrr, settle and wake decks on the same cells, with psrr_err_10k_db to psrr_err_1m_db (model less transistors).
 
 The loop bench's formula gives the return ratio T, with x the string's side of the probe, y the
 amplifier's input and i(Vi) the current from x through Vi into y. T is positive and real at DC for
@@ -678,13 +678,22 @@ The DC transfer is the ratio law with finite loop gain,
     VOUT(k) = (VIN + V_os) / beta(k) / (1 + 1/(A0 beta(k))).
 
 The core is A(f) = A0/((1 + jf/f_p1)(1 + jf/f_p2)) and the feedback is beta(f) = beta(k)/(1 + jf/f_fb),
-so the loop gain is T(f) = A(f) beta(f). AVDD reaches VOUT by two paths, the core's own coupling
-referred to its input (s0) and the coupling onto fb through the tree's gates, which sit on fb_trim's
-filtered rail vq. The loop suppresses both:
+so the loop gain is T(f) = A(f) beta(f). AVDD reaches VOUT by four paths. The first stage's own
+coupling is referred to its input (s0). The tree's gates, which sit on fb_trim's filtered rail vq,
+couple AVDD onto fb (x_fb), and so does the common source of the input pair through the gates'
+capacitance C_tail (x_tail). Past the first stage, the output stage has a gain of its own from AVDD
+to VOUT (g), which the loop suppresses without A(f) in front of it:
 
     H_rail(f) = (1 - (f/f_n)^2 + jf/(Q_n f_n)) / ((1 + jf/f_r1)(1 + jf/f_r2)),
     x_fb(f) = j 2 pi f tau H_rail(f) / (1 + jf/f_fb),
-    VOUT/AVDD = A(f) (s0 - x_fb(f)) / (1 + T(f)).
+    x_tail(f) = j 2 pi f C_tail R_fb / (1 + jf/f_fb),
+    g(f) = g0 (1 - (f/f_gn)^2 + jf/(Q_gn f_gn)) / (1 - (f/f_g)^2 + jf/(Q_g f_g)),
+    VOUT/AVDD = (A(f) (s0 - x_fb(f) - x_tail(f)) + g(f)) / (1 + T(f)).
+
+g0 is -7.8 mV/V at tt. It exceeds A(f) s0 above about 70 kHz (310 kHz at ff_hot, where s0 is four
+times larger) and sets PSRR at 1 MHz. Its pole pair (1.57 MHz, Q 0.48 at tt) is not split into two
+real poles, because its Q lies close to 0.5 at every corner, and its notch (3.25 MHz at tt) levels
+it off at about a quarter of g0. x_tail matters above about 1.5 MHz.
 
 f_r1 and f_r2 are the poles of the rail's two RC sections, each loaded by the other. The n-wells of
 XMQ2_0 and XMQ2_1 sit on AVDD and couple it into vq directly. That path cancels the RC path at the
@@ -789,8 +798,17 @@ approach to 1 mV of its operating point.
      - input-referred offset, vout/A0 - (v(inp) - v(inn))
      - the same deck, operating point
    * - supply_coupling
-     - s0, VOUT/AVDD of the open loop over A0
-     - the same deck, AC on the supply at 0.1 Hz
+     - s0, the first stage's AVDD coupling referred to its input
+     - the same deck, AC on the supply and on the input from 1 kHz to 10 MHz, Im(VOUT/AVDD)/Im(A)
+       at 1 kHz, where A is almost imaginary and g almost real
+   * - output_supply_gain, f_output_supply_hz, q_output_supply, f_output_notch_hz, q_output_notch
+     - g0, f_g, Q_g, f_gn and Q_gn of the output stage's own gain from AVDD
+     - the same sweeps, VOUT/AVDD - A s0 from 1 kHz to 5 MHz, fitted by least squares on the
+       relative error (above its notch g rises again towards the loop's crossing, which one notch
+       does not follow)
+   * - c_tail_f
+     - C_tail, the input pair's common source onto its gates
+     - the same sweep, AC current out of inn into the loop's DC hold at 1 MHz
    * - en_white_v_rthz, f_corner_hz, flicker_slope
      - e_w, f_c and a of the core's input-referred noise
      - the same deck, .noise at 1 kHz, 31.6 kHz and 1 MHz with the source resistor's own noise
@@ -830,37 +848,30 @@ transistors' and gate nothing. The bench also runs the settle and wake decks on 
 prints their t_settle_ns and t_wake_us beside model_t_settle_ns and model_t_wake_us, with
 model_t_bias_us for the bias chain alone. Under a mismatch sample neither deck is run.
 
-======= ================== ============= ================= ============
-corner  10 kHz transistors 10 kHz model  1 MHz transistors 1 MHz model
-======= ================== ============= ================= ============
-tt      76.5               77.0          62.1              64.1
-ff_hot  69.2               69.3          59.5              62.2
-======= ================== ============= ================= ============
+======= ============== ============== ==============
+corner  10 kHz         100 kHz        1 MHz
+======= ============== ============== ==============
+tt      76.96 / 76.97  60.10 / 60.16  61.81 / 62.26
+ss_cold 77.50 / 77.51  59.96 / 60.01  62.21 / 62.63
+ff_hot  69.25 / 69.25  58.77 / 58.82  59.17 / 59.55
+sf_hot  76.19 / 76.21  60.40 / 60.49  62.88 / 63.46
+======= ============== ============== ==============
 
-The table gives PSRR from AVDD in dB at code 32, from ``signoff sim signoff/refbuf.toml model psrr
---corner tt,ff_hot --samples 0`` at commit ad2a7f4. The transistor figures are from the psrr bench
-on the schematic of fb_trim with the extracted core. The rows below are from the sign-off run at
-1e96b30 with both leaves extracted.
-
-======================== ============ ===== ==========================
-Figure at tt             Transistors  Model Transistor bench
-======================== ============ ===== ==========================
-PSRR at 10 kHz (dB)      77.0         77.5  psrr
-PSRR at 1 MHz (dB)       62.7         65.8  psrr
-======================== ============ ===== ==========================
-
-On both extracted leaves the model read 3.1 dB high at 1 MHz at 1e96b30, and 3.5 dB high in the
-CI run at a5d510d (65.8 against 62.3 dB), for the reason given below.
+The table gives PSRR from AVDD in dB at code 32, model / transistors, from ``signoff sim
+signoff/refbuf.toml model --corner tt,ss_cold,ff_hot,sf_hot --samples 0`` at commit bb252f8 with
+both leaves extracted, before the macro's wire loads were set. The transistor figures are the psrr
+deck's on the same cells. The model lies within 0.1 dB of the transistors at 10 kHz and 100 kHz and
+within 0.6 dB at 1 MHz at every corner. Before the output stage's own supply gain was added, it read
+65.7, 64.9, 63.4 and 71.4 dB at 1 MHz (doc/design_notes.rst).
 
 The model shows where AVDD enters. The tree's conducting devices have their gates on vq, because
 either the bit or its complement is high at every level, and their gate capacitance couples vq into
 the taps and the tree's nodes (tau = 1.24 ns through the resistance at fb at tt). At 10 kHz the
 core's own coupling (abs(s0) = 4.7e-5 at tt, referred to its input) and the coupling onto fb
 (2 pi f tau = 7.8e-5) are of the same order. At 1 MHz the rail takes the fb path from 7.8e-3 down to
-3.9e-4. That is now close to the core's own coupling at 1 MHz, which an AC run of the model bench's
-core deck gives as 4.6e-4 at tt and 6.1e-4 at ff_hot, 10 and 3 times its value at 0.1 Hz. The model
-carries s0 as a constant, so it reads 2.0 dB (tt) and 2.7 dB (ff_hot) high at 1 MHz. With the
-core's coupling at 1 MHz in place of s0 it lands within 0.4 dB of the transistors at both corners.
+3.9e-4. Above about 70 kHz (310 kHz at ff_hot) the output stage's own gain g, which the loop
+suppresses without A(f) in front of it, outweighs both, and it sets the figure at 1 MHz. The curve's
+lowest point lies between the rail's roll-off and g's pole pair, at 170 to 250 kHz.
 
 There is no slow doublet in the loop. The only slow part of a step is the gate rail's tail, a few
 tenths of a millivolt, and the 1 mV figure is set by the overshoot after slewing on a rising step

@@ -458,3 +458,49 @@ gain behind a pole pair (1.2 to 1.7 MHz, Q 0.46 to 0.49) with a notch near 3 MHz
 open-loop core from 1 kHz to 5 MHz, and the tail's capacitance onto fb. With both leaves extracted
 it lies within 0.1 dB of the psrr deck at 10 kHz and 100 kHz and within 0.6 dB at 1 MHz at every
 corner, and within 1 dB up to 25 MHz at sf_hot.
+
+String and rail caps far from a substrate tie
+---------------------------------------------
+In the drawn fb_trim the farthest point of the rppd string lay 55.5 um from a substrate tie, the
+two rail cmims 52.4 um and the rail diode XMQD1 20.2 um, beside column counters that inject into
+the substrate. The only ties were the tree's strips and the drivers' row. A tie ring now runs round
+the whole cell and is joined to avss at the tree's plates, the outer dummy rows and the bottom
+units' side. Under the big cap, whose middle lies 20 um inside its edge, one strip runs up its left
+side and one across its middle, and a strip runs up the bottom units' right side. The farthest rppd
+point is now 18.7 um from a tie, the cmims 14.6 um and XMQD1 4.2 um.
+
+Trim column's end dummies off the pitch
+---------------------------------------
+The trim column's end dummies stood 2.12 and 2.72 um from their neighbours against the 1.66 um
+pitch, so segments 1 and 63 saw another neighbour than the rest. They had been moved off the end
+taps, where their avss plates added about 2 fF. The dummies are back at the pitch. Each is shorted
+by a strip at its left end and takes avss from its far head, and the tree's plates keep their
+distance from the end taps.
+
+End taps at 10.5 fF with the dummies at the pitch
+-------------------------------------------------
+With the dummies back at the pitch and no plate over them, the extraction gave 10.5 fF on tap63
+and 10.6 fF on tap0, against 8.1 and 8.9 fF before. The kit's rppd cell draws a contact bar and a
+Metal1 strip along each head, and the dummy's inner head lay 0.3 um from the end tap's along the
+whole 29.5 um. Left floating, the dummy still coupled 4.7 fF to the tap. On the inner head of each
+end dummy the bar and strip are cut back to one contact at the left end, where the shorting strip
+meets it. The taps carry 7.7 to 8.5 fF (tap0 8.49, tap63 8.44) and fb 2.76 fF
+(``signoff extract signoff/fb_trim.toml``).
+
+Rail filter's long gates left floating by the new plates
+--------------------------------------------------------
+The first LVS after the end dummies moved reported that port avss lacked one sg13_hv_pmos gate.
+XMQ1's gate was strapped down onto the trim column's top dummy plate, which no longer exists. The
+avss plate over the tree now spans the column too.
+
+Tie ring contacts off the grid
+------------------------------
+DRC of fb_trim with its tie ring reported 2,388 off-grid contacts. The ring was drawn 1.6 um
+outside the cell's extent, which lies on the 1 nm grid, so the contacts centred on its sides fell
+between 5 nm steps. The ring's corners are rounded outwards to 10 nm.
+
+Tie ring vias under minimum Metal2 and Metal3 area
+--------------------------------------------------
+DRC of the macro reported 14 M2.d and 14 M3.d errors at the one-row Metal1-to-Metal4 via stacks
+that join the macro's tie ring to the avss track. Their Metal2 and Metal3 pads were smaller than
+0.144 um2. The stacks are two by two.

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -12,6 +13,8 @@ import kit
 from kit import pad, rect, tap, via
 
 EXTBLOCK = (111, 0)
+# Cont, Metal1 and its pin purpose, as the rppd cell draws them on a head
+HEAD_LAYERS = ((6, 0), (8, 0), (8, 2))
 GRID = 0.005
 
 # two source-drain pitches of a level-1 pair, so that every tap runs straight into its switch
@@ -36,20 +39,51 @@ def unit(layout, width):
     return kit.device(layout, "rppd", w=f"{snap(width):.3f}u", l=f"{source.L:g}u", b=0)
 
 
+def end_dummy(layout, width, inner):
+    """The kit's rppd with the contact bar and strip of one head (inner, "low" or "high") cut
+    back to one contact at its left end."""
+    name = f"rppd_end_{inner}_{snap(width):.3f}".replace(".", "p")
+    if layout.has_cell(name):
+        return layout.cell(name)
+    device = unit(layout, width)
+    cell = layout.create_cell(name)
+    cut = {}
+    for index in layout.layer_indexes():
+        number = (layout.get_info(index).layer, layout.get_info(index).datatype)
+        shapes = device.begin_shapes_rec(index)
+        while not shapes.at_end():
+            box = shapes.shape().dbbox().transformed(shapes.dtrans())
+            upper = box.center().y > source.L / 2
+            if number in HEAD_LAYERS and upper == (inner == "high"):
+                cut[number] = box
+            else:
+                cell.shapes(index).insert(shapes.shape(), shapes.trans())
+            shapes.next()
+    contact, metal = cut[HEAD_LAYERS[0]], cut[HEAD_LAYERS[1]]
+    rect(cell, "Cont", 0.07, contact.bottom, 0.23, contact.top)
+    rect(cell, "Metal1", 0.02, metal.bottom, 0.3, metal.top)
+    return cell
+
+
 class Array:
     """rppd units of one width in columns of rows, one orientation, with a dummy row below and
     above. count units run in series up the first column (down when down is set), across at its
-    end, back along the next, and so on; places left over in the last column are dummies too."""
+    end, back along the next, and so on; places left over in the last column are dummies too.
+    A dummy row is shorted by one plate, or with links set by a strip at each dummy's left end,
+    the dummies' inner heads then cut back to the contact under it."""
 
-    def __init__(self, cell, width, x0, y0, columns, rows, count, down=False, gaps=(0.0, 0.0)):
+    def __init__(self, cell, width, x0, y0, columns, rows, count, down=False, links=False):
         self.cell, self.width, self.x0, self.y0 = cell, snap(width), x0, y0
-        self.rows, self.gaps = rows, gaps
+        self.rows = rows
         self.pitch = self.width + COLUMN_GAP
         self.x_end = x0 + columns * self.pitch - COLUMN_GAP
-        device = unit(cell.layout(), width)
+        layout = cell.layout()
+        cells = [unit(layout, width)] * (rows + 2)
+        if links:
+            cells[0], cells[-1] = end_dummy(layout, width, "high"), end_dummy(layout, width, "low")
         for column in range(columns):
             for row in range(rows + 2):
-                kit.place(cell, device, self.x(column), self.y(row))
+                kit.place(cell, cells[row], self.x(column), self.y(row))
 
         order = []
         for index in range(count):
@@ -70,7 +104,11 @@ class Array:
 
         # dummies: shorted to avss by one plate each row, spare places joined to the end row
         for row in (0, rows + 1):
-            self.plate(row)
+            if links:
+                for x in map(self.x, range(columns)):
+                    rect(cell, "Metal1", x + 0.02, self.low(row)[0], x + 0.3, self.high(row)[1])
+            else:
+                self.plate(row)
         spare = columns * rows - count
         if spare:
             if up:
@@ -88,9 +126,7 @@ class Array:
         return self.x0 + column * self.pitch
 
     def y(self, row):
-        below = self.gaps[0] if row == 0 else 0.0
-        above = self.gaps[1] if row == self.rows + 1 else 0.0
-        return self.y0 + row * ROW - below + above
+        return self.y0 + row * ROW
 
     def low(self, row):
         return self.y(row) - HEAD_OUT, self.y(row) - HEAD_IN
@@ -108,17 +144,23 @@ class Array:
 
 
 def string(cell, y0):
-    """The three sections stacked: bottom units, the trim column, top units. Returns the taps' y
-    (tap k at index k), the three arrays and the vout pad."""
+    """The three sections stacked: bottom units, the trim column, top units. Returns the taps as
+    (y, x where the tree's line starts), tap k at index k, the three arrays and the vout pad."""
     rows = TAPS - 1
-    # the end dummies stand off as far as one tap from the next, so that the end taps see no more
-    # avss than the others see of their neighbours
-    space = source.L + 2 * HEAD_IN
-    trim = Array(cell, source.W_SEGMENT, 0.0, y0, 1, rows, rows,
-                 gaps=(space - 0.3, TAP_LINE + 0.15 + space + HEAD_OUT - ROW))
+    # the end dummies keep the column's pitch. A plate over them, or their own head strips, would
+    # run 0.3 um beside the end taps, so their inner heads keep one contact, which a strip at the
+    # left end joins to the far head and its avss
+    trim = Array(cell, source.W_SEGMENT, 0.0, y0, 1, rows, rows, links=True)
     taps = [y0 + (rows - k) * ROW + TAP_LINE for k in range(TAPS)]
-    # tap0 is a lone head: grown to the height of the others
-    trim.metal(0, trim.high(rows)[0], taps[0] + 0.15)
+
+    # tap0 is a lone head, and its line would fall on the dummy's head above: it steps up
+    # beside the column
+    x = trim.x_end
+    y1, y2 = trim.high(rows)
+    rect(cell, "Metal1", x - 0.1, y1, x + 0.5, y2)
+    rect(cell, "Metal1", x + 0.2, y1, x + 0.5, taps[0] + 0.1)
+    nodes = [(y, x - 0.1) for y in taps]
+    nodes[0] = (taps[0], x + 0.2)
 
     bottom_rows = -(-source.N_BOTTOM // BOTTOM_COLUMNS)
     bottom = Array(cell, source.W_BOTTOM, 0.0, trim.y(0) - (bottom_rows + 2) * ROW, BOTTOM_COLUMNS,
@@ -131,7 +173,7 @@ def string(cell, y0):
     rect(cell, "Metal1", 0.02, trim.high(rows + 1)[1], top.x_end - 0.02, top.low(0)[0])
 
     # tap63 down to the bottom units, tap0 up to the top units, round the left side
-    ends = ((trim.low(1), bottom.start), ((taps[0] - 0.15, taps[0] + 0.15), top.start))
+    ends = ((trim.low(1), bottom.start), (trim.high(rows), top.start))
     for (y1, y2), (_, (z1, z2)) in ends:
         rect(cell, "Metal1", -1.2, y1, 0.02, y2)
         rect(cell, "Metal1", -1.2, z1, 0.02, z2)
@@ -156,7 +198,7 @@ def string(cell, y0):
     y_vout = top.high(top.rows + 1)[1] + 1.5
     rect(cell, "Metal2", x1 + 0.5, (y1 + y2) / 2 - 0.1, x1 + 3.5, y_vout)
     vout = pad(cell, x1 + 2.0, y_vout, "Metal2")
-    return taps, trim, bottom, top, vout
+    return nodes, trim, bottom, top, vout
 
 
 def gate_stack(cell, x, y):
@@ -179,12 +221,11 @@ def switches(cell, x, y_low, finger, fingers):
     return [y_low + s - strips[0] for s in strips], [y_low + g - strips[0] for g in gates]
 
 
-def tree(cell, taps, x_string, x, y_bottom, y_top):
-    """Six levels in columns, level 1 at the taps. Each pair of switches that share an output is
-    one device: one finger each (S G D G S) or two (D G S G D G S G D). Gates leave on the right
-    to two Metal3 buses a level (sel, then sel_b), inputs come in on the left. Returns the buses,
-    fb's end and the right edge."""
-    nodes = [(y, x_string) for y in taps]
+def tree(cell, nodes, x, y_bottom, y_top):
+    """Six levels in columns, level 1 at the taps (y, x where each line starts). Each pair of
+    switches that share an output is one device: one finger each (S G D G S) or two
+    (D G S G D G S G D). Gates leave on the right to two Metal3 buses a level (sel, then sel_b),
+    inputs come in on the left. Returns the buses, fb's end and the right edge."""
     buses = []
     for level in range(1, LEVELS + 1):
         bit = level - 1
@@ -306,7 +347,8 @@ def drivers(cell, buses, y_top, x_avss):
 
 def rail_filter(cell, x, y, plate):
     """vq1 and vq from avdd: the long devices and the diodes in one row in their own avdd
-    n-well, the two cmims above. Returns the avdd pad and vq's via stack (Metal4)."""
+    n-well, the two cmims above. Returns the avdd pad (below the big cap's middle), vq's via
+    stack (Metal4), the cmims' lower edge and right end, and the lowest y clear of the well."""
     layout = cell.layout()
     gap = 0.6
     parts = [("XMQD1", source.Q1_W, 0.5), ("XMQ1", source.Q1_W, source.Q1_L),
@@ -342,7 +384,7 @@ def rail_filter(cell, x, y, plate):
         rect(cell, "Metal1", x_strip - 0.08, y + 0.3, x_strip + 0.08, y_tie)
     rect(cell, "NWell", x - 0.92, y - 1.2, right + 0.92, y_tie + 1.7)
     rect(cell, "ThickGateOx", x - 1.2, plate + 0.3, right + 1.2, y_tie + 2.0)
-    avdd = pad(cell, x + 1.0, y_tie + 0.5, "Metal1")
+    avdd = pad(cell, x + source.Q1_C / 2, y_tie + 0.5, "Metal1")
 
     # caps, bottom plates to avss on one Metal5 strip
     y_cap = y_tie + 3.0
@@ -373,23 +415,24 @@ def rail_filter(cell, x, y, plate):
     x_joint = (strips["XMQ1"][-1] + strips["XMQ2_0"][0]) / 2
     rect(cell, "Metal2", x_diode - 0.1, y + 0.25, x_diode + 0.1, y + 1.0)
     rect(cell, "Metal2", x_diode - 0.1, y + 0.8, x_joint + 0.1, y + 1.0)
-    return avdd, ends["vq"], y_cap, x_small + source.Q2_C + 1.2
+    return avdd, ends["vq"], y_cap, x_small + source.Q2_C + 1.2, y_tie + 2.5
 
 
-def draw(layout):
+def draw(layout, labels=True):
     top = layout.create_cell("fb_trim")
     ports = {}
     y0 = 44.5
-    taps, trim, bottom, upper, ports["vout"] = string(top, y0)
+    nodes, trim, bottom, upper, ports["vout"] = string(top, y0)
 
-    # avss plates under and over the tree, from the trim column's dummy rows
+    # avss plates under and over the tree, 1.14 um from the end taps' lines
     x_tree = snap(trim.x_end + 2.0)
-    low_plate = (trim.low(0)[0], trim.y(0) + 0.7)
-    high_plate = (trim.y(TAPS) - 0.2, trim.high(TAPS)[1])
-    buses, (fb, start), x_end = tree(top, taps, trim.x_end - 0.1, x_tree, low_plate[1] + 0.3,
-                                     high_plate[0] - 0.3)
-    for y1, y2 in (low_plate, high_plate):
-        rect(top, "Metal1", trim.x_end - 0.1, y1, x_end, y2)
+    first, last = nodes[0][0], nodes[-1][0]
+    low_plate = (last - 2.27, last - 1.14)
+    high_plate = (first + 1.14, first + 2.27)
+    buses, (fb, start), x_end = tree(top, nodes, x_tree, low_plate[1] + 0.3, high_plate[0] - 0.3)
+    rect(top, "Metal1", trim.x_end - 0.1, low_plate[0], x_end, low_plate[1])
+    # the rail filter's long gates land on the high plate, over the column too
+    rect(top, "Metal1", 0.02, high_plate[0], x_end, high_plate[1])
     rect(top, "ThickGateOx", x_tree - 0.9, low_plate[0] - 0.3, x_end + 0.3, high_plate[1] + 0.3)
 
     # fb to its pad beside level 6
@@ -397,7 +440,6 @@ def draw(layout):
     rect(top, "Metal2", start, fb - 0.1, x_fb, fb + 0.1)
     ports["fb"] = pad(top, x_fb, fb, "Metal2")
     ports["avss"] = [pad(top, x_end + 1.2, sum(low_plate) / 2, "Metal1")]
-    rect(top, "Metal1", x_end, low_plate[0], x_end + 1.8, low_plate[1])
 
     # gate drivers under the tree
     x_avss = bottom.x_end + 0.4
@@ -412,7 +454,7 @@ def draw(layout):
 
     # rail filter over the tree, vq down the right side to the drivers' rail
     x_filter = snap(upper.x_end + 3.0)
-    ports["avdd"], (x_stack, y_stack), y_cap, x_right = rail_filter(
+    (x_avdd, y_avdd), (x_stack, y_stack), y_cap, x_right, y_clear = rail_filter(
         top, x_filter, high_plate[1] + 2.0, high_plate[1])
     x_line = max(x_right, x_fb + 1.5) + 1.0
     # the cap's via stack already holds Metal4
@@ -426,7 +468,34 @@ def draw(layout):
     via(top, x_down, sum(high_plate) / 2, "Metal1", "Metal5", 2, 2)
     rect(top, "Metal5", x_down - 0.35, sum(high_plate) / 2 - 0.3, x_down + 0.35, y_cap + 0.5)
 
-    kit.label_ports(top, ports)
+    # substrate ties round the block, and under the big cap, whose middle lies 20 um inside its
+    # edge, a strip up its left side and one across its middle
+    box = top.dbbox()
+    x1, y1 = (math.floor((value - 1.6) * 100) / 100 for value in (box.left, box.bottom))
+    x2, y2 = (math.ceil((value + 1.6) * 100) / 100 for value in (box.right, box.top))
+    kit.ring(top, "p", x1, y1, x2, y2, 1.0, pcell=False)
+    x_tie = x_filter - 0.6
+    y_middle = y_cap + 0.6 + source.Q1_C / 2
+    tap(top, "p", x_tie, y_clear, x_tie + 0.6, y2 - 1.0, pcell=False)
+    tap(top, "p", x_tie + 0.6, y_middle - 0.3, x2 - 1.0, y_middle + 0.3, pcell=False)
+
+    # a tie up the bottom units' right side too, since their middle would lie 20 um from the ring
+    tap(top, "p", x_avss + 0.4, y1 + 1.0, x_avss + 1.0, trim.y(0) - 1.0, pcell=False)
+
+    # ring to avss: the plates over and under the tree, the outer dummy rows, the bottom units'
+    # right side
+    for low, high in (low_plate, high_plate):
+        rect(top, "Metal1", x_end, low, x2 - 0.5, high)
+    for array, row in ((bottom, 0), (upper, upper.rows + 1)):
+        rect(top, "Metal1", x1 + 0.5, array.low(row)[0], 0.1, array.high(row)[1])
+    rect(top, "Metal1", x_avss, y1 + 0.5, x_avss + 0.4, trim.y(0) - 1.0)
+
+    # avdd from the rail's n-well tie up under the big cap to the top edge
+    rect(top, "Metal3", x_avdd - 1.0, y_avdd, x_avdd + 1.0, y2)
+    ports["avdd"] = (x_avdd, round(y2 - 0.5, 3))
+
+    if labels:
+        kit.label_ports(top, ports)
     return top, ports
 
 

@@ -4,7 +4,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["ip/refbuf.spice", "tb/fixtures.spice"]
+LEVELS = ["tb/refbuf_wired.spice", "tb/fixtures.spice"]
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I)
 
 

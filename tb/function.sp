@@ -1,6 +1,6 @@
 whole buffer from power-up with the avdd aggressor on
 .include ip/refbuf_core.spice
-.include ip/refbuf.spice
+.include tb/refbuf_wired.spice
 .include tb/fixtures.spice
 
 .param code=32

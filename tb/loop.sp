@@ -1,6 +1,6 @@
 loop gain at gain 1.5, code 32, with Tian's probe on fb
 .include ip/refbuf_core.spice
-.include ip/refbuf.spice
+.include tb/refbuf_wired.spice
 .include tb/fixtures.spice
 
 .param via=1 iia=0
@@ -16,9 +16,10 @@ XCORE avdd 0 0 vin y vout refbuf_core
 XFB avdd 0 vout x t5 t4 t3 t2 t1 t0 fb_trim
 XLINE vout vfar 0 fx_line
 
-* refbuf's wire loads, fb on the string's side
-XCW1 x 0 cparasitic c=15f
-XCW2 vout 0 cparasitic c=50f
+* top-level wires as in tb/refbuf_wired.spice, fb on the string's side
+XCW1 x 0 cparasitic c=1.6f
+XCW2 vout 0 cparasitic c=10.9f
+XCW3 vin 0 cparasitic c=8.2f
 
 * probe
 Vi x y DC 0 AC {via}

@@ -1,6 +1,6 @@
 output noise from 100 Hz to 10 MHz, code 32
 .include ip/refbuf_core.spice
-.include ip/refbuf.spice
+.include tb/refbuf_wired.spice
 .include tb/fixtures.spice
 
 VSUP vsup 0 DC {vdd}

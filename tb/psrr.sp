@@ -1,6 +1,6 @@
 psrr from avdd at 10 kHz, 100 kHz and 1 MHz and its minimum between, code 32
 .include ip/refbuf_core.spice
-.include ip/refbuf.spice
+.include tb/refbuf_wired.spice
 .include tb/fixtures.spice
 
 VSUP vsup 0 DC {vdd} AC 1

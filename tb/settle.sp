@@ -1,6 +1,6 @@
 settling after a 200 mV input step, rising and falling, code 32
 .include ip/refbuf_core.spice
-.include ip/refbuf.spice
+.include tb/refbuf_wired.spice
 .include tb/fixtures.spice
 
 VSUP vsup 0 DC {vdd}

@@ -1,6 +1,6 @@
 power-up from avdd = 0, code 32
 .include ip/refbuf_core.spice
-.include ip/refbuf.spice
+.include tb/refbuf_wired.spice
 .include tb/fixtures.spice
 
 .param ramp=2u

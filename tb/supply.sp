@@ -1,6 +1,6 @@
 supply current at the avdd pin, code 32
 .include ip/refbuf_core.spice
-.include ip/refbuf.spice
+.include tb/refbuf_wired.spice
 .include tb/fixtures.spice
 
 VSUP vsup 0 PWL(0 0 2u {vdd})

@@ -1,6 +1,6 @@
 power-down for 20 us while running, then wake-up, code 32
 .include ip/refbuf_core.spice
-.include ip/refbuf.spice
+.include tb/refbuf_wired.spice
 .include tb/fixtures.spice
 
 VSUP vsup 0 PWL(0 0 2u {vdd})

@@ -1,6 +1,6 @@
 mode changes: power-up with pd high, wake-up, then a 50 ns pd pulse, code 32
 .include ip/refbuf_core.spice
-.include ip/refbuf.spice
+.include tb/refbuf_wired.spice
 .include tb/fixtures.spice
 
 VSUP vsup 0 PWL(0 0 2u {vdd})
