@@ -1,5 +1,5 @@
 * the macro as the leaves' benches run it, with the top level's wires that the leaves' own
-* extractions lack: the macro's flat extraction less the leaves' (make wires at 5d5a0c4)
+* extractions lack: the macro's flat extraction less the leaves' (make wires at 9792724)
 .subckt refbuf avdd avss vin vout pd trim5 trim4 trim3 trim2 trim1 trim0
 XCORE avdd avss pd vin fb vout refbuf_core
 XFB avdd avss vout fb trim5 trim4 trim3 trim2 trim1 trim0 fb_trim
