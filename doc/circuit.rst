@@ -42,7 +42,10 @@ that run refbuf_core and fb_trim are both simulated from their extracted layouts
 wire loads between them are estimates. The bias bench runs ztc_bias alone from its netlist. The
 corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ff_hot (3.6 V, 85 C) and sf_hot (3.0 V, 85 C).
 The clean-clone CI run at commit a5d510d, with the power-down drawn, printed the same figures for
-every table here, except PSRR at 1 MHz and the start-up time (README, Results).
+every table here, except PSRR at 1 MHz and the start-up time. The sign-off at 9792724, with the
+macro drawn and the top level's wires taken from its extraction, moved the phase margin up by
+0.2 deg and the settling time down by 0.4 to 1.9 ns, and repeated the other figures (README,
+Results).
 
 ztc_bias
 --------
@@ -450,10 +453,14 @@ signoff/refbuf_core.toml`` at 94c7b80). fb_trim's netlist holds none either, and
 carries 1051 fF of wiring capacitance (pex of ``signoff run signoff/fb_trim.toml`` at 1e96b30).
 
 refbuf joins the two cells. vin feeds inp, and the selected tap (fb) feeds inn, which gives negative
-feedback at a gain of 1.5. The macro is not assembled yet, so the wires between the two cells stay
-estimates until its extraction replaces them. fb carries 15 fF for the wire from the tree's root to
-the input pair's gate (about 150 um of Metal2), and vout carries 50 fF for the wire from the output
-device to the top of the string and the pin (about 300 um of wide Metal3).
+feedback at a gain of 1.5. ip/refbuf.spice holds the two instances alone. It is the macro's
+schematic for LVS and the netlist that is handed over, and the wires between the cells are metal
+in the macro's layout. The whole-buffer benches run the two leaves from their own extractions, which
+lack the top level's wires, so they include tb/refbuf_wired.spice, the same two instances with
+three cparasitic loads: 1.6 fF on fb, 10.9 fF on vout and 8.2 fF on vin. Each is the capacitance
+of the net in the macro's flat extraction less what the leaves' extractions already carry on it
+(``make wires``, which runs layout/wires.py, at commit 9792724). Before the macro was drawn they
+were estimates, 15 fF on fb and 50 fF on vout.
 
 .. list-table::
    :header-rows: 1
@@ -582,7 +589,9 @@ Benches
 -------
 
 The benches are ngspice decks in tb/, run by signoff at each corner with the corner's models,
-temperature and ``vdd``. The trim and model benches are commands, ``python3 -m refbuf.trim_bench``
+temperature and ``vdd``. Those of the whole buffer include tb/refbuf_wired.spice for the level
+above the two leaves, and in signoff/refbuf_macro.toml signoff puts the macro's flat extraction in
+its place. The trim and model benches are commands, ``python3 -m refbuf.trim_bench``
 and ``python3 -m refbuf.model_bench``. signoff gives each the corner's model lines, the cells and a
 folder of its own ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR), and refbuf/spice.py builds each
 deck from them, the levels above the leaf cells, the fixtures and a body. A simulation that exits
@@ -613,7 +622,7 @@ voids the run.
      - A 12 us transient from power-up, aggressor off, code 32.
      - iavdd_ma, the mean pin current over the last 2 us.
    * - loop
-     - refbuf_core and fb_trim with Tian's probe on fb between them, and refbuf's two wire loads as bench elements, code 32.
+     - refbuf_core and fb_trim with Tian's probe on fb between them, and the top level's three wire loads as bench elements, code 32.
      - a0_db, pm_deg, ugf_hz, gbw_hz, gm_db, t_sign, beta0, vout_op.
    * - margin
      - The whole buffer at code 32, with replicas of the first stage's devices and of the driver at the core's node voltages.
@@ -622,7 +631,7 @@ voids the run.
      - The whole buffer with AC 1 V on the supply source, code 32.
      - psrr_10k_db, psrr_100k_db, psrr_1m_db, psrr_min_db and psrr_min_khz (the lowest PSRR from 10 kHz to 1 MHz on a grid of 100 points a decade, and its frequency), iavdd_ma (DC).
    * - settle
-     - Input steps of 200 mV with 1 ns edges, up at 1 us and down at 3 us, code 32.
+     - Input steps of 200 mV with 1 ns edges, up at 1 us and down at 3 us, code 32. The same deck runs the whole macro from its flat extraction in signoff/refbuf_macro.toml (row macro_settling).
      - t_settle_ns (the worse of rise and fall, from the edge to the last exit from 1 mV of the value just before the next edge), t_rise_ns, t_fall_ns.
    * - noise
      - .noise from 100 Hz to 10 MHz at the corner's own temperature, with the source impedance and the line, code 32.
@@ -648,7 +657,7 @@ gbw_hz is where abs(T)/beta0 = 1. The convention was checked on a separate loop 
 an inverting gm/C amplifier with 10 MOhm behind a 2/3 divider (T0 = 6667, ugf 106 kHz, 90 deg). The
 formula gave 6640, 107 kHz and 90.0 deg, and -6640 when the amplifier was made non-inverting.
 
-In the loop bench, refbuf's 15 fF on fb sits on the string's side of the probe. The psrr bench
+In the loop bench, the top level's 1.6 fF on fb sits on the string's side of the probe. The psrr bench
 gives PSRR as -20 log10(abs(v(vout)/v(vsup))) at the macro's VOUT pin, and its iavdd_ma is the DC
 current through the package. The supply bench reads its current from a transient, because an
 operating point can silently become a transient one.
@@ -906,9 +915,43 @@ ss_cold on its own, where its overshoot is 0.3 mV against 1.4 mV.
 Layout
 ------
 
-Both leaf cells are drawn from the kit's PCells by ``make layout``, the core by
-``layout/refbuf_core.py`` and fb_trim by ``layout/fb_trim.py``. The macro that joins them is not
-assembled yet.
+``make layout`` draws both leaf cells from the kit's PCells, the core by ``layout/refbuf_core.py``
+and fb_trim by ``layout/fb_trim.py``, and then the macro by ``layout/refbuf.py``, which places the
+two as their scripts draw them and adds the top level's wires, pins, tie ring and LEF abstract.
+
+refbuf
+~~~~~~
+
+.. image:: plots/refbuf.png
+   :width: 100 %
+
+The macro is 282.9 um x 193.4 um (54722 um2). The core lies along the bottom. fb_trim is turned
+270 deg and placed 1 um above it, so that its fb pad, which lies on its right edge when upright,
+comes down right over the core's inn track. fb then runs 15.2 um straight up on Metal3 from inn
+to the pad. It crosses the core's out1 and pd tracks and fb_trim's vq line and tie ring on other
+layers and runs beside no trim gate line and no avdd strap. vout leaves the driver's Metal4 track
+3 um wide to the pin on the right edge and rises on 3 um of Metal5 up the right side to the top of
+the string. The core's 4 um avdd and avss tracks run out to both edges. A 4 um Metal5 riser on the
+right takes avdd up to fb_trim's pad, and a 6 um Metal5 strap takes fb_trim's avss to the left
+edge and down onto the core's avss track. The trim lines run straight out on Metal3 from fb_trim's
+pads to the left edge, and pd and vin are the core's tracks carried to the left and right edges.
+
+A substrate-tie ring, 1 um wide, runs round the whole macro on avss. It is joined to the avss track
+by a via stack every 20 um and bridged to the core's bottom ties and to fb_trim's own ring. Every
+rppd point of the macro lies within 19.0 um of a tie. The core's three cmims lie 43 to 45 um from
+the nearest tie. The core was not redrawn for them, because LU.b covers only N+ outside a well.
+
+The LEF abstract (lef/refbuf.lef, CLASS BLOCK, origin at the lower left corner) gives each pin as the
+outer 1 um of its wire at the edge, on the wire's metal, and an OBS over the whole macro on every
+metal from Metal1 to TopMetal1, less the pin strips. The level above may cross the macro on
+TopMetal2 alone. The macro holds no fill, so the level above fills.
+
+In ``signoff run signoff/refbuf_macro.toml`` at commit 9792724 the macro passes the kit's DRC deck,
+LVS against ip/refbuf.spice with its two leaves, the flat extraction, the LEF check (size, every
+pin on its own net's metal, every shape under a PIN or OBS) and the rebuilt check, which holds the
+committed LEF equal to the one built. LVS catches the planted fault trim_bus_reversed, which labels
+the trim pins in the reverse order. layout/rules.py finds no violation of LU.b or the wide-metal
+spacing on the macro's GDS.
 
 refbuf_core
 ~~~~~~~~~~~
@@ -961,7 +1004,7 @@ and 98.4 dB at worst (ff_hot).
 fb_trim
 ~~~~~~~
 
-fb_trim is 75.4 um x 200.2 um. The string fills the left side. From the foot up it holds the bottom
+fb_trim is 78.7 um x 203.0 um. The string fills the left side. From the foot up it holds the bottom
 section (143 units of w=4.015u in six columns of 24 rows), the trim column (63 segments of
 w=29.535u, one above the other) and the top section (69 units of w=4.0u in three columns of 23
 rows). Every rppd has l=0.5u and the same orientation. Each section is an array of identical units
@@ -972,8 +1015,10 @@ EXTBlock rectangle cover each array, because those of neighbouring PCells leave 
 
 The segments are stacked at a pitch of 1.66 um, two source-drain pitches of a level-1 pair, so each
 tap runs straight on Metal1 from the shared head of its two segments into its pass device. The trim
-column's end dummies stand 0.76 um off tap0 and tap63, as far as each inner tap stands from its
-neighbours, so that the end taps face no more avss than the others.
+column's two end dummies stand at the same pitch, so segments 1 and 63 see the same neighbours as
+the rest. Each dummy is shorted by a strip at its left end and takes avss from its far head. On its
+inner head, which faces tap0 or tap63, the kit cell's contact bar and Metal1 strip are cut back to
+one contact at the left end, because a full strip there coupled 4.7 fF more onto the end tap.
 
 The tree's six levels stand in columns right of the trim column, level 1 beside the taps and
 level 6 at the right edge, where fb leaves on Metal2 to its pad. The two devices of each pair that
@@ -989,7 +1034,14 @@ its pad at the bottom edge, and the two outputs rise to the level's Metal3 buses
 lies above the trim column and the tree. XMQD1, XMQ1, XMQ2_0, XMQ2_1 and XMQD2 form one row in an
 n-well of their own on avdd, with the 40 um cmim of vq1 and the 13 um cmim of vq above them and both
 bottom plates on a Metal5 strip to avss. vq runs from its cmim's via stack down the right edge on
-Metal4 to the inverters' rail.
+Metal4 to the inverters' rail. The avdd port lies on the top edge, on a 2 um Metal3 strap under the
+large cmim.
+
+A substrate-tie ring runs round the whole cell and is joined to avss at the tree's plates, the
+string's outer dummy rows and the bottom section's side. One tie strip runs up the left side of the
+large cmim and one across its middle, and one runs up the right side of the bottom section. The
+farthest rppd point lies 18.7 um from a tie, the cmims 14.6 um and XMQD1 4.2 um (against 55.5,
+52.4 and 20.2 um before the ring).
 
 .. list-table::
    :header-rows: 1
@@ -999,24 +1051,24 @@ Metal4 to the inverters' rail.
      - Wiring capacitance (fF)
      - Note
    * - tap1 to tap62
-     - 7.71 to 7.73
+     - 7.71 to 7.74
      - each
    * - tap0, tap63
-     - 8.86, 8.08
+     - 8.49, 8.44
      - the ends of the trim column
    * - fb
      - 2.76
-     - to the pad, without refbuf's 15 fF
+     - to the pad, without the top level's 1.6 fF
    * - vq
-     - 21.5
+     - 22.1
      - the rail, from its cmim down the right edge to the inverters
    * - all nets
-     - 1051
-     - pex of ``signoff run signoff/fb_trim.toml`` at 1e96b30
+     - 1059
+     - the sum over the cell
 
-The figures include coupling and sum every capacitor on the net of the extraction of ``signoff run
-signoff/fb_trim.toml`` at 1e96b30. ``signoff extract signoff/fb_trim.toml`` at 94c7b80 gives the
-same taps (7.71 to 8.86 fF), fb and vq.
+The figures include coupling and sum every capacitor on the net, from ``signoff extract
+signoff/fb_trim.toml`` at commit 9792724. Before the end dummies came back to the pitch, tap0 and
+tap63 carried 8.86 and 8.08 fF.
 
 In ``signoff run signoff/fb_trim.toml`` at 1e96b30 the cell passes the kit's DRC deck, LVS (432
 devices and 10 ports: 275 rppd, 126 pass devices, the 24 devices of the inverters, the rail's five

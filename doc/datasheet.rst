@@ -114,31 +114,34 @@ The figures of this section come from these runs.
    * - Run
      - Command
    * - sign-off
-     - ``signoff run signoff/refbuf.toml`` in the clean-clone CI run (``bash .ci/run``) at commit a5d510d on 2026-12-26, every row at tt, ss_cold, ff_hot and sf_hot and the fixed-seed mismatch samples (16 for the trim rows, 8 for PSRR at 10 kHz), and the three planted faults, SIGNOFF PASS
+     - ``signoff run signoff/refbuf.toml`` at commit 9792724 on 2026-12-26, every row at tt, ss_cold, ff_hot and sf_hot and the fixed-seed mismatch samples (16 for the trim rows, 8 for PSRR at 10 kHz), and the three planted faults, SIGNOFF PASS
+   * - macro
+     - ``signoff run signoff/refbuf_macro.toml`` at the same commit (DRC, LVS, flat extraction, LEF, the committed LEF against the one built, the settle bench on the flat extraction at the four corners and the planted fault trim_bus_reversed, SIGNOFF PASS)
    * - fb_trim
-     - ``signoff run signoff/fb_trim.toml`` in the same CI run (DRC, LVS, extraction and the ratio bench at the four corners, SIGNOFF PASS), and ``signoff extract signoff/fb_trim.toml`` at commit 94c7b80 for the capacitance of the taps
+     - ``signoff run signoff/fb_trim.toml`` (DRC, LVS, extraction and the ratio bench at the four corners, SIGNOFF PASS), and ``signoff extract signoff/fb_trim.toml`` at commit 9792724 for the capacitance of the taps
    * - core
-     - ``signoff run signoff/refbuf_core.toml`` in the same CI run (DRC, LVS, extraction, the core_ac bench at the four corners and the planted fault pair_well_to_avdd, SIGNOFF PASS)
+     - ``signoff run signoff/refbuf_core.toml`` (DRC, LVS, extraction, the core_ac bench at the four corners and the planted fault pair_well_to_avdd, SIGNOFF PASS)
    * - plots
-     - ``make plots`` at commit 70fbb64 on 2026-12-26, which is ``signoff sim`` of the loop, psrr, noise, settle, wake, trim and model benches at tt, ss_cold, ff_hot and sf_hot without mismatch, then doc/plots.py
+     - ``make plots`` at commit 3a591ef on 2026-12-26, which is ``signoff sim`` of the loop, psrr, noise, settle, wake, trim and model benches at tt, ss_cold, ff_hot and sf_hot without mismatch, then doc/plots.py
 
 In the sign-off run both leaf cells, refbuf_core and fb_trim, are simulated from their extracted
-layouts (Magic, capacitance only). The wires of refbuf between them stay estimates (15 fF on fb and
-50 fF on vout) until the macro is assembled. "Extracted" in the source column means this. The ratio
-bench runs fb_trim alone from the same extraction. The bias bench runs ztc_bias alone from its
-netlist, which the column calls "schematic". Typical figures are at tt. Minimum and maximum are over
-the four corners, or over the fixed-seed mismatch samples at tt where the parameter names them, with
-the corner or sample given beside each. The plots run, at an earlier commit with the same cells and
-benches, printed every figure that it shares with the sign-off run to the same digits.
+layouts (Magic, capacitance only), and the top level's wires between them are loads taken from the
+macro's flat extraction (1.6 fF on fb, 10.9 fF on vout and 8.2 fF on vin, doc/circuit.rst). "Extracted" in
+the source column means this. The macro's own settling row runs on its flat extraction, which the
+column calls "macro, flat". The ratio bench runs fb_trim alone from the same extraction. The bias
+bench runs ztc_bias alone from its netlist, which the column calls "schematic". Typical figures are
+at tt. Minimum and maximum are over the four corners, or over the fixed-seed mismatch samples at tt
+where the parameter names them, with the corner or sample given beside each. The plots run printed
+every figure that it shares with the sign-off run to the same digits.
 
-Every row of the sign-off run was met (18 of 18, the specification's 13 and the power-down's 5), and
-every planted fault was caught. A whole sign-off at commit 3b72f0d, with the same cells, printed the
-same figures but failed the faults check, because two fault builds ran the kit's cell library at
-once and one deleted the other's file (doc/design_notes.rst). Compared with the sign-off at 1e96b30,
-before the power-down, PSRR at 1 MHz fell by 0.3 to 0.4 dB, the start-up took about 0.05 us longer,
-and the aggressor's ripple and peak fell by a few percent. Every other figure of the corners
-repeated to the printed digits. The trim rows' mismatch samples are other parts than before,
-because the samples' random draws change when the netlist gains devices (README, Results).
+Every row of the sign-off run was met (18 of 18, the specification's 13 and the power-down's 5), the
+macro's settling row was met on the flat extraction, and every planted fault was caught. Compared
+with the CI run at a5d510d, before the macro was drawn, the top level's wires are smaller than the
+estimates they replace (15 fF on fb and 50 fF on vout). Phase margin rose by 0.2 deg, settling fell
+by 0.4 ns at tt and 1.9 ns at sf_hot, and the noise by up to 0.2 uVrms. The other figures of the
+corners repeated to the printed digits or within one unit of the last. The trim rows' mismatch
+samples are other parts than before, because the samples' random draws change when the netlist
+gains elements (README, Results).
 
 .. list-table::
    :header-rows: 1
@@ -159,16 +162,16 @@ because the samples' random draws change when the netlist gains devices (README,
      - max 3
      - sign-off, extracted
    * - VOUT error after trim, 16 mismatch samples
-     - 0.213 (sample 3)
+     - 0.067 (sample 2)
      -
-     - 0.739 (sample 1)
+     - 0.742 (sample 9)
      - mV
      - max 3
      - sign-off, extracted
    * - VOUT error at code 32 over supply and temperature, 16 mismatch samples
-     - 0.217 (sample 8)
+     - 0.067 (sample 2)
      -
-     - 3.19 (sample 10)
+     - 2.72 (sample 6)
      - mV
      -
      - sign-off, extracted
@@ -229,35 +232,35 @@ because the samples' random draws change when the netlist gains devices (README,
      - min 70
      - sign-off, extracted
    * - Phase margin at gain 1.5 with the 10 pF line
-     - 70.2 (ff_hot)
-     - 71.9
-     - 73.1 (ss_cold)
+     - 70.4 (ff_hot)
+     - 72.1
+     - 73.3 (ss_cold)
      - deg
      - min 55
      - sign-off, extracted
    * - Gain margin
-     - 19.9 (ff_hot)
-     - 21.5
-     - 22.7 (sf_hot)
+     - 20.0 (ff_hot)
+     - 21.6
+     - 23.0 (sf_hot)
      - dB
      -
      - sign-off, extracted
    * - Loop crossover frequency
      - 6.14 (sf_hot)
      - 7.96
-     - 8.16 (ss_cold)
+     - 8.17 (ss_cold)
      - MHz
      -
      - sign-off, extracted
    * - GBW
-     - 8.96 (sf_hot)
-     - 11.63
-     - 11.95 (ss_cold)
+     - 8.97 (sf_hot)
+     - 11.65
+     - 11.96 (ss_cold)
      - MHz
      -
      - sign-off, extracted
    * - Pole of the feedback network
-     - 43.0 (sf_hot)
+     - 42.9 (sf_hot)
      - 47.7
      - 52.3 (ff_hot)
      - MHz
@@ -273,7 +276,14 @@ because the samples' random draws change when the netlist gains devices (README,
    * - PSRR from AVDD at 10 kHz, 8 mismatch samples
      - 76.76 (sample 3)
      -
-     - 77.13 (sample 7)
+     - 77.14 (sample 7)
+     - dB
+     - min 55
+     - sign-off, extracted
+   * - PSRR from AVDD at 100 kHz
+     - 58.8 (ff_hot)
+     - 60.2
+     - 60.5 (sf_hot)
      - dB
      - min 55
      - sign-off, extracted
@@ -284,34 +294,48 @@ because the samples' random draws change when the netlist gains devices (README,
      - dB
      - min 30
      - sign-off, extracted
+   * - Lowest PSRR from 10 kHz to 1 MHz, and where it lies
+     - 56.6 (ff_hot, 245 kHz)
+     - 57.8 (234 kHz)
+     - 59.4 (sf_hot, 174 kHz)
+     - dB
+     -
+     - sign-off, extracted
    * - Ripple at the VOUT pin, AVDD aggressor on
-     - 1.17 (sf_hot)
-     - 1.32
-     - 1.38 (ff_hot)
+     - 1.18 (sf_hot)
+     - 1.33
+     - 1.41 (ff_hot)
      - mVpp
      -
      - sign-off, extracted
    * - Ripple at the far end of the line, AVDD aggressor on
      - 63 (sf_hot)
-     - 100
+     - 101
      - 113 (ff_hot)
      - uVpp
      -
      - sign-off, extracted
    * - Peak at the far end of the line during a burst, from the quiet mean
      - 52 (sf_hot)
-     - 70
+     - 71
      - 71 (ff_hot)
      - uV
      - max 150
      - sign-off, extracted
    * - Settling to 1 mV after a 200 mV input step with 1 ns edges
-     - 84.2 (ff_hot)
-     - 85.0
-     - 102.7 (sf_hot)
+     - 84.0 (ff_hot)
+     - 84.6
+     - 100.8 (sf_hot)
      - ns
      - max 300
      - sign-off, extracted
+   * - Settling as above, the whole macro extracted flat
+     - 84.0 (ff_hot)
+     - 84.6
+     - 100.8 (sf_hot)
+     - ns
+     - max 300
+     - macro, flat
    * - Steepest slope of VOUT on the 300 mV output step, rising
      - 7.24 (sf_hot)
      - 9.10
@@ -341,9 +365,9 @@ because the samples' random draws change when the netlist gains devices (README,
      - max 20
      - sign-off, extracted
    * - Output noise, 100 Hz to 10 MHz
-     - 71.1 (ss_cold)
-     - 84.2
-     - 96.6 (sf_hot)
+     - 71.0 (ss_cold)
+     - 84.1
+     - 96.4 (sf_hot)
      - uVrms
      - max 150
      - sign-off, extracted
@@ -394,7 +418,10 @@ The limits are the specification's, except the drift of the string's ratio, the 
 network, the peak at the far end of the line and the spread of the bias current, which are the
 project's own stretch rows, and the gain at code 32 of fb_trim alone, which is the locked row of
 fb_trim's own sign-off. PSRR at 1 MHz is the specification's stretch row, and the project's stretch
-row psrr_1m_gate_rail holds it to 50 dB. The ratio benches of the sign-off and fb_trim runs are the
+row psrr_1m_gate_rail holds it to 50 dB. PSRR at 100 kHz is the project's stretch row psrr_100k,
+because the counters' burst envelope lies near that frequency. The curve's lowest point lies
+between the gate rail's roll-off and the output stage's own supply path, at 170 to 250 kHz, and is
+printed without a limit. The ratio benches of the sign-off and fb_trim runs are the
 same deck on the same extraction and printed the same figures. The trim procedure chose code 32 at
 every corner and codes 30 to 34 over the mismatch samples. The step of the trim code at VOUT follows
 from fb_trim's resistor values at typical and was not simulated.
@@ -428,40 +455,45 @@ decks itself. The sign-off run's model bench runs at tt alone and printed the sa
      - 0.0003
      - 0.0009
    * - PSRR at 10 kHz (dB)
-     - 77.0 / 77.5
-     - 77.5 / 78.1
+     - 77.0 / 77.0
+     - 77.5 / 77.5
      - 69.2 / 69.3
-     - 76.2 / 76.7
+     - 76.2 / 76.2
+   * - PSRR at 100 kHz (dB)
+     - 60.2 / 60.1
+     - 60.0 / 60.0
+     - 58.8 / 58.8
+     - 60.5 / 60.4
    * - PSRR at 1 MHz (dB)
-     - 62.3 / 65.8
-     - 62.6 / 64.9
-     - 59.5 / 63.4
-     - 63.5 / 71.4
+     - 62.3 / 61.8
+     - 62.6 / 62.2
+     - 59.5 / 59.2
+     - 63.5 / 62.9
    * - Output noise, 100 Hz to 10 MHz (uVrms)
-     - 84.2 / 83.9
-     - 71.1 / 70.8
-     - 95.5 / 95.0
-     - 96.6 / 96.4
+     - 84.1 / 83.9
+     - 71.0 / 70.8
+     - 95.4 / 95.0
+     - 96.4 / 96.4
    * - Settling to 1 mV (ns)
-     - 85.0 / 86.3
-     - 85.0 / 83.6
-     - 84.2 / 86.6
-     - 102.7 / 103.9
+     - 84.6 / 86.3
+     - 84.4 / 83.6
+     - 84.0 / 86.6
+     - 100.8 / 103.9
    * - Wake-up after 20 us of power-down (us)
      - 1.583 / 1.595
      - 1.693 / 1.715
      - 1.494 / 1.487
-     - 1.840 / 1.901
+     - 1.843 / 1.901
    * - Phase margin (deg)
-     - 71.9 / 72.2
-     - 73.1 / 73.3
-     - 70.2 / 70.7
-     - 73.0 / 73.1
+     - 72.1 / 72.2
+     - 73.3 / 73.3
+     - 70.4 / 70.7
+     - 73.3 / 73.1
 
 The worst difference in VOUT is the specification's row model_match (0.5 mV), which it judges at tt
-alone. The other figures gate nothing. The model's settling is within 3 % of the transistors' and
-its wake-up within 4 % at every corner. At 1 MHz the model reads 3.5 dB (tt) to 8.0 dB (sf_hot) high,
-because it takes the core's own supply coupling at 0.1 Hz, which is smaller than at 1 MHz
+alone. The other figures gate nothing. The model's settling is within 3.5 % of the transistors' and
+its wake-up within 4 % at every corner. Its PSRR lies within 0.1 dB of the transistors at 10 kHz
+and 100 kHz and within 0.6 dB at 1 MHz, where the output stage's own gain from AVDD sets the figure
 (doc/circuit.rst, Model).
 
 Power-down
@@ -635,114 +667,109 @@ with code 2.
 Layout
 ------
 
-Both leaf cells are drawn from the kit's PCells by ``make layout``, refbuf_core (ztc_bias, fc_stage
-and cs_output) by layout/refbuf_core.py and fb_trim by layout/fb_trim.py. The macro that joins them
-is not assembled yet, so it has no layout, no top-level pins and no abstract of its own, and vin,
-fb and the trim pins exist only as ports of the two cells. In the core, vin enters as inp and the
-tap of fb_trim as inn. Neither cell holds metal or active fill, which the level above adds.
+The macro is one flat cell, refbuf, 282.9 um x 193.4 um (54722 um2), drawn by ``make layout`` into
+build/gds/refbuf.gds, with its abstract in lef/refbuf.lef (CLASS BLOCK, origin at the lower left
+corner). The digital pins (pd and the trim code) are on the left edge, and vout with vin beside it
+on the right edge, which must face the column line. avdd and avss reach both edges.
+
+The netlist that is handed over is ip/refbuf.spice, which places ip/refbuf_core.spice (with its
+blocks ztc_bias, fc_stage and cs_output) and ip/fb_trim.spice, and it is the schematic against
+which the macro's LVS passes. An xschem schematic places the macro with ip/refbuf.sym, whose pins
+follow the .subckt line in its order and whose netlist includes the three files.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 22 62
+   :widths: 14 12 18 28 28
 
-   * - Cell
-     - Size
-     - Checks
-   * - refbuf_core
-     - 275.4 um x 111.6 um (30735 um2)
-     - The kit's KLayout DRC deck, Magic and netgen LVS, the extraction and the locked row core_dc_gain (98.4 dB worst, at ff_hot), all passed in the core run
-   * - fb_trim
-     - 75.4 um x 200.2 um (15089 um2)
-     - DRC, LVS (432 devices, 10 ports), the extraction and the locked row fb_gain_c32 (1.500035 to 1.500036), all passed in the fb_trim run
-
-The core's ports are labelled on Metal4 tracks, in the coordinates of build/gds/refbuf_core.gds,
-whose bounding box runs from (-2.0, -7.0) to (273.4, 104.6) um.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 16 20 52
-
-   * - Port
-     - Macro pin
-     - Label at (um)
-     - Track
+   * - Pin
+     - Edge
+     - Layer
+     - Rectangle x (um)
+     - Rectangle y (um)
    * - avdd
-     - avdd
-     - (-1.0, 81.6)
-     - 4 um Metal4 across the whole width, above the blocks
+     - left, right
+     - Metal4
+     - 0 to 1, 281.92 to 282.92
+     - 86.68 to 90.68
    * - avss
-     - avss
-     - (-1.0, -5.0)
-     - 4 um Metal4 across the whole width, below the blocks
-   * - inp
-     - vin
-     - (157.9, 92.1)
-     - 1 um Metal4 above the avdd track
-   * - inn
-     - none (fb_trim's fb)
-     - (159.4, 95.1)
-     - 1 um Metal4 above the avdd track
+     - left, right
+     - Metal4
+     - 0 to 1, 281.92 to 282.92
+     - 0.05 to 4.05
+   * - vin
+     - right
+     - Metal4
+     - 281.92 to 282.92
+     - 98.68 to 99.68
    * - vout
-     - vout
-     - (264.5, 101.1)
-     - 1 um Metal4 above the inn track
+     - right
+     - Metal4
+     - 281.92 to 282.92
+     - 106.68 to 109.68
    * - pd
-     - pd
-     - (56.3, 104.1)
-     - 1 um Metal4, the top track
+     - left
+     - Metal4
+     - 0 to 1
+     - 110.68 to 111.68
+   * - trim5
+     - left
+     - Metal3
+     - 0 to 1
+     - 125.295 to 125.895
+   * - trim4
+     - left
+     - Metal3
+     - 0 to 1
+     - 132.145 to 132.745
+   * - trim3
+     - left
+     - Metal3
+     - 0 to 1
+     - 138.645 to 139.245
+   * - trim2
+     - left
+     - Metal3
+     - 0 to 1
+     - 144.495 to 145.095
+   * - trim1
+     - left
+     - Metal3
+     - 0 to 1
+     - 150.995 to 151.595
+   * - trim0
+     - left
+     - Metal3
+     - 0 to 1
+     - 156.595 to 157.195
 
-fb_trim's ports are pads of about 1.1 um x 1.0 um of Metal3, labelled at their centres in the
-coordinates of build/gds/fb_trim.gds, whose bounding box runs from (-1.2, 0.3) to (74.2, 200.4) um.
+The LEF blocks Metal1 to TopMetal1 over the whole macro, so the level above may cross it on
+TopMetal2 alone. Two nets inside the macro need care from the level above:
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 16 24 46
+- fb, the inverting input, runs on Metal3 within x = 166.9 to 168.0 um from the input pair at
+  y = 52.0 um up to fb_trim at y = 117.9 um, and on Metal2 to y = 121.3 um, where the tree's last
+  level takes it. No switching wire, clock or trim line may run over that strip on TopMetal2,
+  because 1 fF from a 3.3 V edge puts 3.3 fC onto fb, which holds a few hundred fF, a step of
+  several millivolts that the loop must then settle.
+- vout leaves on a 3 um pin. The line from it to the columns should be shielded by avss, and no
+  switching wire should run beside it for more than a few um.
 
-   * - Port
-     - Macro pin
-     - Label at (um)
-     - Place
-   * - vout
-     - vout
-     - (10.8, 195.7)
-     - top of the string, upper left
-   * - avdd
-     - avdd
-     - (16.8, 156.7)
-     - supply of the gate rail's filter, above the trim column
-   * - fb
-     - none (the core's inn)
-     - (71.2, 98.2)
-     - right edge, beside the last level of the tree
-   * - avss
-     - avss
-     - (71.2, 44.2)
-     - right edge, on the plate under the tree
-   * - trim0 .. trim5
-     - trim0 .. trim5
-     - (31.6, 1.3), (37.2, 1.3), (43.7, 1.3), (49.6, 1.3), (56.1, 1.3), (62.9, 1.3)
-     - bottom edge, each under its inverters
+The macro holds no metal or active fill, so the level above fills, keeping fill off the two regions
+above. A substrate-tie ring, 1 um wide on avss, runs round the whole macro, and another round
+fb_trim's string and cmims. Every rppd point lies within 19.0 um of a tie.
 
-Each tap of the drawn string carries 7.71 to 8.86 fF of wiring capacitance (7.74 fF on average,
-8.86 fF on tap0 and 8.08 fF on tap63), fb 2.76 fF and the gate rail vq 21.5 fF. The figures include
-coupling and sum every capacitor on the net (``signoff extract signoff/fb_trim.toml`` at 94c7b80).
+In ``signoff run signoff/refbuf_macro.toml`` at commit 9792724 the macro passes the kit's DRC deck,
+LVS against ip/refbuf.spice with its two leaves, the flat extraction, the LEF check and the check
+that the committed LEF equals the one built, and LVS catches the planted fault trim_bus_reversed.
+The leaves are signed off alone as well, refbuf_core (DRC, LVS, extraction and core_dc_gain) and
+fb_trim (DRC, LVS, extraction and fb_gain_c32). doc/circuit.rst (Layout) describes both and the
+macro's wiring.
 
-layout/resistors.py finds the string's three sections as the generator writes them (69, 63 and 143
-units, with 6, 2 and 13 dummies), and the project's own measure of LU.b and the wide-metal spacing
-(layout/rules.py) finds no violation in either cell. Both ran on the GDS that the layout scripts
-drew in the CI run at a5d510d.
-
-.. figure:: plots/refbuf_core.png
+.. figure:: plots/refbuf.png
    :width: 100 %
 
-   refbuf_core as drawn, ztc_bias, fc_stage and cs_output from left to right (``make layout``).
-
-.. figure:: plots/fb_trim.png
-   :width: 50 %
-
-   fb_trim as drawn (``make layout``). The string runs up the left side (bottom units, the trim
-   column and the top units), the pass tree stands right of the trim column with the gate drivers
-   under it, and the rail filter and its two cmims lie over the top of the trim column and the tree.
+   The macro as drawn (``make layout``). refbuf_core lies along the bottom, ztc_bias, fc_stage and
+   cs_output from left to right. fb_trim is turned over it, with the string at the top, the tree
+   in the middle and the gate drivers at the left, beside the trim pins.
 
 Plots
 -----
@@ -846,14 +873,11 @@ noise were too few for the window of that time (6.0 % +- 0.15 %). The window is 
 both centres (doc/circuit.rst, Trim procedure), and at 500 uVrms the run with the samples' mean
 kept refuses 0.28 % of the parts.
 
-Not met and not built
----------------------
-
-The macro is not assembled. It has no layout of its own, so the wires of refbuf between the two
-drawn cells stay estimates in every row of the whole buffer (15 fF on fb and 50 fF on vout).
+Not met
+-------
 
 Every row of the specification and every row of the power-down is met. The project's stretch row for the pole
-of the feedback network is missed (43.0 MHz at sf_hot against 60 MHz), and the design misses these
+of the feedback network is missed (42.9 MHz at sf_hot against 60 MHz), and the design misses these
 block budgets of its architecture, with the rows that they serve still met:
 
 .. list-table::

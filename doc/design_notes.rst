@@ -504,3 +504,14 @@ Tie ring vias under minimum Metal2 and Metal3 area
 DRC of the macro reported 14 M2.d and 14 M3.d errors at the one-row Metal1-to-Metal4 via stacks
 that join the macro's tie ring to the avss track. Their Metal2 and Metal3 pads were smaller than
 0.144 um2. The stacks are two by two.
+
+Macro LVS refused refbuf's wire loads
+-------------------------------------
+The first LVS of the drawn macro failed with "the schematic holds ideal elements, which can't be
+drawn: XCW1, XCW2". ip/refbuf.spice carried the two estimated wire loads (cparasitic on fb and
+vout), and the macro's LVS reads that file as its schematic. The wires now exist as metal in the
+macro, so the handover netlist holds the two leaves alone. The whole-buffer benches, which run the
+leaves' extractions, include tb/refbuf_wired.spice instead, the same two instances with the top
+level's wires on fb, vout and vin (1.6, 10.9 and 8.2 fF, the macro's flat extraction less the
+leaves', ``make wires``). tests/test_netlists.py holds the two files, and the loop and margin decks'
+own copies of the loads, to the same instances and values.

@@ -8,8 +8,8 @@ began. The missing wire loads of fb_trim (R2-1) were found after the first circu
 landing was reviewed again with simulations of the project's own benches at the locked corners and at
 crossings (R3-1 to R3-3). The plan for drawing fb_trim, assembling the macro and adding the
 power-down was reviewed with scratch runs of a first power-down (R4-1 to R4-4), and the drawn core and
-the model were checked again from the GDS and from simulations (R5-1 to R5-6). No requirement was
-eased.
+the model were checked again from the GDS and from simulations (R5-1 to R5-6), and so were the drawn
+fb_trim, its gate rail and the trim procedure (R6-1 to R6-5). No requirement was eased.
 
 Severity is high where a binding row fails or a broken part would pass, medium where a margin,
 budget or check is lost, and low where only a planted fault could escape. Figures in the state
@@ -139,8 +139,8 @@ column are from the schematic, in the whole sign-off run ``signoff run signoff/r
      - Dropping refbuf's own wire loads once the macro is drawn would leave the whole-buffer rows with the top level neither estimated nor extracted, and the macro's settling row cannot stand in for the phase margin, because a 45 deg loop still settles 300 mV to 1 mV in about 265 ns.
      - medium
      - refbuf's loads on fb and vout stay, to be set from the macro's extraction of each net, and the phase margin stays on the leaves with them.
-     - loop bench with refbuf's loads
-     - open until the macro is drawn. The loads stay as estimates (15 fF on fb, 50 fF on vout)
+     - loop bench with the top level's loads, macro_settling on the flat extraction
+     - closed. The macro's LVS refuses wire loads in its schematic, so they moved from ip/refbuf.spice to tb/refbuf_wired.spice, which the whole-buffer benches include. They are 1.6 fF on fb, 10.9 fF on vout and 8.2 fF on vin (``make wires`` at 9792724), the phase margin is 70.4 deg worst on the leaves with them, and macro_settling reads 100.8 ns worst on the flat extraction, within 0.03 ns of the leaves at every corner (signoff runs at 9792724)
    * - R4-4
      - The wake row and its fault can miss a broken part. A clamp moved from out1 to vout changed no figure, "within 1 mV of its final value" reads about 0 us for a part stuck at 0 V, and the ramp and pulse cases printed no judged figure.
      - low
@@ -183,6 +183,36 @@ column are from the schematic, in the whole sign-off run ``signoff run signoff/r
      - Each bit drives two inverters on a rail of fb_trim's own, fed from AVDD through two RC sections with no DC load, so both polarities come from the filtered rail and the pins never reach the tree. Project stretch rows psrr_1m_gate_rail (50 dB) and far_end_peak (150 uV).
      - psrr and function benches at every corner, startup row
      - closed, PSRR at 1 MHz 59.9 dB worst (ff_hot), far-end peak 54 to 73 uV, start-up 1.22 us worst
+   * - R6-1
+     - PSRR has its lowest point near 100 kHz (58.7 dB at ff_hot), below both 10 kHz and 1 MHz, where no row or datasheet line looks, and the counters' burst envelope lies in that band.
+     - medium
+     - The psrr bench prints PSRR at 100 kHz and the lowest figure from 10 kHz to 1 MHz with its frequency, a project stretch row psrr_100k holds 55 dB at every corner, and the datasheet gives all of them. Raising the figure is margin work that is not done here.
+     - psrr bench at four corners
+     - closed. psrr_100k reads 58.8 dB worst (ff_hot), and the lowest point lies at 170 to 250 kHz, 56.6 dB at ff_hot (signoff run at 9792724)
+   * - R6-2
+     - The model's PSRR at 1 MHz reads 3.1 to 8.0 dB high (71.4 against 63.5 dB at sf_hot).
+     - medium
+     - The cause was not the gate rail's fitted notch, which follows the string within 1 % up to 1 MHz. The model held the core's supply coupling at its 0.1 Hz value. It now carries the output stage's own gain from AVDD (a pole pair and a notch fitted to the open-loop core) and the input pair's tail onto fb, and prints its PSRR beside the psrr deck at 10 kHz, 100 kHz and 1 MHz.
+     - model bench at four corners, tests/test_model.py
+     - closed. Within 0.1 dB at 10 kHz and 100 kHz and 0.6 dB at 1 MHz at every corner (``make plots`` at 3a591ef)
+   * - R6-3
+     - No substrate tie lay within 20 um of the string (55.5 um at its farthest point), of the two rail cmims (52.4 um) or of the rail diode XMQD1 (20.2 um), beside counters that inject into the substrate.
+     - low
+     - A tie ring round fb_trim with strips under the large cmim and beside the bottom section, joined to the macro's ring round the whole macro.
+     - layout/rules.py and the kit's DRC on fb_trim and the macro
+     - closed. The string's farthest point lies 18.7 um from a tie, the cmims 14.6 um and XMQD1 4.2 um, and every rppd point of the macro within 19.0 um. The core's three cmims lie 43 to 45 um from a tie and were left, because LU.b covers N+ alone
+   * - R6-4
+     - The trim column's end dummies stood 2.12 and 2.72 um from their neighbours against the 1.66 um pitch, so segments 1 and 63 saw other neighbours than the rest.
+     - low
+     - The dummies at the pitch, with their inner head's contact bar and strip cut back so that only the avss connection stays off the end taps.
+     - layout/resistors.py, extracted tap capacitance
+     - closed. Every segment at 1.66 um, taps 7.71 to 8.49 fF (tap0 8.86 fF before), fb 2.76 fF (``signoff extract`` at 9792724)
+   * - R6-5
+     - The trim procedure refused readings written in mV for the wrong reason (the target outside a trim range in kV), and took a reading noise of 1e9 uV or "1_0".
+     - low
+     - Readings outside -0.5 to 4.1 V refused as not in volts, the reading noise parsed as a plain decimal and bounded at the 300 uV that the span window allows for, the target parsed as a plain decimal.
+     - tests/test_trim.py with tests/cases/readings_in_mv.csv and the noise and target cases
+     - closed
 
 The plan's typical figures were checked and found sound: the 1.43 mV step, the straight-line
 error of about 1.4 mV at mid-code, the typical fb pole and settling estimate, the headroom at 3.0 V
