@@ -1,5 +1,7 @@
 from pathlib import Path
 
+from refbuf import model_bench
+
 ROOT = Path(__file__).parent.parent
 
 
@@ -39,3 +41,11 @@ def test_loop_and_margin_decks_carry_the_same_wires():
         lines = [line.split() for line in (ROOT / "tb" / deck).read_text().splitlines()]
         found = wire_loads([words for words in lines if len(words) > 4 and words[0].startswith("XCW")])
         assert found == {fb: loads["fb"], "vout": loads["vout"], "vin": loads["vin"]}, deck
+
+
+def test_model_bench_decks_carry_the_same_wires():
+    loads = wire_loads(subckt(ROOT / "tb" / "refbuf_wired.spice", "refbuf")[1])
+    for text, nets in ((model_bench.OPEN_LOOP, ("fb", "vout", "vin")), (model_bench.STRING, ("fb",))):
+        lines = [line.split() for line in text.splitlines()]
+        found = wire_loads([words for words in lines if len(words) > 4 and words[0].startswith("XCW")])
+        assert found == {net: loads[net] for net in nets}
