@@ -6,7 +6,6 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "ip"))
 
-import klayout.lay as lay
 
 import gen_fb_trim as source
 import kit
@@ -499,24 +498,6 @@ def draw(layout, labels=True):
     return top, ports
 
 
-def picture(path, image):
-    view = lay.LayoutView()
-    view.load_layout(path)
-    view.load_layer_props(os.path.join(kit.TECH, "sg13g2.lyp"))
-    # the devices' value labels would cover the string
-    layers = view.begin_layers()
-    while not layers.at_end():
-        properties = layers.current().dup()
-        if properties.source_layer == 63:
-            properties.visible = False
-            view.set_layer_properties(layers, properties)
-        layers.next()
-    view.max_hier()
-    view.zoom_fit()
-    os.makedirs(os.path.dirname(image), exist_ok=True)
-    view.save_image(image, 400, 800)
-
-
 if __name__ == "__main__":
     layout = kit.new_layout()
     top, ports = draw(layout)
@@ -525,4 +506,4 @@ if __name__ == "__main__":
     layout.write("build/gds/fb_trim.gds")
     box = top.dbbox()
     print(f"fb_trim {box.width():.1f} x {box.height():.1f} um")
-    picture("build/gds/fb_trim.gds", "doc/plots/fb_trim.png")
+    kit.picture("build/gds/fb_trim.gds", "doc/plots/fb_trim.png", 400, 800)

@@ -9,6 +9,7 @@ _lib = os.path.join(_klayout, "python")
 sys.path += [_lib, os.path.join(_lib, "pycell4klayout-api/source/python")]
 
 import klayout.db as db
+import klayout.lay as lay
 
 # the kit's cell library writes each preprocessed module to a fixed name in the temp folder and
 # deletes it after loading, so two layout builds at once delete each other's files; each process
@@ -179,3 +180,22 @@ def write_block(draw):
     os.makedirs("build/gds", exist_ok=True)
     layout.write(f"build/gds/{cell.name}.gds")
     print(cell.dbbox(), ports)
+
+
+def picture(path, image, width, height):
+    """A PNG of a GDS in the kit's colours, the devices' value labels hidden (they would cover the
+    string)."""
+    view = lay.LayoutView()
+    view.load_layout(path)
+    view.load_layer_props(os.path.join(TECH, "sg13g2.lyp"))
+    layers = view.begin_layers()
+    while not layers.at_end():
+        properties = layers.current().dup()
+        if properties.source_layer == 63:
+            properties.visible = False
+            view.set_layer_properties(layers, properties)
+        layers.next()
+    view.max_hier()
+    view.zoom_fit()
+    os.makedirs(os.path.dirname(image), exist_ok=True)
+    view.save_image(image, width, height)

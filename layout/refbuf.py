@@ -4,7 +4,6 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import klayout.db as db
-import klayout.lay as lay
 
 import fb_trim
 import kit
@@ -197,23 +196,6 @@ def lef(layout, top, width, height, pins):
     return "\n".join(lines)
 
 
-def picture(path, image):
-    view = lay.LayoutView()
-    view.load_layout(path)
-    view.load_layer_props(os.path.join(kit.TECH, "sg13g2.lyp"))
-    layers = view.begin_layers()
-    while not layers.at_end():
-        properties = layers.current().dup()
-        if properties.source_layer == 63:
-            properties.visible = False
-            view.set_layer_properties(layers, properties)
-        layers.next()
-    view.max_hier()
-    view.zoom_fit()
-    os.makedirs(os.path.dirname(image), exist_ok=True)
-    view.save_image(image, 800, 560)
-
-
 if __name__ == "__main__":
     layout = kit.new_layout()
     top, edges, pins = draw(layout)
@@ -231,4 +213,4 @@ if __name__ == "__main__":
     with open("build/lef/refbuf.lef", "w") as stream:
         stream.write(lef(layout, top, edges.width(), edges.height(), shifted))
     print(f"refbuf {edges.width():.1f} x {edges.height():.1f} um")
-    picture("build/gds/refbuf.gds", "doc/plots/refbuf.png")
+    kit.picture("build/gds/refbuf.gds", "doc/plots/refbuf.png", 800, 560)
