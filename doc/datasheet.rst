@@ -436,9 +436,11 @@ The Python model (refbuf/model.py) takes its parameters from block runs of the m
 corner and predicts VOUT at every code, PSRR, noise, settling, the wake-up time and phase margin.
 Its settling is a transient of the first stage's slew, the output's lag while slewing up, the
 string and the gate rail's tail, and its wake-up time is the bias chain's restart followed by that
-transient (doc/circuit.rst, Model). The table compares it with the transistors at the four corners,
-both from the plots run, in which the model bench runs at every corner and runs the settle and wake
-decks itself. The sign-off run's model bench runs at tt alone and printed the same figures there.
+transient (doc/circuit.rst, Model). The table compares it with the transistors at the four corners.
+The model's figures and the transistors' VOUT, PSRR, settling and wake-up come from ``signoff sim
+signoff/refbuf.toml model --corner tt,ss_cold,ff_hot,sf_hot --samples 0`` at commit 58f7929, in
+which the model bench runs the psrr, settle and wake decks itself on the same cells. The
+transistors' noise and phase margin come from the sign-off run, whose cells are the same.
 
 .. list-table::
    :header-rows: 1
@@ -470,28 +472,28 @@ decks itself. The sign-off run's model bench runs at tt alone and printed the sa
      - 59.5 / 59.2
      - 63.5 / 62.9
    * - Output noise, 100 Hz to 10 MHz (uVrms)
-     - 84.1 / 83.9
-     - 71.0 / 70.8
-     - 95.4 / 95.0
-     - 96.4 / 96.4
+     - 84.1 / 83.8
+     - 71.0 / 70.7
+     - 95.4 / 94.9
+     - 96.4 / 96.2
    * - Settling to 1 mV (ns)
-     - 84.6 / 86.3
-     - 84.4 / 83.6
-     - 84.0 / 86.6
-     - 100.8 / 103.9
+     - 84.6 / 85.9
+     - 84.4 / 82.8
+     - 84.0 / 86.5
+     - 100.8 / 102.3
    * - Wake-up after 20 us of power-down (us)
-     - 1.583 / 1.595
+     - 1.583 / 1.596
      - 1.693 / 1.715
-     - 1.494 / 1.487
+     - 1.494 / 1.488
      - 1.843 / 1.901
    * - Phase margin (deg)
-     - 72.1 / 72.2
-     - 73.3 / 73.3
-     - 70.4 / 70.7
-     - 73.3 / 73.1
+     - 72.1 / 72.4
+     - 73.3 / 73.5
+     - 70.4 / 70.9
+     - 73.3 / 73.4
 
 The worst difference in VOUT is the specification's row model_match (0.5 mV), which it judges at tt
-alone. The other figures gate nothing. The model's settling is within 3.5 % of the transistors' and
+alone. The other figures gate nothing. The model's settling is within 3 % of the transistors' and
 its wake-up within 4 % at every corner. Its PSRR lies within 0.1 dB of the transistors at 10 kHz
 and 100 kHz and within 0.6 dB at 1 MHz, where the output stage's own gain from AVDD sets the figure
 (doc/circuit.rst, Model).
