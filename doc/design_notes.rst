@@ -515,3 +515,14 @@ leaves' extractions, include tb/refbuf_wired.spice instead, the same two instanc
 level's wires on fb, vout and vin (1.6, 10.9 and 8.2 fF, the macro's flat extraction less the
 leaves', ``make wires``). tests/test_netlists.py holds the two files, and the loop and margin decks'
 own copies of the loads, to the same instances and values.
+
+Trim readings in mV refused for the wrong reason
+------------------------------------------------
+A tester file written in mV (1456.914 and 1544.315) was refused with "target 1.5000 V lies outside
+the trim range 1456.914 .. 1544.315 V", and ``--reading-noise-uv`` took 1e9 (a predicted sigma of
+708 V) and "1_0", which Python's float reads as 10. The readings were checked for form but not for
+range, and the option went through float(). Readings outside -0.5 to 4.1 V, the range a pin can
+reach with 0.5 V to spare, are now refused as not in volts. The noise is parsed with the readings'
+own plain-decimal pattern and bounded at 300 uV, the noise that the span window allows for, and the
+target is parsed the same way. tests/cases/readings_in_mv.csv and the option cases in
+tests/test_trim.py hold it.
