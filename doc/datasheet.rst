@@ -140,8 +140,8 @@ with the CI run at a5d510d, before the macro was drawn, the top level's wires ar
 estimates they replace (15 fF on fb and 50 fF on vout). Phase margin rose by 0.2 deg, settling fell
 by 0.4 ns at tt and 1.9 ns at sf_hot, and the noise by up to 0.2 uVrms. The other figures of the
 corners repeated to the printed digits or within one unit of the last. The trim rows' mismatch
-samples are other parts than before, because the samples' random draws change when the netlist
-gains elements (README, Results).
+samples are other parts than before, because the samples' random draws follow the simulated
+netlists and fb_trim was redrawn (README, Results).
 
 .. list-table::
    :header-rows: 1

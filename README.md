@@ -138,10 +138,12 @@ alone (`make yield`, below).
 
 Every row held with the macro drawn. The top level's wires from its extraction are smaller than
 the estimates they replace, so the phase margin rose by 0.2 deg, the settling fell by 0.4 ns at tt
-and 1.9 ns at sf_hot, and the noise fell by up to 0.2 uVrms. The other corner figures repeated.
-The whole macro extracted flat settles as the two extracted leaves with those wires do, within
-0.03 ns at every corner. The trim rows' mismatch samples are other parts than before, because the
-samples' random draws change when the netlist gains elements (the wire load on vin here).
+and 1.9 ns at sf_hot, the noise fell by up to 0.2 uVrms and the wake-up overshoot by 0.4 mV at
+ff_hot. The other corner figures repeated within one unit of their last digit. The whole macro
+extracted flat settles as the two extracted leaves with those wires do, within 0.03 ns at every
+corner. The trim rows' mismatch samples are other parts than before. The samples' random draws
+follow the simulated netlists, and fb_trim's extraction is of a redrawn cell here. It was not
+traced further.
 
 core_dc_gain comes from `signoff run signoff/refbuf_core.toml` and fb_gain_c32 from `signoff run
 signoff/fb_trim.toml`. The core passes the kit's DRC, LVS (160 devices, 6 ports) and the extraction,
