@@ -138,8 +138,9 @@ Every row of the sign-off run was met (18 of 18, the specification's 13 and the 
 macro's settling row was met on the flat extraction, and every planted fault was caught. Compared
 with the CI run at a5d510d, before the macro was drawn, the top level's wires are smaller than the
 estimates they replace (15 fF on fb and 50 fF on vout). Phase margin rose by 0.2 deg, settling fell
-by 0.4 ns at tt and 1.9 ns at sf_hot, and the noise by up to 0.2 uVrms. The other figures of the
-corners repeated to the printed digits or within one unit of the last. The trim rows' mismatch
+by 0.4 ns at tt and 1.9 ns at sf_hot, the noise by up to 0.2 uVrms and the wake-up overshoot by up
+to 0.6 mV. The other figures of the corners repeated to the printed digits or within a few units
+of the last. The trim rows' mismatch
 samples are other parts than before, because the samples' random draws follow the simulated
 netlists and fb_trim was redrawn (README, Results).
 
@@ -548,36 +549,36 @@ it has passed.
      - sign-off, extracted
    * - Wake-up, pd falling after 20 us of power-down to VOUT within 1 mV of its operating point
      - 1.494 (ff_hot)
-     - 1.584
-     - 1.840 (sf_hot)
+     - 1.583
+     - 1.843 (sf_hot)
      - us
      - max 5
      - sign-off, extracted
    * - Wake-up as above, pd falling after a supply ramp with pd high
-     - 1.595 (ff_hot)
-     - 1.733
+     - 1.597 (ff_hot)
+     - 1.731
      - 1.985 (sf_hot)
      - us
      - max 5
      - sign-off, extracted
    * - Recovery from a 50 ns pd pulse while running, to VOUT within 1 mV
-     - 1.086 (ff_hot)
-     - 1.184
-     - 1.279 (ss_cold)
+     - 1.085 (ff_hot)
+     - 1.186
+     - 1.281 (ss_cold)
      - us
      - max 5
      - sign-off, extracted
    * - Overshoot of VOUT above its operating point on wake-up
-     - 12.3 (sf_hot)
-     - 18.6
-     - 24.8 (ff_hot)
+     - 11.8 (sf_hot)
+     - 18.0
+     - 24.4 (ff_hot)
      - mV
      -
      - sign-off, extracted
    * - Dip of VOUT on a 50 ns pd pulse
      - 1280 (sf_hot)
-     - 1412
-     - 1424 (ss_cold)
+     - 1413
+     - 1425 (ss_cold)
      - mV
      -
      - sign-off, extracted
