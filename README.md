@@ -81,7 +81,7 @@ corner and source.
 | PSRR at 100 kHz (psrr bench) | 58.8 | 60.2 | 60.5 | dB |
 | PSRR at 1 MHz (psrr bench) | 59.5 | 62.3 | 63.5 | dB |
 | Lowest PSRR from 10 kHz to 1 MHz (psrr bench) | 56.6 | 57.8 | 59.4 | dB |
-| Settling, whole macro extracted flat (settle bench) | 84.0 | 84.6 | 100.8 | ns |
+| Settling, whole macro extracted flat (settle bench, `signoff run signoff/refbuf_macro.toml`) | 84.0 | 84.6 | 100.8 | ns |
 | Supply current in power-down (wake bench) | 0.018 | 0.019 | 0.022 | uA |
 | Wake-up time, pd falling to VOUT within 1 mV (wake and wake_modes benches) | 1.49 | 1.58 | 1.98 | us |
 | Bias unit current (bias bench) | 9.58 | 10.32 | 10.76 | uA |
@@ -238,7 +238,8 @@ While designing, `signoff sim signoff/refbuf.toml BENCH --corner tt` prints one 
 A whole `.ci/run` on a clean clone of commit 3b59b3e beside a copy of the shared folder, with an
 empty HOME, took 1258 s (21.0 minutes, 1260 s by `time`) on 8 cores on 2026-12-26. All four
 configurations ended SIGNOFF PASS, 292 tests passed, and every row printed the same figure as the
-runs at 9792724 that the tables above quote. The commits after it change documents only. On 2 cores expect about four times as long.
+runs at 9792724 that the tables above quote. The commits after it change documents only. On 2
+cores expect about four times as long.
 
 ## Tools it needs
 
