@@ -457,7 +457,8 @@ feedback at a gain of 1.5. ip/refbuf.spice holds the two instances alone. It is 
 schematic for LVS and the netlist that is handed over, and the wires between the cells are metal
 in the macro's layout. The whole-buffer benches run the two leaves from their own extractions, which
 lack the top level's wires, so they include tb/refbuf_wired.spice, the same two instances with
-three cparasitic loads: 1.6 fF on fb, 10.9 fF on vout and 8.2 fF on vin. Each is the capacitance
+the subcircuit refbuf_wires, three cparasitic loads: 1.6 fF on fb, 10.9 fF on vout and 8.2 fF on
+vin. The loop and margin decks and the model bench place the same subcircuit. Each is the capacitance
 of the net in the macro's flat extraction less what the leaves' extractions already carry on it
 (``make wires``, which runs layout/wires.py, at commit 9792724). Before the macro was drawn they
 were estimates, 15 fF on fb and 50 fF on vout.

@@ -513,8 +513,9 @@ vout), and the macro's LVS reads that file as its schematic. The wires now exist
 macro, so the handover netlist holds the two leaves alone. The whole-buffer benches, which run the
 leaves' extractions, include tb/refbuf_wired.spice instead, the same two instances with the top
 level's wires on fb, vout and vin (1.6, 10.9 and 8.2 fF, the macro's flat extraction less the
-leaves', ``make wires``). tests/test_netlists.py holds the two files, and the loop and margin decks'
-own copies of the loads, to the same instances and values.
+leaves', ``make wires``). The loads are one subcircuit there, refbuf_wires, which the loop and
+margin decks and the model bench place too, and tests/test_netlists.py holds the wired refbuf to
+the handover netlist's instances.
 
 Trim readings in mV refused for the wrong reason
 ------------------------------------------------

@@ -27,9 +27,7 @@ VIM vin vinp 0
 XTRIM vsup t5 t4 t3 t2 t1 t0 0 fx_trim code=32
 XCORE avdd 0 0 vinp inn vout refbuf_core
 XFB avdd 0 vout fb t5 t4 t3 t2 t1 t0 fb_trim
-XCW1 fb 0 cparasitic c=1.6f
-XCW2 vout 0 cparasitic c=10.9f
-XCW3 vin 0 cparasitic c=8.2f
+XWIRES fb vout vin 0 refbuf_wires
 XLINE vout vfar 0 fx_line
 RDC fb inn 1g
 * the input pair's current into the dc hold
@@ -161,7 +159,8 @@ XPKG vsup avdd fx_pkg
 VO vout 0 DC 1.5 AC 0
 XTRIM vsup t5 t4 t3 t2 t1 t0 0 fx_trim code={code}
 XFB avdd 0 vout fb t5 t4 t3 t2 t1 t0 fb_trim
-XCW1 fb 0 cparasitic c=1.6f
+* no vin in this deck
+XWIRES fb vout 0 0 refbuf_wires
 XCIN fb 0 cparasitic c={cin}
 ITEST 0 fb DC 0 AC 0
 

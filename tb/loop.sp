@@ -16,10 +16,8 @@ XCORE avdd 0 0 vin y vout refbuf_core
 XFB avdd 0 vout x t5 t4 t3 t2 t1 t0 fb_trim
 XLINE vout vfar 0 fx_line
 
-* top-level wires as in tb/refbuf_wired.spice, fb on the string's side
-XCW1 x 0 cparasitic c=1.6f
-XCW2 vout 0 cparasitic c=10.9f
-XCW3 vin 0 cparasitic c=8.2f
+* top-level wires, fb on the string's side
+XWIRES x vout vin 0 refbuf_wires
 
 * probe
 Vi x y DC 0 AC {via}

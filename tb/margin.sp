@@ -10,9 +10,7 @@ XRS vsrc vin 0 fx_rs
 XTRIM vsup t5 t4 t3 t2 t1 t0 0 fx_trim code=32
 XCORE avdd 0 0 vin fb vout refbuf_core
 XFB avdd 0 vout fb t5 t4 t3 t2 t1 t0 fb_trim
-XCW1 fb 0 cparasitic c=1.6f
-XCW2 vout 0 cparasitic c=10.9f
-XCW3 vin 0 cparasitic c=8.2f
+XWIRES fb vout vin 0 refbuf_wires
 XLINE vout vfar 0 fx_line
 
 * replicas, each net of the stage copied by a source after the first operating point
