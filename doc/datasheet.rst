@@ -114,7 +114,7 @@ The figures of this section come from these runs.
    * - Run
      - Command
    * - sign-off
-     - ``signoff run signoff/refbuf.toml`` at commit 9792724 on 2026-12-26, every row at tt, ss_cold, ff_hot and sf_hot and the fixed-seed mismatch samples (16 for the trim rows, 8 for PSRR at 10 kHz), and the three planted faults, SIGNOFF PASS. The clean-clone CI run (``bash .ci/run``) at 3b59b3e printed the same figure for every row and ended SIGNOFF PASS on all four configurations
+     - ``signoff run signoff/refbuf.toml`` at commit 9792724 on 2026-12-26, every row at tt, ss_cold, ff_hot and sf_hot and the fixed-seed mismatch samples (16 for the trim rows, 8 for PSRR at 10 kHz), and the three planted faults, SIGNOFF PASS. The clean-clone CI run (``bash .ci/run``) at 9462052 printed the same figure for every row and ended SIGNOFF PASS on all four configurations
    * - macro
      - ``signoff run signoff/refbuf_macro.toml`` at the same commit (DRC, LVS, flat extraction, LEF, the committed LEF against the one built, the settle bench on the flat extraction at the four corners and the planted fault trim_bus_reversed, SIGNOFF PASS)
    * - fb_trim

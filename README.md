@@ -190,7 +190,7 @@ uVrms refused 0.28 % for their span and 1 mVrms 11.57 % (doc/datasheet.rst, Yiel
 In the runs at commit 9792724 (above), `signoff run` ended SIGNOFF PASS on signoff/refbuf.toml and
 signoff/refbuf_macro.toml. Every row of the specification and the power-down's rows are met on both
 extracted leaves with the top level's wires from the macro, the macro's settling row is met on its
-flat extraction, and every planted fault is caught. The clean-clone CI run at 3b59b3e (below)
+flat extraction, and every planted fault is caught. The clean-clone CI run at 9462052 (below)
 ended SIGNOFF PASS on all four configurations, signoff/refbuf.toml, signoff/refbuf_macro.toml,
 signoff/refbuf_core.toml and signoff/fb_trim.toml. No `--release` run was made. These items stay open in signoff/pending, as the
 project's own rows, which signoff does not judge:
@@ -235,11 +235,12 @@ be a plain decimal of at most 300, the noise that the span window allows for.
 
 While designing, `signoff sim signoff/refbuf.toml BENCH --corner tt` prints one bench at one corner.
 
-A whole `.ci/run` on a clean clone of commit 3b59b3e beside a copy of the shared folder, with an
-empty HOME, took 1258 s (21.0 minutes, 1260 s by `time`) on 8 cores on 2026-12-26. All four
-configurations ended SIGNOFF PASS, 292 tests passed, and every row printed the same figure as the
-runs at 9792724 that the tables above quote. The commits after it change documents only. On 2
-cores expect about four times as long.
+A whole `.ci/run` on a clean clone of commit 9462052 beside a copy of the shared folder, with an
+empty HOME, took 1136 s (18.9 minutes, 1138 s by `time`) on 8 cores on 2026-12-26. All four
+configurations ended SIGNOFF PASS, 291 tests passed, and every row printed the same figure as the
+runs at 9792724 that the tables above quote. An earlier whole run at 3b59b3e, before the wire
+loads became one subcircuit, took 1258 s with the same figures. On 2 cores expect about four times
+as long.
 
 ## Tools it needs
 
